@@ -1,0 +1,40 @@
+# filcoil-lna
+
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: venv test check design iip3 characterise regions clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	python3 -m pytest -v
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+design: venv
+	python3 -m filcoil.codesign
+	@for bench in nf sparam function; do \
+	  signoff sim signoff/filcoil_lna.toml $$bench --corner tt || exit 1; \
+	done
+
+iip3: venv
+	signoff sim signoff/filcoil_lna.toml iip3 --corner tt
+
+characterise: venv
+	python3 -m filcoil.characterise
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+filcoil-lna power-up and transient gain
+.include ../circuit/filcoil_lna.spice
+
+* M1's gate charges through rbias (10.7 kohm) into Cin and M1 (about 7.3 pF),
+* a time constant near 78 ns. The tone starts 550 ns after the ramp ends,
+* seven time constants, and the window holds 40 periods after 4 ns of
+* ring-up. A -30 dBm available tone is 20 mV of EMF.
+.param t_ramp = 100n
+.param t_tone = 650n
+.param t_start = 654n
+.param t_stop = {654n + 40/2.44e9}
+.param v_emf = 0.02
+.csparam t_start = {t_start}
+.csparam t_stop = {t_stop}
+.csparam v_emf = {v_emf}
+.csparam v_supply = {vdd}
+
+* supply ramp through the bond wire
+vsupply vdd_pad 0 pwl(0 0 {t_ramp} {vdd})
+lbond vdd_pad vdd_bond 1n
+rbond vdd_bond vdd 0.5
+
+* reference current, ramped with the supply
+iref vdd_pad iref pwl(0 0 {t_ramp} 100u)
+cref iref 0 1p
+
+* tone behind 50 ohm, 50 ohm load
+vin src1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
+rsource src1 p1 50
+rload p2 0 50
+
+xlna p1 p2 tank iref vdd 0 filcoil_lna
+cmix tank 0 150f
+
+.control
+set num_threads=1
+save p2 vsupply#branch @r.xlna.xls.rs[i] xlna.gate xlna.vcas tank xlna.xcore.mid
+tran 5p $&t_stop 0 10p
+
+* read back the window
+let t0 = t_start
+let t1 = t_stop
+let period = 1/2.44e9
+
+* demodulate the output at the tone
+let out_i = v(p2)*cos(2*pi*2.44e9*time)
+let out_q = v(p2)*sin(2*pi*2.44e9*time)
+meas tran out_i_int integ out_i from=$&t0 to=$&t1
+meas tran out_q_int integ out_q from=$&t0 to=$&t1
+let amplitude = 2*sqrt(out_i_int^2 + out_q_int^2)/(t1 - t0)
+let gain_db = 20*log10(amplitude/(v_emf/2))
+
+* supply power over the window, iref included
+meas tran supply_avg avg vsupply#branch from=$&t0 to=$&t1
+let power_mw = -supply_avg*v_supply*1e3
+
+* M1's current, five periods at each end of the window
+let t0_end = t0 + 5*period
+let t1_start = t1 - 5*period
+meas tran id_m1_start avg @r.xlna.xls.rs[i] from=$&t0 to=$&t0_end
+meas tran id_m1_end avg @r.xlna.xls.rs[i] from=$&t1_start to=$&t1
+let id_m1_start_ma = id_m1_start*1e3
+let id_m1_end_ma = id_m1_end*1e3
+let id_m1_drift_pct = 100*abs(id_m1_end - id_m1_start)/id_m1_start
+
+* bias nodes at the window start
+meas tran v_gate avg xlna.gate from=$&t0 to=$&t0_end
+meas tran v_mid avg xlna.xcore.mid from=$&t0 to=$&t0_end
+meas tran v_vcas avg xlna.vcas from=$&t0 to=$&t0_end
+meas tran v_tank avg tank from=$&t0 to=$&t0_end
+
+print gain_db power_mw id_m1_start_ma id_m1_end_ma id_m1_drift_pct
+.endc
+.end

@@ -1,0 +1,56 @@
+filcoil-lna two-tone IIP3
+.include ../circuit/filcoil_lna.spice
+
+* supply through the bond wire
+vsupply vdd_pad 0 {vdd}
+lbond vdd_pad vdd_bond 1n
+rbond vdd_bond vdd 0.5
+
+* reference current
+iref vdd_pad iref 100u
+cref iref 0 1p
+
+* Tones, available power per tone P = Vemf^2/(8*50). At tt the IM3 products
+* moved 3.0 dB per dB between -40 and -30 dBm per tone.
+.param tone1_hz=2.40g
+.param tone2_hz=2.48g
+.param tone_dbm=-35
+.param tone_emf={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+.csparam tone1_hz={tone1_hz}
+.csparam tone2_hz={tone2_hz}
+.csparam tone_dbm={tone_dbm}
+
+* two tones in series behind 50 ohm
+vtone1 src_low 0 dc 0 sin(0 {tone_emf} {tone1_hz})
+vtone2 src src_low dc 0 sin(0 {tone_emf} {tone2_hz})
+rsource src p1 50
+rload p2 0 50
+
+xlna p1 p2 tank iref vdd 0 filcoil_lna
+cmix tank 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save p1 p2
+
+* Tighten vntol from 1 uV because the IM3 products at the output are about
+* 6 uV. With the default the floor between them rose to within 10 dB.
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* record the tones
+echo "* iip3_setup.txt, written by the filcoil-lna two-tone IIP3 bench" > iip3_setup.txt
+print tone1_hz tone2_hz tone_dbm >> iip3_setup.txt
+
+* Settle 20 ns, then keep two periods of the 80 MHz tone spacing. Ringing
+* from the tone start fell under the floor within 13 ns in the runs made.
+* Cap the step at 1 ps, a fifth of the output grid, because linearize
+* interpolates linearly. At 2.5 ps its error moved the IM3 products by 0.8 dB
+* without raising the floor between them.
+tran 5p 45n 20n 1p
+linearize v(p1) v(p2)
+wrdata iip3_wave.txt v(p1) v(p2)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""filcoil-lna design and measurement tools."""

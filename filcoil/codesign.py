@@ -1,0 +1,786 @@
+"""LNA input stage co-design"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq, minimize_scalar, root
+
+from filcoil.characterise import REPOSITORY, TABLE_PATH, CharacterisationError, load_table
+
+BOLTZMANN = 1.380649e-23
+CELSIUS_ZERO_K = 273.15
+COIL_REFERENCE_C = 27.0
+MIRROR_RATIO = 45
+
+
+@dataclass(frozen=True)
+class Inputs:
+    f0_hz: float = 2.44e9
+    source_ohm: float = 50.0
+    bench_c: float = 27.0
+    reference_k: float = 290.0
+    mirror_reference_a: float = 100e-6
+    finger_max_um: float = 5.0
+    finger_step_um: float = 0.05
+    ref_fingers_min: int = 2
+    coil_fom_h: float = 23.8e-9
+    coil_zeta_h: float = 4.6e-9
+    coil_tempco_per_c: float = 3.9e-3
+    coil_end_f_per_h: float = 40e-15 / 1e-9
+    rgate_ohm: float = 2.0
+    cin_f: float = 6e-12
+    rbias_ohm: float = 10e3
+    wire_rf_f: float = 10e-15
+    wire_gate_f: float = 20e-15
+    wire_src_f: float = 10e-15
+    wire_mid_f: float = 10e-15
+    lload_h: float = 4.0e-9
+    tank_load: bool = True
+    ls_loss_in_gate_loop: bool = False
+
+    @property
+    def drain_a(self):
+        return self.mirror_reference_a * MIRROR_RATIO
+
+    @property
+    def bench_k(self):
+        return self.bench_c + CELSIUS_ZERO_K
+
+    @property
+    def omega0(self):
+        return 2 * math.pi * self.f0_hz
+
+
+DEFAULTS = Inputs()
+
+
+def make_inputs(**overrides):
+    """Return the fixed inputs with keyword overrides."""
+    return replace(DEFAULTS, **overrides)
+
+
+# Coil family
+
+
+def coil_q(inductance_h, inputs=DEFAULTS):
+    """Return Q_L of a coil of the family at f0."""
+    return (inputs.coil_fom_h - inductance_h) / inputs.coil_zeta_h
+
+
+def coil_resistance(inductance_h, inputs=DEFAULTS):
+    """Return the series resistance of a coil of the family at the bench temperature."""
+    heating = 1 + inputs.coil_tempco_per_c * (inputs.bench_c - COIL_REFERENCE_C)
+    return inputs.omega0 * inductance_h / coil_q(inductance_h, inputs) * heating
+
+
+def coil_end_capacitance(inductance_h, inputs=DEFAULTS):
+    """Return the capacitance to ground at each end of a coil."""
+    return inputs.coil_end_f_per_h * inductance_h
+
+
+# Device table
+
+
+@dataclass(frozen=True)
+class Device:
+    gm: float
+    gmb: float
+    gds: float
+    cgs: float
+    cgd: float
+    cgb: float
+    csb: float
+    cdb: float
+    gamma: float
+
+
+class DeviceTable:
+    """Cubic interpolation of the per-um table against vgs."""
+
+    SCALED = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb")
+
+    def __init__(self, path=TABLE_PATH):
+        self.path = path
+        self.columns = load_table(path)
+        self.vgs = self.columns["vgs"]
+        self.log_id = CubicSpline(self.vgs, np.log(self.columns["id"]))
+        self.splines = {name: CubicSpline(self.vgs, self.columns[name])
+                        for name in self.SCALED + ("gamma",)}
+
+    @property
+    def vgs_range(self):
+        return float(self.vgs[0]), float(self.vgs[-1])
+
+    def current_density(self, vgs):
+        return float(np.exp(self.log_id(vgs)))
+
+    def vgs_for_density(self, density):
+        """Return vgs at a drain current density in A/um."""
+        low, high = self.vgs_range
+        if not self.current_density(low) <= density <= self.current_density(high):
+            raise ValueError(f"{self.path}: current density {density:.3e} A/um outside the table")
+        return brentq(lambda vgs: self.log_id(vgs) - math.log(density), low, high, xtol=1e-12)
+
+    def device(self, vgs, width_um):
+        """Return the small-signal device of width_um at vgs."""
+        values = {name: float(self.splines[name](vgs)) * width_um for name in self.SCALED}
+        return Device(gamma=float(self.splines["gamma"](vgs)), **values)
+
+    def threshold(self):
+        """Return vth by extrapolating sqrt(id) from its steepest point to zero."""
+        grid = np.linspace(*self.vgs_range, 2201)
+        root_id = np.exp(0.5 * self.log_id(grid))
+        slope = 0.5 * root_id * self.log_id(grid, 1)
+        steepest = int(np.argmax(slope))
+        return float(grid[steepest] - root_id[steepest] / slope[steepest])
+
+
+# Small-signal network
+
+
+class Network:
+    """Nodal admittance network with noise current sources and one output current."""
+
+    def __init__(self):
+        self.alias = {}
+        self.nodes = []
+        self.admittances = []
+        self.transconductances = []
+        self.noise_sources = []
+        self.output_terms = []
+
+    def root(self, name):
+        while name in self.alias:
+            name = self.alias[name]
+        return name
+
+    def node(self, name):
+        name = self.root(name)
+        if name == "0":
+            return None
+        if name not in self.nodes:
+            self.nodes.append(name)
+        return self.nodes.index(name)
+
+    def short(self, kept, merged):
+        """Join two nodes, which must happen before the first matrix is built."""
+        kept, merged = self.root(kept), self.root(merged)
+        if kept != merged:
+            self.alias[merged] = kept
+
+    def add_admittance(self, first, second, admittance):
+        """Add admittance(omega) between two nodes."""
+        self.admittances.append((first, second, admittance))
+
+    def add_transconductance(self, source_node, sink_node, plus, minus, value):
+        """Add a current value*(v_plus - v_minus) leaving source_node and entering sink_node."""
+        self.transconductances.append((source_node, sink_node, plus, minus, value))
+
+    def add_noise(self, name, source_node, sink_node, density, direct=0.0):
+        """Add a noise current (A^2/Hz) leaving source_node and entering sink_node."""
+        self.noise_sources.append((name, source_node, sink_node, density, direct))
+
+    def add_output(self, node_name, coefficient):
+        """Add coefficient*v(node) to the output current."""
+        self.output_terms.append((node_name, coefficient))
+
+    def matrix(self, frequency_hz):
+        omega = 2 * math.pi * frequency_hz
+        for first, second, _ in self.admittances:
+            self.node(first), self.node(second)
+        size = len(self.nodes)
+        matrix = np.zeros((size, size), dtype=complex)
+
+        # stamp admittances
+        for first, second, admittance in self.admittances:
+            value = admittance(omega)
+            a, b = self.node(first), self.node(second)
+            if a is not None:
+                matrix[a, a] += value
+            if b is not None:
+                matrix[b, b] += value
+            if a is not None and b is not None:
+                matrix[a, b] -= value
+                matrix[b, a] -= value
+
+        # stamp transconductances
+        for source_node, sink_node, plus, minus, value in self.transconductances:
+            for row, sign_row in ((self.node(source_node), 1), (self.node(sink_node), -1)):
+                for column, sign_column in ((self.node(plus), 1), (self.node(minus), -1)):
+                    if row is not None and column is not None:
+                        matrix[row, column] += sign_row * sign_column * value
+        return matrix
+
+    def injection(self, source_node, sink_node):
+        vector = np.zeros(len(self.nodes), dtype=complex)
+        a, b = self.node(source_node), self.node(sink_node)
+        if a is not None:
+            vector[a] -= 1
+        if b is not None:
+            vector[b] += 1
+        return vector
+
+    def output_vector(self):
+        vector = np.zeros(len(self.nodes), dtype=complex)
+        for node_name, coefficient in self.output_terms:
+            index = self.node(node_name)
+            if index is not None:
+                vector[index] += coefficient
+        return vector
+
+
+def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
+    """Return the input-stage network, with the source resistor when with_source is set.
+
+    With lg_h set to None the Lg coil is left out and rfin is the same node as lg_end.
+    """
+    network = Network()
+    bench = inputs.bench_k
+
+    # add the source resistor at the reference temperature
+    if with_source:
+        network.add_admittance("rfin", "0", lambda omega: 1 / inputs.source_ohm)
+        network.add_noise("source", "0", "rfin", 4 * BOLTZMANN * inputs.reference_k / inputs.source_ohm)
+
+    # add the coils with their loss and end capacitances
+    # With ls_loss_in_gate_loop set, R_Ls moves from the source branch into the
+    # Lg branch, where it no longer carries the drain current. That is the
+    # hand equations' own assumption, kept only to compare with them.
+    moved = [("ls", ls_h)] if inputs.ls_loss_in_gate_loop else []
+    coils = [("src", "0", ls_h, [] if moved else [("ls", ls_h)])]
+    if lg_h is None:
+        network.short("rfin", "lg_end")
+    else:
+        coils.append(("rfin", "lg_end", lg_h, [("lg", lg_h)] + moved))
+    for first, second, inductance, losses in coils:
+        resistances = [(loss_name, coil_resistance(value, inputs)) for loss_name, value in losses]
+        total = sum(resistance for _, resistance in resistances)
+        impedance = lambda omega, r=total, l=inductance: r + 1j * omega * l
+        network.add_admittance(first, second, lambda omega, z=impedance: 1 / z(omega))
+        for loss_name, resistance in resistances:
+            network.add_noise(loss_name, first, second,
+                              lambda omega, r=resistance, z=impedance: 4 * BOLTZMANN * bench * r / abs(z(omega)) ** 2)
+        end = coil_end_capacitance(inductance, inputs)
+        for node_name in (first, second):
+            network.add_admittance(node_name, "0", lambda omega, c=end: 1j * omega * c)
+
+    # add the gate path
+    if inputs.rgate_ohm > 0:
+        network.add_admittance("lg_end", "rf", lambda omega: 1 / inputs.rgate_ohm)
+        network.add_noise("rgate", "lg_end", "rf", 4 * BOLTZMANN * bench / inputs.rgate_ohm)
+    else:
+        network.short("lg_end", "rf")
+    if math.isinf(inputs.cin_f):
+        network.short("rf", "gate")
+    else:
+        network.add_admittance("rf", "gate", lambda omega: 1j * omega * inputs.cin_f)
+    if math.isfinite(inputs.rbias_ohm):
+        network.add_admittance("gate", "0", lambda omega: 1 / inputs.rbias_ohm)
+        network.add_noise("rbias", "gate", "0", 4 * BOLTZMANN * bench / inputs.rbias_ohm)
+
+    # add the wire capacitances
+    for node_name, capacitance in (("rf", inputs.wire_rf_f), ("gate", inputs.wire_gate_f),
+                                   ("src", inputs.wire_src_f), ("mid", inputs.wire_mid_f)):
+        network.add_admittance(node_name, "0", lambda omega, c=capacitance: 1j * omega * c)
+
+    # add M1
+    for first, second, capacitance in (("gate", "src", m1.cgs), ("gate", "mid", m1.cgd), ("gate", "0", m1.cgb),
+                                       ("src", "0", m1.csb), ("mid", "0", m1.cdb)):
+        network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)
+    network.add_admittance("mid", "src", lambda omega: m1.gds)
+    network.add_transconductance("mid", "src", "gate", "src", m1.gm)
+    network.add_transconductance("mid", "src", "0", "src", m1.gmb)
+    network.add_noise("m1", "mid", "src", 4 * BOLTZMANN * bench * m1.gamma * m1.gm)
+
+    # add M2 with its gate and bulk at AC ground
+    if not inputs.tank_load:
+        m2_conductance = m2.gm + m2.gmb + m2.gds
+        network.add_admittance("mid", "0", lambda omega: m2_conductance)
+        network.add_admittance("mid", "0", lambda omega: 1j * omega * (m2.cgs + m2.csb))
+        network.add_noise("m2", "0", "mid", 4 * BOLTZMANN * bench * m2.gamma * m2.gm, direct=1.0)
+        network.add_output("mid", -m2_conductance)
+        return network
+    for first, capacitance in (("mid", m2.cgs + m2.csb), ("out", m2.cgd + m2.cdb)):
+        network.add_admittance(first, "0", lambda omega, c=capacitance: 1j * omega * c)
+    network.add_admittance("out", "mid", lambda omega: m2.gds)
+    network.add_transconductance("out", "mid", "0", "mid", m2.gm + m2.gmb)
+    network.add_noise("m2", "out", "mid", 4 * BOLTZMANN * bench * m2.gamma * m2.gm)
+
+    # load M2 with the tank, tuned to f0 by the capacitance it lacks
+    # The low output resistance of short M2 lets the tank reach back to
+    # M1's drain, so the load changes the Miller part of the input.
+    resistance = coil_resistance(inputs.lload_h, inputs)
+    impedance = lambda omega: resistance + 1j * omega * inputs.lload_h
+    network.add_admittance("out", "0", lambda omega: 1 / impedance(omega))
+    network.add_noise("lload", "out", "0",
+                      lambda omega: 4 * BOLTZMANN * bench * resistance / abs(impedance(omega)) ** 2)
+    tuning = 1 / (inputs.omega0 ** 2 * inputs.lload_h) - m2.cgd - m2.cdb
+    network.add_admittance("out", "0", lambda omega: 1j * omega * tuning)
+
+    # take the output as the tank voltage
+    network.add_output("out", 1.0)
+    return network
+
+
+def input_impedance(network, frequency_hz):
+    """Return the impedance at rfin of a network built without the source resistor."""
+    matrix = network.matrix(frequency_hz)
+    voltages = np.linalg.solve(matrix, network.injection("0", "rfin"))
+    return complex(voltages[network.node("rfin")])
+
+
+def noise_contributions(network, frequency_hz):
+    """Return each noise source's output power density (A^2/Hz)."""
+    omega = 2 * math.pi * frequency_hz
+    matrix = network.matrix(frequency_hz)
+    output = network.output_vector()
+    powers = {}
+    for name, source_node, sink_node, density, direct in network.noise_sources:
+        voltages = np.linalg.solve(matrix, network.injection(source_node, sink_node))
+        transfer = output @ voltages + direct
+        value = density(omega) if callable(density) else density
+        powers[name] = powers.get(name, 0.0) + abs(transfer) ** 2 * value
+    return powers
+
+
+def noise_factor(network, frequency_hz):
+    """Return F of a network built with the source resistor."""
+    powers = noise_contributions(network, frequency_hz)
+    if "source" not in powers or powers["source"] <= 0:
+        raise ValueError("noise_factor needs the network built with_source=True")
+    return sum(powers.values()) / powers["source"]
+
+
+def to_db(factor):
+    return 10 * math.log10(factor)
+
+
+# Match, resonance and S11
+
+
+class MatchError(RuntimeError):
+    pass
+
+
+def closed_form(m1, inputs=DEFAULTS):
+    """Return (lg_h, ls_h, F) from the hand equations, with wT = gm/cgs.
+
+    Every excess term is scaled by T/T0, so the result compares with the
+    network at the bench temperature.
+    """
+    omega0 = inputs.omega0
+    source = inputs.source_ohm
+    omega_t = m1.gm / m1.cgs
+    total = 1 / (omega0 ** 2 * m1.cgs)
+    if total >= inputs.coil_fom_h:
+        raise MatchError(f"Lg + Ls = {total * 1e9:.2f} nH is beyond the coil family")
+
+    # solve R_Lg + R_Ls + wT*Ls = Rs along Lg + Ls = total
+    def residual(ls_h):
+        return coil_resistance(total - ls_h, inputs) + coil_resistance(ls_h, inputs) + omega_t * ls_h - source
+    if residual(0.0) >= 0:
+        raise MatchError(f"R_Lg alone reaches {source:g} ohm at Lg = {total * 1e9:.2f} nH")
+    if residual(total) <= 0:
+        raise MatchError(f"Ls up to {total * 1e9:.2f} nH gives less than {source:g} ohm")
+    ls_h = brentq(residual, 0.0, total, xtol=1e-18)
+    lg_h = total - ls_h
+
+    # add the coil and channel terms
+    loss = coil_resistance(lg_h, inputs) + coil_resistance(ls_h, inputs)
+    excess = (loss / source
+              + m1.gamma * m1.gm * source * (omega0 / omega_t) ** 2 * (1 + loss / source) ** 2)
+    return lg_h, ls_h, 1 + inputs.bench_k / inputs.reference_k * excess
+
+
+def resonant_input(m1, m2, ls_h, inputs=DEFAULTS, points=400):
+    """Return (lg_h, Re Zin) at the series resonance for a given Ls, or None."""
+    omega = inputs.omega0
+    rest = input_impedance(input_network(m1, m2, None, ls_h, inputs), inputs.f0_hz)
+    moved = coil_resistance(ls_h, inputs) if inputs.ls_loss_in_gate_loop else 0.0
+
+    def gate_branch_resistance(lg_h):
+        return coil_resistance(lg_h, inputs) + moved
+
+    # close the Lg coil around the rest of the stage
+    def impedance(lg_h):
+        end = 1j * omega * coil_end_capacitance(lg_h, inputs)
+        series = gate_branch_resistance(lg_h) + 1j * omega * lg_h + 1 / (end + 1 / rest)
+        return 1 / (end + 1 / series)
+
+    # find the first rise of Im(Zin) through zero
+    grid = np.linspace(0.01, 0.98, points) * inputs.coil_fom_h
+    reactance = impedance(grid).imag
+    rising = np.nonzero((reactance[:-1] < 0) & (reactance[1:] >= 0))[0]
+    if rising.size == 0:
+        return None
+    index = int(rising[0])
+    lg_h = brentq(lambda value: impedance(value).imag, grid[index], grid[index + 1], xtol=1e-18)
+    return lg_h, impedance(lg_h).real
+
+
+def match_guess(m1, m2, inputs=DEFAULTS, ls_max_h=6e-9, points=150):
+    """Return a starting (lg_h, ls_h) for the match, on the branch of smaller Ls.
+
+    Re(Zin) at resonance first rises with Ls and then falls, as the source node's
+    capacitance takes over, so the Ls sweep keeps its first upward crossing of Rs.
+    """
+    grid = np.linspace(ls_max_h / points, ls_max_h, points)
+    previous = None
+    for ls_h in grid:
+        resonance = resonant_input(m1, m2, ls_h, inputs)
+        if resonance is None:
+            previous = None
+            continue
+        if previous is not None and previous[1] < inputs.source_ohm <= resonance[1]:
+            def excess(value):
+                found = resonant_input(m1, m2, value, inputs)
+                if found is None:
+                    raise MatchError("resonance lost inside the Ls bracket")
+                return found[1] - inputs.source_ohm
+            ls_found = brentq(excess, previous[0], ls_h, xtol=1e-15)
+            return resonant_input(m1, m2, ls_found, inputs)[0], ls_found
+        previous = (ls_h, resonance[1])
+    raise MatchError(f"Re(Zin) at resonance never reaches {inputs.source_ohm:g} ohm for Ls up to "
+                     f"{ls_max_h * 1e9:g} nH")
+
+
+def solve_match(m1, m2, inputs=DEFAULTS, guess=None):
+    """Return (lg_h, ls_h) that give Zin = Rs at f0, by a 2-D root solve."""
+    if guess is None:
+        guess = match_guess(m1, m2, inputs)
+
+    def residual(nanohenry):
+        lg_h, ls_h = nanohenry * 1e-9
+        if max(lg_h, ls_h) >= inputs.coil_fom_h:
+            return [1e3, 1e3]
+        impedance = input_impedance(input_network(m1, m2, lg_h, ls_h, inputs), inputs.f0_hz)
+        return [(impedance.real - inputs.source_ohm) / inputs.source_ohm, impedance.imag / inputs.source_ohm]
+
+    # judge by the residual, as hybr reports no progress when started on the answer
+    solution = root(residual, np.array(guess) * 1e9, method="hybr", options={"xtol": 1e-12})
+    lg_h, ls_h = solution.x * 1e-9
+    if max(abs(value) for value in solution.fun) > 1e-9:
+        raise MatchError(f"no match found ({solution.message.strip()})")
+    if not (0 < ls_h and 0 < lg_h < inputs.coil_fom_h):
+        raise MatchError(f"match needs Lg = {lg_h * 1e9:.3f} nH, Ls = {ls_h * 1e9:.3f} nH")
+    return float(lg_h), float(ls_h)
+
+
+def resonance_frequency(network, f0_hz, span=0.2):
+    """Return the frequency near f0 where Im(Zin) rises through zero."""
+    return brentq(lambda frequency: input_impedance(network, frequency).imag,
+                  f0_hz * (1 - span), f0_hz * (1 + span), xtol=1.0)
+
+
+def s11_minimum(network, source_ohm, f0_hz, span=0.2, points=2001):
+    """Return (frequency_hz, |S11|) at the S11 minimum of a fine sweep around f0."""
+    def magnitude(frequency):
+        impedance = input_impedance(network, frequency)
+        return abs((impedance - source_ohm) / (impedance + source_ohm))
+
+    # sweep, then refine between neighbours
+    grid = np.linspace(f0_hz * (1 - span), f0_hz * (1 + span), points)
+    best = int(np.argmin([magnitude(frequency) for frequency in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, points - 1)]
+    result = minimize_scalar(magnitude, bounds=(low, high), method="bounded", options={"xatol": 1.0})
+    return float(result.x), float(result.fun)
+
+
+# Design point
+
+
+def second_device(table, vgs, width_um):
+    """Return M2, taken at M1's row of the table.
+
+    M2 carries the same current at the same width, so it sits at the same
+    current density. Its source at M1's drain raises its threshold, which moves
+    its gate voltage but, to first order, not its small-signal values. gmb and
+    csb keep their zero-vsb values, which overstates both a little.
+    """
+    return table.device(vgs, width_um)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    vgs: float
+    width_um: float
+    lg_h: float
+    ls_h: float
+    noise_factor: float
+
+
+def evaluate(table, vgs, inputs=DEFAULTS, guess=None):
+    """Return the matched network candidate at one M1 bias, or None if no match exists."""
+    width = inputs.drain_a / table.current_density(vgs)
+    m1 = table.device(vgs, width)
+    m2 = second_device(table, vgs, width)
+    try:
+        lg_h, ls_h = solve_match(m1, m2, inputs, guess)
+    except MatchError:
+        return None
+    network = input_network(m1, m2, lg_h, ls_h, inputs, with_source=True)
+    return Candidate(vgs, width, lg_h, ls_h, noise_factor(network, inputs.f0_hz))
+
+
+def closed_candidate(table, vgs, inputs=DEFAULTS):
+    """Return the closed-form candidate at one M1 bias, or None if it has no match."""
+    width = inputs.drain_a / table.current_density(vgs)
+    try:
+        lg_h, ls_h, factor = closed_form(table.device(vgs, width), inputs)
+    except MatchError:
+        return None
+    return Candidate(vgs, width, lg_h, ls_h, factor)
+
+
+def minimise(table, candidate_at, label, progress=None):
+    """Return the candidate of lowest F over the table's vgs grid, refined between neighbours."""
+    candidates = [found for found in map(candidate_at, map(float, table.vgs)) if found is not None]
+    if not candidates:
+        raise MatchError(f"{label}: no bias in {table.path} gives a match")
+    if progress:
+        progress(f"codesign: {label} matches at {len(candidates)} of {len(table.vgs)} table biases, "
+                 f"vgs {candidates[0].vgs:.3f} to {candidates[-1].vgs:.3f} V")
+
+    # refine between the best grid neighbours
+    best = min(range(len(candidates)), key=lambda index: candidates[index].noise_factor)
+    low = candidates[max(best - 1, 0)].vgs
+    high = candidates[min(best + 1, len(candidates) - 1)].vgs
+
+    def objective(vgs):
+        found = candidate_at(vgs)
+        return math.inf if found is None else found.noise_factor
+
+    result = minimize_scalar(objective, bounds=(low, high), method="bounded", options={"xatol": 1e-7})
+    refined = candidate_at(float(result.x))
+    if refined is None or refined.noise_factor > candidates[best].noise_factor:
+        refined = candidates[best]
+    return refined
+
+
+def realise(width_um, inputs=DEFAULTS):
+    """Return (ref_fingers, finger_um) for M1 = 45*k fingers near width_um.
+
+    The fewest fingers are used, so the finger width stays close to the 5 um
+    fingers of the table.
+    """
+    k = inputs.ref_fingers_min
+    while True:
+        finger = round(width_um / (MIRROR_RATIO * k) / inputs.finger_step_um) * inputs.finger_step_um
+        if finger <= inputs.finger_max_um + 1e-9:
+            return k, round(finger, 6)
+        k += 1
+
+
+def design_point(table=None, progress=None, **overrides):
+    """Return the co-design point as a flat dict of numbers."""
+    inputs = make_inputs(**overrides)
+    table = table or DeviceTable()
+
+    # minimise the network F over the overdrive
+    optimum = minimise(table, lambda vgs: evaluate(table, vgs, inputs), "network", progress)
+    if progress:
+        progress(f"codesign: network optimum at vgs {optimum.vgs:.4f} V, width {optimum.width_um:.1f} um, "
+                 f"NF {to_db(optimum.noise_factor):.3f} dB")
+
+    # round to realisable fingers and match again
+    ref_fingers, finger_um = realise(optimum.width_um, inputs)
+    fingers = MIRROR_RATIO * ref_fingers
+    width = fingers * finger_um
+    vgs = table.vgs_for_density(inputs.drain_a / width)
+    m1 = table.device(vgs, width)
+    m2 = second_device(table, vgs, width)
+    lg_h, ls_h = solve_match(m1, m2, inputs, (optimum.lg_h, optimum.ls_h))
+    powers = noise_contributions(input_network(m1, m2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
+    total = sum(powers.values())
+    if progress:
+        progress(f"codesign: realised as {fingers} fingers of {finger_um:.2f} um and matched again")
+
+    # check the match on a fine S11 sweep
+    bare = input_network(m1, m2, lg_h, ls_h, inputs)
+    impedance = input_impedance(bare, inputs.f0_hz)
+    s11_frequency, s11_magnitude = s11_minimum(bare, inputs.source_ohm, inputs.f0_hz)
+
+    # design by the closed form for comparison
+    closed = minimise(table, lambda value: closed_candidate(table, value, inputs), "closed form", progress)
+    try:
+        closed_form(m1, inputs)
+        closed_at_width = True
+    except MatchError:
+        closed_at_width = False
+    vth = table.threshold()
+
+    point = {
+        "vth_v": vth,
+        "vov_v": vgs - vth,
+        "vgs_v": vgs,
+        "wf_um": finger_um,
+        "fingers": fingers,
+        "ref_fingers": ref_fingers,
+        "width_um": width,
+        "width_opt_um": optimum.width_um,
+        "nf_opt_db": to_db(optimum.noise_factor),
+        "gm_s": m1.gm,
+        "cgs_f": m1.cgs,
+        "ft_hz": m1.gm / (2 * math.pi * (m1.cgs + m1.cgd + m1.cgb)),
+        "gamma": m1.gamma,
+        "lg_nh": lg_h * 1e9,
+        "ls_nh": ls_h * 1e9,
+        "q_lg": coil_q(lg_h, inputs),
+        "q_ls": coil_q(ls_h, inputs),
+        "r_lg_ohm": coil_resistance(lg_h, inputs),
+        "r_ls_ohm": coil_resistance(ls_h, inputs),
+        "c_end_lg_ff": coil_end_capacitance(lg_h, inputs) * 1e15,
+        "c_end_ls_ff": coil_end_capacitance(ls_h, inputs) * 1e15,
+        "nf_db": to_db(total / powers["source"]),
+        "nf_closed_db": to_db(closed.noise_factor),
+        "closed_vgs_v": closed.vgs,
+        "closed_width_um": closed.width_um,
+        "closed_lg_nh": closed.lg_h * 1e9,
+        "closed_ls_nh": closed.ls_h * 1e9,
+        "closed_matches_at_width": closed_at_width,
+        "f_s11min_ghz": s11_frequency / 1e9,
+        "s11_min_db": 20 * math.log10(max(s11_magnitude, 1e-15)),
+        "zin_re_ohm": impedance.real,
+        "zin_im_ohm": impedance.imag,
+    }
+    for name, power in powers.items():
+        point[f"share_{name}"] = power / total
+    return point
+
+
+# Report
+
+
+DESCRIPTIONS = {
+    "vth_v": "threshold, see notes",
+    "vov_v": "M1 overdrive vgs - vth",
+    "vgs_v": "M1 gate-source voltage",
+    "wf_um": "finger width",
+    "fingers": "M1 fingers (M2 the same)",
+    "ref_fingers": "M3 fingers k, M1 has 45*k",
+    "width_um": "M1 width",
+    "width_opt_um": "unrounded optimum width",
+    "nf_opt_db": "NF at the unrounded optimum",
+    "gm_s": "M1 gm",
+    "cgs_f": "M1 cgs",
+    "ft_hz": "M1 ft from cgs + cgd + cgb",
+    "gamma": "M1 drain noise factor",
+    "lg_nh": "gate coil",
+    "ls_nh": "source coil",
+    "q_lg": "gate coil Q",
+    "q_ls": "source coil Q",
+    "r_lg_ohm": "gate coil series R",
+    "r_ls_ohm": "source coil series R",
+    "c_end_lg_ff": "gate coil capacitance at each end",
+    "c_end_ls_ff": "source coil capacitance at each end",
+    "nf_db": "NF of the network",
+    "nf_closed_db": "NF of the closed form at its own optimum",
+    "closed_vgs_v": "closed-form optimum vgs",
+    "closed_width_um": "closed-form optimum width",
+    "closed_lg_nh": "closed-form Lg",
+    "closed_ls_nh": "closed-form Ls",
+    "closed_matches_at_width": "closed form has a match at width_um",
+    "f_s11min_ghz": "S11 minimum of a fine sweep",
+    "s11_min_db": "S11 at that minimum",
+    "zin_re_ohm": "Re Zin at f0",
+    "zin_im_ohm": "Im Zin at f0",
+}
+
+
+def input_rows(inputs, table_path):
+    return [
+        ("f0", f"{inputs.f0_hz / 1e9:g} GHz"),
+        ("source resistance Rs", f"{inputs.source_ohm:g} ohm"),
+        ("bench temperature", f"{inputs.bench_c:g} C"),
+        ("noise reference T0", f"{inputs.reference_k:g} K"),
+        ("M1 drain current", f"{inputs.drain_a * 1e3:g} mA ({inputs.mirror_reference_a * 1e6:g} uA x {MIRROR_RATIO})"),
+        ("finger width", f"at most {inputs.finger_max_um:g} um in {inputs.finger_step_um:g} um steps"),
+        ("coil family Q_L", f"({inputs.coil_fom_h * 1e9:g} nH - L)/{inputs.coil_zeta_h * 1e9:g} nH at f0, 27 C"),
+        ("coil R temperature", f"x (1 + {inputs.coil_tempco_per_c:g}/C * (T - 27 C))"),
+        ("coil end capacitance", f"{inputs.coil_end_f_per_h * 1e6:g} fF/nH at each end"),
+        ("gate resistance Rgate", f"{inputs.rgate_ohm:g} ohm"),
+        ("coupling capacitor Cin", f"{inputs.cin_f * 1e12:g} pF"),
+        ("bias resistor Rbias", f"{inputs.rbias_ohm / 1e3:g} kohm"),
+        ("wire capacitance", f"rf {inputs.wire_rf_f * 1e15:g} fF, gate {inputs.wire_gate_f * 1e15:g} fF, "
+                             f"src {inputs.wire_src_f * 1e15:g} fF, mid {inputs.wire_mid_f * 1e15:g} fF"),
+        ("load coil Lload", f"{inputs.lload_h * 1e9:g} nH, tuned to f0"),
+        ("device table", str(table_path)),
+    ]
+
+
+def notes(point, inputs):
+    lines = [
+        "vth is found on the diode-connected table (vds = vgs) by extrapolating sqrt(id) "
+        "from its steepest point to zero current.",
+        "F is the noise voltage on the tank, Lload tuned to f0, over the part from Rs at T0. "
+        "Every other resistor is at the bench temperature. Induced gate noise is left out.",
+        "M2 is taken at M1's table row, as it carries the same current density. "
+        "Its gmb and csb keep their zero-vsb values, which overstates both a little.",
+        "The closed form uses wT = gm/cgs and scales its excess terms by T/T0 "
+        f"({inputs.bench_k / inputs.reference_k:.4f}).",
+    ]
+    if not point["closed_matches_at_width"]:
+        lines.append(f"The closed form has no match at {point['width_um']:g} um, as Lg + Ls = 1/(w0^2*cgs) "
+                     "would need R_Lg above Rs, so nf_closed_db is its own optimum.")
+    return lines
+
+
+def format_value(value):
+    if isinstance(value, bool):
+        return "yes" if value else "no"
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def print_report(point, inputs, table_path):
+    print("LNA input stage co-design")
+    print()
+    print("Inputs")
+    for name, value in input_rows(inputs, table_path):
+        print(f"  {name:<24} {value}")
+    print()
+    print("Design point")
+    for key, description in DESCRIPTIONS.items():
+        print(f"  {key:<24} {format_value(point[key]):>14}   {description}")
+    print()
+    print("Output noise shares")
+    for key in sorted(key for key in point if key.startswith("share_")):
+        print(f"  {key[len('share_'):]:<24} {point[key] * 100:>13.2f}%")
+    print()
+    print("Notes")
+    for line in notes(point, inputs):
+        print(f"  {line}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Co-design the LNA input stage with its coil family.")
+    parser.add_argument("--json", action="store_true", help="print the design point as one JSON object")
+    parser.add_argument("--table", type=Path, default=TABLE_PATH, help="device table")
+    arguments = parser.parse_args(argv)
+
+    def progress(message):
+        print(message, file=sys.stderr)
+
+    try:
+        table = DeviceTable(arguments.table)
+        point = design_point(table, progress)
+    except (CharacterisationError, MatchError) as error:
+        print(f"codesign: error: {error}", file=sys.stderr)
+        return 1
+    if arguments.json:
+        print(json.dumps(point))
+    else:
+        shown = arguments.table.resolve()
+        print_report(point, DEFAULTS, shown.relative_to(REPOSITORY) if shown.is_relative_to(REPOSITORY) else shown)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

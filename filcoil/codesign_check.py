@@ -1,0 +1,65 @@
+"""Co-design point against the schematic"""
+
+import re
+import sys
+
+from filcoil import codesign, rfmeasure, schematic
+
+NETLIST_VALUES = {
+    "lg_nh": ("filcoil_lna.spice", r"^xlg\s.*\bcoil\s+l=([0-9.]+)n", 1.0),
+    "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n", 1.0),
+    "width_um": ("lna_core.spice", r"^xm1\s.*\bw=([0-9.]+)", 1.0),
+    "fingers": ("lna_core.spice", r"^xm1\s.*\bnf=([0-9]+)", 1.0),
+    "ref_fingers": ("lna_bias.spice", r"^xm3\s.*\bnf=([0-9]+)", 1.0),
+}
+
+
+class CheckError(RuntimeError):
+    """A netlist value or simulation that the check could not read."""
+
+
+def netlist_values():
+    """Return the design values as they stand in the schematics."""
+    values = {}
+    for name, (file_name, pattern, scale) in NETLIST_VALUES.items():
+        path = schematic.ROOT / "circuit" / file_name
+        found = re.findall(pattern, path.read_text(), re.M | re.I)
+        if len(found) != 1:
+            raise CheckError(f"{path}: expected one match for {name}, found {len(found)}")
+        values[name] = float(found[0]) * scale
+    return values
+
+
+def gaps(point, values):
+    """Return the netlist's departure from the design point, in percent."""
+    return {f"{name}_gap_pct": 100 * abs(values[name] - point[name]) / abs(point[name])
+            for name in values}
+
+
+def main(argv=None):
+    """Print the predicted and simulated noise figures and their gap."""
+    try:
+        folder, header, netlist = schematic.signoff_folder()
+
+        # design point and netlist
+        print("codesign: solving the design point", file=sys.stderr)
+        point = codesign.design_point()
+        figures = gaps(point, netlist_values())
+
+        # schematic noise figure
+        print("codesign: running .noise on the schematic", file=sys.stderr)
+        schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist)
+        simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
+    except (CheckError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError) as error:
+        print(f"codesign: error: {error}", file=sys.stderr)
+        return 1
+
+    figures.update(nf_predicted_db=point["nf_db"], nf_simulated_db=simulated,
+                   nf_gap_db=rfmeasure.abs_gap_db(point["nf_db"], simulated))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,281 @@
+"""RF figures from ngspice data"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy import constants
+
+Z0 = 50.0
+T0 = 290.0
+CENTER_HZ = 2.44e9
+BAND_START_HZ = 2.400e9
+BAND_STOP_HZ = 2.4835e9
+BAND_FIRST_LIMIT_HZ = 2.4005e9
+BAND_LAST_LIMIT_HZ = 2.4830e9
+BAND_MAX_STEP_HZ = 1e6
+LOG_START_HZ = 0.1e9
+LOG_STOP_HZ = 10e9
+LOG_POINTS_PER_DECADE = 50
+NOISE_WINDOW_HZ = 1e6
+
+# Allow for the 9 significant digits that wrdata prints (10 Hz at 2.4 GHz)
+EDGE_SLOP_HZ = 10.0
+RELATIVE_SLOP = 1e-6
+
+AC_COLUMNS = (
+    "frequency",
+    "v(p1)", "v(p1)",
+    "i(vprobe1)", "i(vprobe1)",
+    "v(p2)", "v(p2)",
+    "i(vprobe2)", "i(vprobe2)",
+)
+NOISE_COLUMNS = ("frequency", "inoise_spectrum", "onoise_spectrum")
+
+SWEEP_FILES = {
+    "log": ("sparam_drive1_log.txt", "sparam_drive2_log.txt"),
+    "band": ("sparam_drive1_band.txt", "sparam_drive2_band.txt"),
+}
+NOISE_FILE = "noise.txt"
+
+
+class MeasureError(Exception):
+    """A data file is missing or unusable, or a figure cannot be formed."""
+
+
+def read_wrdata(path, columns):
+    """Return the rows of an ngspice wrdata file as a float array."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    # Check the header
+    header_number, header = lines[0]
+    names = tuple(name.lower() for name in header)
+    if names != tuple(columns):
+        raise MeasureError(
+            f"{path}: line {header_number}: column names {' '.join(header)} "
+            f"do not match the expected {' '.join(columns)}"
+        )
+    if len(lines) == 1:
+        raise MeasureError(f"{path}: no data rows after the header")
+
+    # Parse the rows
+    rows = []
+    for number, fields in lines[1:]:
+        row = []
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: line {number}: value '{field}' is not finite")
+            row.append(value)
+        if len(row) < len(columns):
+            raise MeasureError(f"{path}: line {number}: truncated row with {len(row)} of {len(columns)} values")
+        if len(row) > len(columns):
+            raise MeasureError(f"{path}: line {number}: {len(row)} values where the header names {len(columns)}")
+        rows.append(row)
+    data = np.array(rows)
+
+    # Check the frequency scale
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: first frequency {frequency[0]:g} Hz is not positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise strictly from row to row")
+    return data
+
+
+def _port_waves(data):
+    voltage = np.stack([data[:, 1] + 1j * data[:, 2], data[:, 5] + 1j * data[:, 6]], axis=1)
+    current = np.stack([data[:, 3] + 1j * data[:, 4], data[:, 7] + 1j * data[:, 8]], axis=1)
+    incident = (voltage + Z0 * current) / (2 * math.sqrt(Z0))
+    reflected = (voltage - Z0 * current) / (2 * math.sqrt(Z0))
+    return incident, reflected
+
+
+def read_twoport(drive1_path, drive2_path):
+    """Return the 50 ohm S-parameter Network from the port 1 and port 2 drive files."""
+    drive1 = read_wrdata(drive1_path, AC_COLUMNS)
+    drive2 = read_wrdata(drive2_path, AC_COLUMNS)
+    source = f"{drive1_path} and {drive2_path}"
+
+    # Match the two frequency grids
+    if len(drive1) != len(drive2) or not np.allclose(drive1[:, 0], drive2[:, 0], rtol=1e-9, atol=0):
+        raise MeasureError(f"{source}: the two excitations have different frequency grids")
+    frequency = drive1[:, 0]
+
+    # Stack the excitations as matrix columns
+    incident1, reflected1 = _port_waves(drive1)
+    incident2, reflected2 = _port_waves(drive2)
+    incident = np.stack([incident1, incident2], axis=2)
+    reflected = np.stack([reflected1, reflected2], axis=2)
+
+    # Solve S = B inv(A) per frequency
+    condition = np.linalg.cond(incident)
+    if not np.all(np.isfinite(condition)) or np.max(condition) > 1e6:
+        raise MeasureError(f"{source}: the two excitations are not independent (is each port driven once?)")
+    s = reflected @ np.linalg.inv(incident)
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+    network.name = source
+    return network
+
+
+def read_networks(directory):
+    """Return the log-sweep and band-sweep Networks held in a run folder."""
+    directory = Path(directory)
+    if not directory.is_dir():
+        raise MeasureError(f"{directory}: run folder not found")
+    networks = []
+    for kind in ("log", "band"):
+        drive1, drive2 = SWEEP_FILES[kind]
+        networks.append(read_twoport(directory / drive1, directory / drive2))
+    return tuple(networks)
+
+
+def check_log_grid(network):
+    frequency = network.f
+    if frequency[0] > LOG_START_HZ * (1 + RELATIVE_SLOP):
+        raise MeasureError(f"{network.name}: log sweep starts at {frequency[0]:.6g} Hz, above 0.1 GHz")
+    if frequency[-1] < LOG_STOP_HZ * (1 - RELATIVE_SLOP):
+        raise MeasureError(f"{network.name}: log sweep stops at {frequency[-1]:.6g} Hz, below 10 GHz")
+    if len(frequency) > 1:
+        ratio = np.max(frequency[1:] / frequency[:-1])
+        if ratio > 10 ** (1 / LOG_POINTS_PER_DECADE) * (1 + RELATIVE_SLOP):
+            raise MeasureError(
+                f"{network.name}: log sweep has fewer than {LOG_POINTS_PER_DECADE} points a decade "
+                f"(largest step ratio {ratio:.6f})"
+            )
+
+
+def check_band_grid(network):
+    frequency = network.f
+    if frequency[0] > BAND_FIRST_LIMIT_HZ + EDGE_SLOP_HZ:
+        raise MeasureError(f"{network.name}: band sweep starts at {frequency[0]:.6g} Hz, above 2.4005 GHz")
+    if frequency[-1] < BAND_LAST_LIMIT_HZ - EDGE_SLOP_HZ:
+        raise MeasureError(f"{network.name}: band sweep stops at {frequency[-1]:.6g} Hz, below 2.4830 GHz")
+
+    # Check every step that overlaps the band
+    overlaps = (frequency[1:] > BAND_START_HZ) & (frequency[:-1] < BAND_STOP_HZ)
+    if not np.any(overlaps):
+        raise MeasureError(f"{network.name}: band sweep has no step inside 2.400 to 2.4835 GHz")
+    step = float(np.max(np.diff(frequency)[overlaps]))
+    if step > BAND_MAX_STEP_HZ + EDGE_SLOP_HZ:
+        raise MeasureError(f"{network.name}: band sweep has a step of {step:.6g} Hz, over 1 MHz")
+
+
+def db20(value):
+    # Floor at -240 dB so an exact match (ideal resistors) still prints a number
+    return 20 * np.log10(np.maximum(np.abs(value), 1e-12))
+
+
+def sparam_figures(log_network, band_network):
+    """Return s11_max_db, s21_db, k_min and delta_max from the two sweeps."""
+    check_log_grid(log_network)
+    check_band_grid(band_network)
+    source = f"{log_network.name}; {band_network.name}"
+
+    # Pick the worst input match in band
+    band_f = band_network.f
+    in_band = (band_f >= BAND_START_HZ - EDGE_SLOP_HZ) & (band_f <= BAND_STOP_HZ + EDGE_SLOP_HZ)
+    s11_max_db = float(np.max(db20(band_network.s[in_band, 0, 0])))
+
+    # Read gain at the center frequency
+    s21_band_db = db20(band_network.s[:, 1, 0])
+    nearest = int(np.argmin(np.abs(band_f - CENTER_HZ)))
+    if abs(band_f[nearest] - CENTER_HZ) <= EDGE_SLOP_HZ:
+        s21_db = float(s21_band_db[nearest])
+    else:
+        s21_db = float(np.interp(CENTER_HZ, band_f, s21_band_db))
+
+    # Gather stability over both sweeps
+    k_values = []
+    delta_values = []
+    for network in (log_network, band_network):
+        inside = (network.f >= LOG_START_HZ * (1 - RELATIVE_SLOP)) & (network.f <= LOG_STOP_HZ * (1 + RELATIVE_SLOP))
+        s = network.s[inside]
+        k_values.append(network.stability[inside])
+        delta_values.append(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
+    k_min = float(np.min(np.concatenate(k_values)))
+    delta_max = float(np.max(np.concatenate(delta_values)))
+
+    figures = {"s11_max_db": s11_max_db, "s21_db": s21_db, "k_min": k_min, "delta_max": delta_max}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: {name} is not finite ({value})")
+    return figures
+
+
+def noise_figure_db(path):
+    """Return the noise figure in dB at 2.44 GHz from an ngspice noise file."""
+    data = read_wrdata(path, NOISE_COLUMNS)
+    frequency = data[:, 0]
+    nearest = int(np.argmin(np.abs(frequency - CENTER_HZ)))
+    if abs(frequency[nearest] - CENTER_HZ) > NOISE_WINDOW_HZ:
+        raise MeasureError(
+            f"{path}: no point within 1 MHz of 2.44 GHz (nearest {frequency[nearest]:.6g} Hz)"
+        )
+    inoise = data[nearest, 1]
+    if inoise < 0:
+        raise MeasureError(f"{path}: negative inoise_spectrum {inoise:g} V/sqrt(Hz)")
+
+    # Compare with the source noise at T0. The deck keeps its source resistor noiseless,
+    # so inoise holds only the circuit's own noise.
+    factor = 1 + inoise**2 / (4 * constants.k * T0 * Z0)
+    return float(10 * math.log10(factor))
+
+
+def abs_gap_db(a_db, b_db):
+    """Return the magnitude of the difference between two dB figures."""
+    return abs(a_db - b_db)
+
+
+USAGE = "usage: python -m filcoil.rfmeasure {sparam|nf} [DIR]"
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if not arguments or arguments[0] not in ("sparam", "nf") or len(arguments) > 2:
+        print(f"rfmeasure: {USAGE}", file=sys.stderr)
+        return 2
+    command = arguments[0]
+    directory = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR") or ".")
+
+    try:
+        if command == "sparam":
+            figures = sparam_figures(*read_networks(directory))
+        else:
+            if not directory.is_dir():
+                raise MeasureError(f"{directory}: run folder not found")
+            figures = {"nf_db": noise_figure_db(directory / NOISE_FILE)}
+    except MeasureError as error:
+        print(f"rfmeasure: error: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # Keep the one-line report for faults the checks above did not foresee
+        print(f"rfmeasure: error: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
