@@ -72,6 +72,10 @@ def run_deck(deck_path, folder, header_path, netlist_path):
     if result.returncode != 0 or errors:
         first = errors[0].strip() if errors else f"exit status {result.returncode}"
         raise SchematicRunError(f"ngspice failed on {run_path}: {first}")
+
+    # The kit bins multi-finger devices by finger width only in hs mode
+    if not re.search(r"Compatibility modes selected:.*\bhs\b", log):
+        raise SchematicRunError(f"{run_path}: ngspice ran without ngbehavior=hsa, so the kit's devices are binned wrongly")
     return log
 
 

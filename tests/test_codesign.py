@@ -84,6 +84,11 @@ def test_coil_q_is_4_5_at_3_nh():
     assert coil_q(3e-9) == pytest.approx(4.5, rel=1e-12)
 
 
+def test_coil_q_rounds_to_4_5_at_3_nh():
+    print(f"coil: Q_L at 3 nH is {coil_q(3e-9):.6f}, quoted as 4.5")
+    assert round(coil_q(3e-9), 1) == 4.5
+
+
 def test_coil_resistance_at_5_nh():
     expected = 2 * math.pi * 2.44e9 * 5e-9 / ((23.8 - 5) / 4.6)
     print(f"coil: R at 5 nH is {coil_resistance(5e-9):.6f} ohm, hand value {expected:.6f} ohm")

@@ -1,0 +1,52 @@
+filcoil-lna operating regions
+.include ../circuit/filcoil_lna.spice
+
+* supply through the bond wire
+vsupply vdd_pad 0 {vdd}
+lbond vdd_pad vdd_bond 1n
+rbond vdd_bond vdd 0.5
+
+* reference current
+iref vdd_pad iref 100u
+cref iref 0 1p
+
+* 50 ohm source and load
+rsource p1 0 50
+rload p2 0 50
+
+xlna p1 p2 tank iref vdd 0 filcoil_lna
+cmix tank 0 150f
+
+.control
+set num_threads=1
+op
+
+* saturation margin of each device, vds - vdsat
+let m1 = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m3 = @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m4 = @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let follower = @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let sink = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m1_v = m1
+let margin_m2_v = m2
+let margin_m3_v = m3
+let margin_m4_v = m4
+let margin_follower_v = follower
+let margin_sink_v = sink
+let margins = vector(6)
+let margins[0] = m1
+let margins[1] = m2
+let margins[2] = m3
+let margins[3] = m4
+let margins[4] = follower
+let margins[5] = sink
+let margin_min_v = vecmin(margins)
+print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_min_v
+
+* bias currents
+let id_m1_ma = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_sink_ma = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[id]*1e3
+print id_m1_ma id_sink_ma
+.endc
+.end
