@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test check design iip3 characterise regions clean
+.PHONY: venv test check design iip3 characterise plots clean
 
 venv: $(VENV)/.installed
 
@@ -23,6 +23,8 @@ check: test
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 design: venv
 	python3 -m filcoil.codesign
@@ -38,3 +40,6 @@ characterise: venv
 
 clean:
 	rm -rf build
+
+plots: venv
+	python3 -m filcoil.plots

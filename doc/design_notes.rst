@@ -1,0 +1,38 @@
+Design notes
+============
+
+These are the design failures met while the first circuit was built, each with its cause and fix. Figures are from the schematic at tt unless a corner is named.
+
+Buffer unstable near 2 GHz
+--------------------------
+
+The first complete circuit had a least Rollett K of -8.1 near 2.0 GHz, with S22 above 0 dB and a notch in S21 near 1.8 GHz. The supply decoupling was 9 pF of undamped MIM behind the 1 nH bond wire, which resonates at 1.7 GHz with a Q near 20. At that frequency the internal vdd, which is the tank's and the follower's AC ground, floats. Narrowing the follower and shrinking its coupling cap moved K only to 2.8, and a gate stopper large enough to help cost 5 dB of gain.
+
+The fix is in the supply. The decoupling is now 37 pF, half of it in series with 4.8 ohm of res_generic_po, close to sqrt(L/C) of the bond wire. K rose to 31 at tt and 4.6 at ff_cold with the original coupling cap kept.
+
+Mirror ratio lost to the source coil
+------------------------------------
+
+M1 drew 4.06 mA against 4.5 mA. The Ls coil model's 2.15 ohm carries M1's DC current and drops about 10 mV, which M3 did not see. 97 ohm of res_generic_po under M3 (45 times the coil's resistance) and 2.15 ohm under the buffer sink match that drop, and M1 now draws 4.65 mA at tt. The coil model uses its 2.44 GHz resistance at DC too, so a real spiral's lower DC resistance would leave M1 a few percent high.
+
+A plain diode M3 would also miss the ratio, because the output conductance of nfet_01v8 at L = 0.15 um changes the current by about 100 % per volt. lna_bias is therefore a wide-swing mirror: iref drops about 0.45 V across a res_high_po, and M4, a replica of M2, sets M3's drain at the same voltage as M1's. vcas stays between 1.19 and 1.39 V over the corners, inside the 1.7 V supply, which two stacked diodes would not do.
+
+Input network without its load
+------------------------------
+
+The co-design network first took M2's drain as an AC ground. M2's output resistance at L = 0.15 um is only a few hundred ohm, so the tank reaches back to M1's drain and changes the Miller part of the input: retuning the tank moved the S11 minimum by about 100 MHz. The tool now loads M2 with the tank (Lload of the family, tuned to f0), which moved the optimum from 383 um to 423 um.
+
+Tank tuned low
+--------------
+
+With 4.5 nH, device and coil parasitics alone resonated near 2.48 GHz, which left the MIM array no range. Lload is 4.0 nH, and four 6.5 um units of MIM tune it. The transient and AC gains at 2.44 GHz rose from 13.4 dB to 19.7 dB.
+
+Multi-finger binning in ngspice
+-------------------------------
+
+Without `set ngbehavior=hsa`, ngspice bins the kit's multi-finger transistors by their total width. A 10-finger device then drew 56 % more current than ten single fingers. The characterisation deck and every signoff run use hs mode, and filcoil/schematic.py refuses a log that does not show it.
+
+Buffer sink current over corners
+--------------------------------
+
+The sink mirrors M3 without a cascode, and its drain sits at the follower's source, which follows the supply through the divider. Its current runs from 4.2 mA (ss_cold) to 5.6 mA (ff_cold) against the 10 % budget. No row misses because of it, and power is held at tt only. It stays recorded here until the corners are closed.
