@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save p1 p2
+save p1 p2 tank
 
 * Tighten vntol from 1 uV because the IM3 products at the output are about
 * 6 uV. With the default the floor between them rose to within 10 dB.
@@ -50,7 +50,10 @@ print tone1_hz tone2_hz tone_dbm >> iip3_setup.txt
 * interpolates linearly. At 2.5 ps its error moved the IM3 products by 0.8 dB
 * without raising the floor between them.
 tran 5p 45n 20n 1p
-linearize v(p1) v(p2)
+linearize v(p1) v(p2) v(tank)
 wrdata iip3_wave.txt v(p1) v(p2)
+
+* the tank alone, the mixer's input, without the test buffer
+wrdata iip3_tank_wave.txt v(p1) v(tank)
 .endc
 .end

@@ -134,7 +134,7 @@ The source and load are 50 ohm, vdd comes through a 1 nH, 0.5 ohm bond wire, and
      - 0.24
      - 0.31
 
-At tt the total power, buffer and reference included, is 16.8 mW against 22 mW. The co-design tool predicts 3.32 dB for the input stage with its cascode and tank, 0.22 dB under the schematic's 3.54 dB through the buffer. The two-tone IIP3 at tt is -13.1 dBm, which misses the -10 dBm stretch goal.
+At tt the total power, buffer and reference included, is 16.8 mW against 22 mW. The co-design tool predicts 3.32 dB for the input stage with its cascode and tank, 0.22 dB under the schematic's 3.54 dB through the buffer. The two-tone IIP3 at tt is -13.1 dBm at rfout, which misses the -10 dBm stretch goal, and -8.1 dBm at the tank, where the mixer sees it. The test buffer sets the figure at rfout.
 
 Bias
 ----

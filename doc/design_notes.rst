@@ -36,3 +36,26 @@ Buffer sink current over corners
 --------------------------------
 
 The sink mirrors M3 without a cascode, and its drain sits at the follower's source, which follows the supply through the divider. Its current runs from 4.2 mA (ss_cold) to 5.6 mA (ff_cold) against the 10 % budget. No row misses because of it, and power is held at tt only. It stays recorded here until the corners are closed.
+
+IIP3 through the test buffer
+----------------------------
+
+The two-tone IIP3 at tt is -13.1 dBm at rfout against the -10 dBm stretch goal, and -8.1 dBm at the tank, so the test buffer sets it. The follower carries a signal current of about a fifth of its 4.5 mA bias at the IIP3 bench's level. Three variants were run on the schematic at tt with the iip3 bench, writing the tank alongside:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - IIP3 at rfout
+     - IIP3 at the tank
+   * - follower of 60 fingers in place of 40
+     - -13.0 dBm
+     - -8.3 dBm
+   * - sink of 120 fingers (about 6 mA)
+     - -12.0 dBm
+     - -7.3 dBm
+   * - both
+     - -11.9 dBm
+     - -7.6 dBm
+
+By the trend of these runs, reaching -10 dBm at rfout would take about twice the buffer's current, some 8 mW more, which the 22 mW power limit at tt does not leave. The power of the variants was not simulated. The circuit keeps the 90-finger sink, and the row stays printed as missed.

@@ -12,6 +12,8 @@ Z0 = 50.0
 WAVE_FILE = "iip3_wave.txt"
 SETUP_FILE = "iip3_setup.txt"
 WAVE_COLUMNS = ("time", "v(p1)", "v(p2)")
+TANK_WAVE_FILE = "iip3_tank_wave.txt"
+TANK_COLUMNS = ("time", "v(p1)", "v(tank)")
 SETUP_NAMES = ("tone1_hz", "tone2_hz", "tone_dbm")
 MIN_ROWS = 16
 
@@ -84,8 +86,8 @@ def read_setup(path):
     return setup
 
 
-def read_wave(path):
-    """Return time, v(p1) and v(p2) from an ngspice wrdata file on a uniform time grid."""
+def read_wave(path, columns=WAVE_COLUMNS):
+    """Return time, input and output from an ngspice wrdata file on a uniform time grid."""
     path = Path(path)
     text = read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
@@ -94,10 +96,10 @@ def read_wave(path):
 
     # Check the header
     header_number, header = lines[0]
-    if tuple(name.lower() for name in header) != WAVE_COLUMNS:
+    if tuple(name.lower() for name in header) != columns:
         raise TwoToneError(
             f"{path}: line {header_number}: column names {' '.join(header)} "
-            f"do not match the expected {' '.join(WAVE_COLUMNS)}"
+            f"do not match the expected {' '.join(columns)}"
         )
     if len(lines) - 1 < MIN_ROWS:
         raise TwoToneError(f"{path}: {len(lines) - 1} data rows, fewer than {MIN_ROWS}")
@@ -106,10 +108,10 @@ def read_wave(path):
     rows = []
     for number, fields in lines[1:]:
         row = [parse_number(path, number, field) for field in fields]
-        if len(row) < len(WAVE_COLUMNS):
-            raise TwoToneError(f"{path}: line {number}: truncated row with {len(row)} of {len(WAVE_COLUMNS)} values")
-        if len(row) > len(WAVE_COLUMNS):
-            raise TwoToneError(f"{path}: line {number}: {len(row)} values where the header names {len(WAVE_COLUMNS)}")
+        if len(row) < len(columns):
+            raise TwoToneError(f"{path}: line {number}: truncated row with {len(row)} of {len(columns)} values")
+        if len(row) > len(columns):
+            raise TwoToneError(f"{path}: line {number}: {len(row)} values where the header names {len(columns)}")
         rows.append(row)
     data = np.array(rows)
 
@@ -261,11 +263,24 @@ def measure(directory):
     )
 
 
-USAGE = "usage: python -m filcoil.twotone [DIR]"
+def measure_tank(directory):
+    """Return IIP3 and IM3 at the tank, the mixer's input, from a run folder."""
+    directory = Path(directory)
+    setup = read_setup(directory / SETUP_FILE)
+    time, _, tank = read_wave(directory / TANK_WAVE_FILE, TANK_COLUMNS)
+    figures = twotone_figures(
+        time, tank, setup["tone1_hz"], setup["tone2_hz"], setup["tone_dbm"], source=str(directory / TANK_WAVE_FILE)
+    )
+    return {"iip3_tank_dbm": figures["iip3_dbm"], "im3_tank_dbc": figures["im3_dbc"]}
+
+
+USAGE = "usage: python -m filcoil.twotone [--tank] [DIR]"
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
+    tank = "--tank" in arguments
+    arguments = [argument for argument in arguments if argument != "--tank"]
     if len(arguments) > 1 or any(argument.startswith("-") for argument in arguments):
         print(f"twotone: {USAGE}", file=sys.stderr)
         return 2
@@ -273,6 +288,8 @@ def main(argv=None):
 
     try:
         figures = measure(directory)
+        if tank:
+            figures.update(measure_tank(directory))
     except TwoToneError as error:
         print(f"twotone: error: {error}", file=sys.stderr)
         return 1

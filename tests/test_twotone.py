@@ -407,3 +407,43 @@ def test_ngspice_cubic(tmp_path):
     result = run_cli(str(tmp_path), cwd=REPO)
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["iip3_dbm"] == pytest.approx(figures["iip3_dbm"], abs=1e-6)
+
+
+# Tank figures
+
+
+def write_tank_wave(path, time, inputs, tank):
+    lines = [" " + "".join(f"{name:<18}" for name in twotone.TANK_COLUMNS)]
+    lines += [f" {t: .10e} {x: .10e} {y: .10e}" for t, x, y in zip(time, inputs, tank)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_tank_iip3_is_measured_apart_from_the_output(tmp_path):
+    # The output is a milder cubic than the tank, so a swapped file shows
+    tone_dbm = cubic_run(tmp_path, a1=4.0, a3=-10.0, backoff_db=40.0)
+    time, inputs, _ = twotone.read_wave(tmp_path / twotone.WAVE_FILE)
+    write_tank_wave(tmp_path / twotone.TANK_WAVE_FILE, time, inputs, polynomial(inputs, 8.0, -400.0))
+    result = run_cli("--tank", str(tmp_path), cwd=tmp_path)
+    print(f"tank: {result.stdout.strip()}")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["iip3_dbm"] == pytest.approx(analytic_iip3_dbm(4.0, -10.0), abs=0.1)
+    assert figures["iip3_tank_dbm"] == pytest.approx(analytic_iip3_dbm(8.0, -400.0), abs=0.1)
+    assert figures["iip3_tank_dbm"] < figures["iip3_dbm"] - 6
+    assert tone_dbm < figures["iip3_tank_dbm"]
+
+
+def test_missing_tank_file_fails_when_asked_for(tmp_path):
+    cubic_run(tmp_path)
+    result = run_cli("--tank", str(tmp_path), cwd=tmp_path)
+    print(f"tank: missing file gives {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert twotone.TANK_WAVE_FILE in result.stderr
+
+
+def test_output_alone_needs_no_tank_file(tmp_path):
+    cubic_run(tmp_path)
+    result = run_cli(str(tmp_path), cwd=tmp_path)
+    print(f"tank: output alone gives {result.stdout.strip()}")
+    assert result.returncode == 0, result.stderr
+    assert "iip3_tank_dbm" not in result.stdout

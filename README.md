@@ -30,7 +30,8 @@ All figures come from the schematic netlists with estimated wire loads. No layou
 | Total power, buffer and reference included | at most 22 mW | 16.8 mW | tt | schematic |
 | Co-design prediction against .noise | within 1.0 dB | 0.22 dB | tt | schematic |
 | Model S21 against the transistors | within 0.5 dB | not built | | model |
-| IIP3 (stretch) | at least -10 dBm | -13.1 dBm, missed | tt | schematic |
+| IIP3 through the buffer (stretch) | at least -10 dBm | -13.1 dBm, missed | tt | schematic |
+| IIP3 at the tank, the mixer's input | (for information) | -8.1 dBm | tt | schematic |
 
 ![S-parameters at the four corners](doc/sparam.png)
 
@@ -95,7 +96,7 @@ Every bench feeds the input from 50 ohm, takes iref from a 100 uA source with 1 
 | sparam_schematic | the same on the leaf schematics with every wire estimate | k_min, delta_max |
 | function | supply ramp, then a -30 dBm tone after seven gate time constants | gain_db, power_mw, M1's current at both ends of the window |
 | codesign | the co-design tool, then .noise on the schematic | nf_gap_db and the netlist's gaps to the tool |
-| iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm |
+| iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | headroom | operating point | vds - vdsat of every transistor |
 
 F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py) is tested on an attenuator, a matched resistor, a bare matched source and damaged inputs.
