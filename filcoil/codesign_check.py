@@ -3,7 +3,7 @@
 import re
 import sys
 
-from filcoil import codesign, rfmeasure, schematic
+from filcoil import codesign, report, rfmeasure, schematic
 
 NETLIST_VALUES = {
     "lg_nh": ("filcoil_lna.spice", r"^xlg\s.*\bcoil\s+l=([0-9.]+)n", 1.0),
@@ -36,29 +36,28 @@ def gaps(point, values):
             for name in values}
 
 
-def main(argv=None):
-    """Print the predicted and simulated noise figures and their gap."""
-    try:
-        folder, header, netlist = schematic.signoff_folder()
+def measure():
+    """Return the netlist's gaps and the predicted and simulated noise figures."""
+    folder, header, netlist = schematic.signoff_folder()
 
-        # design point and netlist
-        print("codesign: solving the design point", file=sys.stderr)
-        point = codesign.design_point()
-        figures = gaps(point, netlist_values())
+    # design point and netlist
+    print("codesign: solving the design point", file=sys.stderr)
+    point = codesign.design_point()
+    figures = gaps(point, netlist_values())
 
-        # schematic noise figure
-        print("codesign: running .noise on the schematic", file=sys.stderr)
-        schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist)
-        simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
-    except (CheckError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError) as error:
-        print(f"codesign: error: {error}", file=sys.stderr)
-        return 1
-
+    # schematic noise figure
+    print("codesign: running .noise on the schematic", file=sys.stderr)
+    schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist)
+    simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
     figures.update(nf_predicted_db=point["nf_db"], nf_simulated_db=simulated,
                    nf_gap_db=rfmeasure.abs_gap_db(point["nf_db"], simulated))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return figures
+
+
+def main(argv=None):
+    """Print the predicted and simulated noise figures and their gap."""
+    return report.run("codesign", measure,
+                      (CheckError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ import numpy as np
 import skrf
 from scipy import constants
 
+from filcoil import report, wrdata
+
 Z0 = 50.0
 T0 = 290.0
 CENTER_HZ = 2.44e9
@@ -49,48 +51,7 @@ class MeasureError(Exception):
 def read_wrdata(path, columns):
     """Return the rows of an ngspice wrdata file as a float array."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: file is empty")
-
-    # Check the header
-    header_number, header = lines[0]
-    names = tuple(name.lower() for name in header)
-    if names != tuple(columns):
-        raise MeasureError(
-            f"{path}: line {header_number}: column names {' '.join(header)} "
-            f"do not match the expected {' '.join(columns)}"
-        )
-    if len(lines) == 1:
-        raise MeasureError(f"{path}: no data rows after the header")
-
-    # Parse the rows
-    rows = []
-    for number, fields in lines[1:]:
-        row = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: line {number}: value '{field}' is not finite")
-            row.append(value)
-        if len(row) < len(columns):
-            raise MeasureError(f"{path}: line {number}: truncated row with {len(row)} of {len(columns)} values")
-        if len(row) > len(columns):
-            raise MeasureError(f"{path}: line {number}: {len(row)} values where the header names {len(columns)}")
-        rows.append(row)
-    data = np.array(rows)
+    data = wrdata.read_table(path, columns, MeasureError)
 
     # Check the frequency scale
     frequency = data[:, 0]
@@ -257,24 +218,14 @@ def main(argv=None):
     command = arguments[0]
     directory = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR") or ".")
 
-    try:
+    def compute():
         if command == "sparam":
-            figures = sparam_figures(*read_networks(directory))
-        else:
-            if not directory.is_dir():
-                raise MeasureError(f"{directory}: run folder not found")
-            figures = {"nf_db": noise_figure_db(directory / NOISE_FILE)}
-    except MeasureError as error:
-        print(f"rfmeasure: error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        # Keep the one-line report for faults the checks above did not foresee
-        print(f"rfmeasure: error: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+            return sparam_figures(*read_networks(directory))
+        if not directory.is_dir():
+            raise MeasureError(f"{directory}: run folder not found")
+        return {"nf_db": noise_figure_db(directory / NOISE_FILE)}
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return report.run("rfmeasure", compute, MeasureError)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from filcoil import report, wrdata
+
 Z0 = 50.0
 
 WAVE_FILE = "iip3_wave.txt"
@@ -34,25 +36,11 @@ class TwoToneError(Exception):
 
 
 def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise TwoToneError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise TwoToneError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise TwoToneError(f"{path}: cannot read ({error.strerror})") from None
+    return wrdata.read_text(path, TwoToneError)
 
 
 def parse_number(path, number, field):
-    try:
-        value = float(field)
-    except ValueError:
-        raise TwoToneError(f"{path}: line {number}: '{field}' is not a number") from None
-    if not math.isfinite(value):
-        raise TwoToneError(f"{path}: line {number}: value '{field}' is not finite")
-    return value
+    return wrdata.parse_number(path, number, field, TwoToneError)
 
 
 def read_setup(path):
@@ -89,31 +77,7 @@ def read_setup(path):
 def read_wave(path, columns=WAVE_COLUMNS):
     """Return time, input and output from an ngspice wrdata file on a uniform time grid."""
     path = Path(path)
-    text = read_text(path)
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise TwoToneError(f"{path}: file is empty")
-
-    # Check the header
-    header_number, header = lines[0]
-    if tuple(name.lower() for name in header) != columns:
-        raise TwoToneError(
-            f"{path}: line {header_number}: column names {' '.join(header)} "
-            f"do not match the expected {' '.join(columns)}"
-        )
-    if len(lines) - 1 < MIN_ROWS:
-        raise TwoToneError(f"{path}: {len(lines) - 1} data rows, fewer than {MIN_ROWS}")
-
-    # Parse the rows
-    rows = []
-    for number, fields in lines[1:]:
-        row = [parse_number(path, number, field) for field in fields]
-        if len(row) < len(columns):
-            raise TwoToneError(f"{path}: line {number}: truncated row with {len(row)} of {len(columns)} values")
-        if len(row) > len(columns):
-            raise TwoToneError(f"{path}: line {number}: {len(row)} values where the header names {len(columns)}")
-        rows.append(row)
-    data = np.array(rows)
+    data = wrdata.read_table(path, columns, TwoToneError, MIN_ROWS)
 
     # Check the time grid
     time = data[:, 0]
@@ -286,21 +250,13 @@ def main(argv=None):
         return 2
     directory = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR") or ".")
 
-    try:
+    def compute():
         figures = measure(directory)
         if tank:
             figures.update(measure_tank(directory))
-    except TwoToneError as error:
-        print(f"twotone: error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:  # noqa: BLE001
-        # Keep the one-line report for faults the checks above did not foresee
-        print(f"twotone: error: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+        return figures
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return report.run("twotone", compute, TwoToneError)
 
 
 if __name__ == "__main__":

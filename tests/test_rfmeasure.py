@@ -13,6 +13,8 @@ import skrf
 
 from filcoil import rfmeasure
 from filcoil.rfmeasure import MeasureError
+from clirun import assert_one_error_line, parse_figures, run_module
+from damage import delete_file, edit_line, replace_field
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "rfmeasure"
@@ -41,21 +43,7 @@ def run_deck(deck, folder, replace=None):
 
 
 def run_cli(*arguments, cwd, env=None):
-    environment = dict(os.environ, PYTHONPATH=str(REPO))
-    environment.pop("SIGNOFF_DIR", None)
-    environment.update(env or {})
-    return subprocess.run(
-        [sys.executable, "-m", "filcoil.rfmeasure", *arguments],
-        cwd=cwd, env=environment, capture_output=True, text=True,
-    )
-
-
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_module("filcoil.rfmeasure", *arguments, cwd=cwd, env=env)
 
 
 @pytest.fixture(scope="module")
@@ -358,26 +346,6 @@ def test_abs_gap_db_both_orders():
 
 # Faulty files
 
-def delete_file(path):
-    path.unlink()
-
-
-def edit_line(number, edit):
-    def apply(path):
-        lines = path.read_text().splitlines()
-        lines[number] = edit(lines[number])
-        path.write_text("\n".join(lines) + "\n")
-    return apply
-
-
-def replace_field(index, text):
-    def edit(line):
-        fields = line.split()
-        fields[index] = text
-        return " " + " ".join(fields)
-    return edit
-
-
 def rename_column(old, new):
     return edit_line(0, lambda line: line.replace(old, new))
 
@@ -425,12 +393,7 @@ def test_fault_is_reported(tmp_path, name):
 
     # Exit non-zero with one line from the command
     result = run_cli(command, str(tmp_path), cwd=REPO)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("rfmeasure: error:")
-    assert file_name in lines[0] and words in lines[0]
+    assert_one_error_line(result, "rfmeasure", file_name, words)
 
 
 def test_bad_command_line(tmp_path):

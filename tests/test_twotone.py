@@ -13,6 +13,8 @@ import pytest
 
 from filcoil import twotone
 from filcoil.twotone import TwoToneError
+from clirun import assert_one_error_line, parse_figures, run_module
+from damage import delete_file, edit_line, replace_field
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "twotone"
@@ -107,21 +109,7 @@ def cubic_run(folder, a1=4.0, a3=-100.0, a2=0.0, backoff_db=30.0, gains=None, or
 
 
 def run_cli(*arguments, cwd, env=None):
-    environment = dict(os.environ, PYTHONPATH=str(REPO))
-    environment.pop("SIGNOFF_DIR", None)
-    environment.update(env or {})
-    return subprocess.run(
-        [sys.executable, "-m", "filcoil.twotone", *arguments],
-        cwd=cwd, env=environment, capture_output=True, text=True,
-    )
-
-
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_module("filcoil.twotone", *arguments, cwd=cwd, env=env)
 
 
 # Memoryless cubic
@@ -247,26 +235,6 @@ def test_bad_command_line(tmp_path):
 
 # Faulty runs
 
-def delete_file(path):
-    path.unlink()
-
-
-def edit_line(number, edit):
-    def apply(path):
-        lines = path.read_text().splitlines()
-        lines[number] = edit(lines[number])
-        path.write_text("\n".join(lines) + "\n")
-    return apply
-
-
-def replace_field(index, text):
-    def edit(line):
-        fields = line.split()
-        fields[index] = text
-        return " " + " ".join(fields)
-    return edit
-
-
 def cut_tail(characters):
     def apply(path):
         path.write_text(path.read_text()[:-characters])
@@ -338,12 +306,7 @@ def test_fault_is_reported(tmp_path, name):
 
     # Exit non-zero with one line from the command
     result = run_cli(str(tmp_path), cwd=REPO)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("twotone: error:")
-    assert file_name in lines[0] and words in lines[0]
+    assert_one_error_line(result, "twotone", file_name, words)
 
 
 def check_measure_fails(folder, words):
