@@ -1,14 +1,15 @@
 filcoil-lna power-up and transient gain
 .include ../circuit/filcoil_lna.spice
 
-* M1's gate charges through rbias (10.7 kohm) into Cin and M1 (about 7.3 pF),
-* a time constant near 78 ns. The tone starts 550 ns after the ramp ends,
-* seven time constants, and the window holds 40 periods after 4 ns of
-* ring-up. A -30 dBm available tone is 20 mV of EMF.
+* M1's gate charges through rbias into Cin and M1, a time constant of
+* 64 ns at tt and 81 ns at ss_hot (11.3 kohm, 7.2 pF). The tone starts
+* 600 ns after the ramp ends, 7.4 time constants at the slowest corner,
+* and the window holds 40 periods after 4 ns of ring-up. A -30 dBm
+* available tone is 20 mV of EMF.
 .param t_ramp = 100n
-.param t_tone = 650n
-.param t_start = 654n
-.param t_stop = {654n + 40/2.44e9}
+.param t_tone = 700n
+.param t_start = 704n
+.param t_stop = {704n + 40/2.44e9}
 .param v_emf = 0.02
 .csparam t_start = {t_start}
 .csparam t_stop = {t_stop}

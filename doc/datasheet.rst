@@ -118,15 +118,15 @@ The source and load are 50 ohm, vdd comes through a 1 nH, 0.5 ohm bond wire, and
    * - Transient gain after power-up (dB)
      - at least 10
      - 19.6
-     - 16.7
+     - 16.8
      - 23.1
      - 23.1
    * - Change of M1's current across the gain window (%)
      - at most 1
-     - 0.10
-     - 0.31
-     - 0.30
-     - 0.06
+     - 0.04
+     - 0.16
+     - 0.15
+     - 0.02
    * - Least vds - vdsat of any transistor (V)
      - at least 0.1
      - 0.26
@@ -134,7 +134,7 @@ The source and load are 50 ohm, vdd comes through a 1 nH, 0.5 ohm bond wire, and
      - 0.24
      - 0.31
 
-At tt the total power, buffer and reference included, is 16.8 mW against 22 mW. The co-design tool predicts 3.32 dB for the input stage with its cascode and tank, 0.22 dB under the schematic's 3.54 dB through the buffer. The two-tone IIP3 at tt is -13.1 dBm at rfout, which misses the -10 dBm stretch goal, and -8.1 dBm at the tank, where the mixer sees it. The test buffer sets the figure at rfout.
+At tt the total power, buffer and reference included, is 16.9 mW against 22 mW. The co-design tool predicts 3.32 dB for the input stage with its cascode and tank, 0.22 dB under the schematic's 3.54 dB through the buffer. The two-tone IIP3 at tt is -13.1 dBm at rfout, which misses the -10 dBm stretch goal, and -8.1 dBm at the tank, where the mixer sees it. The test buffer sets the figure at rfout.
 
 Bias
 ----

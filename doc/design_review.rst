@@ -50,8 +50,8 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R8
      - A tone 50 ns after the supply ramp finds M1 about 30 % low in current, so the transient gain reads low.
      - medium
-     - The tone starts 550 ns after the ramp, seven gate time constants, and the bench prints M1's current at both ends of its window.
-     - function (function_typical, function) and the own row bias_settled (at most 1 %, worst 0.31 %).
+     - The tone starts 600 ns after the ramp, 7.4 gate time constants at the slowest corner (81 ns at ss_hot), and the bench prints M1's current at both ends of its window.
+     - function (function_typical, function) and the own row bias_settled (at most 1 %, worst 0.16 %).
    * - R9
      - Agreement figures as signed differences in dB meet a maximum by being negative.
      - medium

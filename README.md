@@ -26,8 +26,8 @@ All figures come from the schematic netlists with estimated wire loads. No layou
 | S21 under mismatch, 30 samples a corner | at least 10 dB | 16.1 dB | ss_hot | schematic |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 4.64 | ff_cold | schematic |
 | Greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.974 | ff_cold | schematic |
-| Transient gain after power-up | at least 10 dB | 16.7 dB (19.6 dB at tt) | ss_hot | schematic |
-| Total power, buffer and reference included | at most 22 mW | 16.8 mW | tt | schematic |
+| Transient gain after power-up | at least 10 dB | 16.8 dB (19.6 dB at tt) | ss_hot | schematic |
+| Total power, buffer and reference included | at most 22 mW | 16.9 mW | tt | schematic |
 | Co-design prediction against .noise | within 1.0 dB | 0.22 dB | tt | schematic |
 | Model S21 against the transistors | within 0.5 dB | not built | | model |
 | IIP3 through the buffer (stretch) | at least -10 dBm | -13.1 dBm, missed | tt | schematic |
@@ -94,7 +94,7 @@ Every bench feeds the input from 50 ohm, takes iref from a 100 uA source with 1 
 | nf | .noise at 2.44 GHz at rfout, with noiseless source and load | nf_db |
 | sparam | two .ac excitations, a log sweep and the band in 0.5 MHz steps | s11_max_db, s21_db, k_min, delta_max |
 | sparam_schematic | the same on the leaf schematics with every wire estimate | k_min, delta_max |
-| function | supply ramp, then a -30 dBm tone after seven gate time constants | gain_db, power_mw, M1's current at both ends of the window |
+| function | supply ramp, then a -30 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
 | codesign | the co-design tool, then .noise on the schematic | nf_gap_db and the netlist's gaps to the tool |
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | headroom | operating point | vds - vdsat of every transistor |
