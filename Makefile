@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test check design iip3 characterise plots clean
+.PHONY: venv test check design iip3 crossings characterise plots clean
 
 venv: $(VENV)/.installed
 
@@ -34,6 +34,15 @@ design: venv
 
 iip3: venv
 	signoff sim signoff/filcoil_lna.toml iip3 --corner tt
+
+CROSSINGS := ff_hot_low ss_hot_passives_low ff_cold_passives_high
+
+crossings: venv
+	@for corner in $(CROSSINGS); do \
+	  for bench in nf sparam function headroom; do \
+	    signoff sim crossings/filcoil_lna_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 characterise: venv
 	python3 -m filcoil.characterise
