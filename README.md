@@ -82,6 +82,7 @@ Other targets:
 |---|---|
 | `make design` | prints the co-design point and the nf, sparam and function figures at tt |
 | `make iip3` | runs the two-tone bench on the schematic at tt |
+| `make crossings` | runs the short benches at three crossings of the ranges, outside CI |
 | `make characterise` | regenerates the device table |
 | `make plots` | redraws doc/sparam.png from the last signoff run |
 
@@ -101,4 +102,4 @@ Every bench feeds the input from 50 ohm, takes iref from a 100 uA source with 1 
 
 F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py) is tested on an attenuator, a matched resistor, a bare matched source and damaged inputs.
 
-The buffer's sink current is not held to 10 % at every corner (4.2 to 5.6 mA), and the other open items are listed in signoff/pending. doc/design_review.rst holds the review of the plan, and doc/design_notes.rst the design failures met on the way.
+The buffer's sink current is not held to 10 % at every corner (4.2 to 5.6 mA), and the other open items are listed in signoff/pending. doc/design_review.rst holds the review of the plan, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
