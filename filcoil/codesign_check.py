@@ -6,11 +6,11 @@ import sys
 from filcoil import codesign, report, rfmeasure, schematic
 
 NETLIST_VALUES = {
-    "lg_nh": ("filcoil_lna.spice", r"^xlg\s.*\bcoil\s+l=([0-9.]+)n", 1.0),
-    "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n", 1.0),
-    "width_um": ("lna_core.spice", r"^xm1\s.*\bw=([0-9.]+)", 1.0),
-    "fingers": ("lna_core.spice", r"^xm1\s.*\bnf=([0-9]+)", 1.0),
-    "ref_fingers": ("lna_bias.spice", r"^xm3\s.*\bnf=([0-9]+)", 1.0),
+    "lg_nh": ("filcoil_lna.spice", r"^xlg\s.*\bcoil\s+l=([0-9.]+)n"),
+    "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n"),
+    "width_um": ("lna_core.spice", r"^xm1\s.*\bw=([0-9.]+)"),
+    "fingers": ("lna_core.spice", r"^xm1\s.*\bnf=([0-9]+)"),
+    "ref_fingers": ("lna_bias.spice", r"^xm3\s.*\bnf=([0-9]+)"),
 }
 
 
@@ -21,12 +21,12 @@ class CheckError(RuntimeError):
 def netlist_values():
     """Return the design values as they stand in the schematics."""
     values = {}
-    for name, (file_name, pattern, scale) in NETLIST_VALUES.items():
+    for name, (file_name, pattern) in NETLIST_VALUES.items():
         path = schematic.ROOT / "circuit" / file_name
         found = re.findall(pattern, path.read_text(), re.M | re.I)
         if len(found) != 1:
             raise CheckError(f"{path}: expected one match for {name}, found {len(found)}")
-        values[name] = float(found[0]) * scale
+        values[name] = float(found[0])
     return values
 
 
@@ -54,7 +54,7 @@ def measure():
     return figures
 
 
-def main(argv=None):
+def main():
     """Print the predicted and simulated noise figures and their gap."""
     return report.run("codesign", measure,
                       (CheckError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError))

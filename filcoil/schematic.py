@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from filcoil import rfmeasure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit" / "filcoil_lna.spice"
 INCLUDE = re.compile(r"^\.include\s+\S*circuit/filcoil_lna\.spice\s*$", re.M | re.I)
@@ -91,19 +93,17 @@ def signoff_folder():
 
 def main(argv=None):
     """Run one bench deck on the schematics and measure it."""
-    from filcoil import rfmeasure
-
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2 or argv[1] not in ("sparam", "nf"):
-        print("usage: python -m filcoil.schematic DECK sparam|nf", file=sys.stderr)
+        print("schematic: usage: python -m filcoil.schematic DECK sparam|nf", file=sys.stderr)
         return 2
     deck, measurement = argv
     try:
         folder, header, netlist = signoff_folder()
-        print(f"running {deck} with every wire estimate in {folder}", file=sys.stderr)
+        print(f"schematic: running {deck} with every wire estimate in {folder}", file=sys.stderr)
         run_deck(ROOT / deck, folder, header, netlist)
     except SchematicRunError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"schematic: error: {error}", file=sys.stderr)
         return 1
     return rfmeasure.main([measurement, str(folder)])
 
