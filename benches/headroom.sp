@@ -22,25 +22,19 @@ set num_threads=1
 op
 
 * saturation margin of each device, vds - vdsat
-let m1 = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2 = @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let m3 = @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m4 = @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let follower = @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vdsat]
-let sink = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_m1_v = m1
-let margin_m2_v = m2
-let margin_m3_v = m3
-let margin_m4_v = m4
-let margin_follower_v = follower
-let margin_sink_v = sink
+let margin_m1_v = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m2_v = @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m3_v = @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m4_v = @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_follower_v = @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_sink_v = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat]
 let margins = vector(6)
-let margins[0] = m1
-let margins[1] = m2
-let margins[2] = m3
-let margins[3] = m4
-let margins[4] = follower
-let margins[5] = sink
+let margins[0] = margin_m1_v
+let margins[1] = margin_m2_v
+let margins[2] = margin_m3_v
+let margins[3] = margin_m4_v
+let margins[4] = margin_follower_v
+let margins[5] = margin_sink_v
 let margin_min_v = vecmin(margins)
 print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_min_v
 

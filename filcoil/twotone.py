@@ -215,27 +215,25 @@ def twotone_figures(time, output, tone1_hz, tone2_hz, tone_dbm, source="two-tone
     return figures
 
 
-def measure(directory):
-    """Return the two-tone figures from the files in a run folder."""
+def node_figures(directory, setup, wave_file, columns):
+    """Return the two-tone figures of one node's wave file."""
+    time, _, signal = read_wave(directory / wave_file, columns)
+    return twotone_figures(
+        time, signal, setup["tone1_hz"], setup["tone2_hz"], setup["tone_dbm"], source=str(directory / wave_file)
+    )
+
+
+def measure(directory, tank=False):
+    """Return the two-tone figures at rfout, and with tank set also at the tank, the mixer's input."""
     directory = Path(directory)
     if not directory.is_dir():
         raise TwoToneError(f"{directory}: run folder not found")
     setup = read_setup(directory / SETUP_FILE)
-    time, _, output = read_wave(directory / WAVE_FILE)
-    return twotone_figures(
-        time, output, setup["tone1_hz"], setup["tone2_hz"], setup["tone_dbm"], source=str(directory / WAVE_FILE)
-    )
-
-
-def measure_tank(directory):
-    """Return IIP3 and IM3 at the tank, the mixer's input, from a run folder."""
-    directory = Path(directory)
-    setup = read_setup(directory / SETUP_FILE)
-    time, _, tank = read_wave(directory / TANK_WAVE_FILE, TANK_COLUMNS)
-    figures = twotone_figures(
-        time, tank, setup["tone1_hz"], setup["tone2_hz"], setup["tone_dbm"], source=str(directory / TANK_WAVE_FILE)
-    )
-    return {"iip3_tank_dbm": figures["iip3_dbm"], "im3_tank_dbc": figures["im3_dbc"]}
+    figures = node_figures(directory, setup, WAVE_FILE, WAVE_COLUMNS)
+    if tank:
+        at_tank = node_figures(directory, setup, TANK_WAVE_FILE, TANK_COLUMNS)
+        figures.update(iip3_tank_dbm=at_tank["iip3_dbm"], im3_tank_dbc=at_tank["im3_dbc"])
+    return figures
 
 
 USAGE = "usage: python -m filcoil.twotone [--tank] [DIR]"
@@ -250,13 +248,7 @@ def main(argv=None):
         return 2
     directory = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR") or ".")
 
-    def compute():
-        figures = measure(directory)
-        if tank:
-            figures.update(measure_tank(directory))
-        return figures
-
-    return report.run("twotone", compute, TwoToneError)
+    return report.run("twotone", lambda: measure(directory, tank), TwoToneError)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 """Tests for rfmeasure"""
 
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np

@@ -1,11 +1,9 @@
 """Tests for twotone"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,8 +72,8 @@ def scale_bins(time, signal, gains):
     return np.append(periodic, periodic[0])
 
 
-def write_wave(path, time, inputs, output):
-    lines = [" " + "".join(f"{name:<18}" for name in twotone.WAVE_COLUMNS)]
+def write_wave(path, time, inputs, output, columns=twotone.WAVE_COLUMNS):
+    lines = [" " + "".join(f"{name:<18}" for name in columns)]
     lines += [f" {t: .10e} {x: .10e} {y: .10e}" for t, x, y in zip(time, inputs, output)]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -375,17 +373,11 @@ def test_ngspice_cubic(tmp_path):
 # Tank figures
 
 
-def write_tank_wave(path, time, inputs, tank):
-    lines = [" " + "".join(f"{name:<18}" for name in twotone.TANK_COLUMNS)]
-    lines += [f" {t: .10e} {x: .10e} {y: .10e}" for t, x, y in zip(time, inputs, tank)]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def test_tank_iip3_is_measured_apart_from_the_output(tmp_path):
     # The output is a milder cubic than the tank, so a swapped file shows
     tone_dbm = cubic_run(tmp_path, a1=4.0, a3=-10.0, backoff_db=40.0)
     time, inputs, _ = twotone.read_wave(tmp_path / twotone.WAVE_FILE)
-    write_tank_wave(tmp_path / twotone.TANK_WAVE_FILE, time, inputs, polynomial(inputs, 8.0, -400.0))
+    write_wave(tmp_path / twotone.TANK_WAVE_FILE, time, inputs, polynomial(inputs, 8.0, -400.0), twotone.TANK_COLUMNS)
     result = run_cli("--tank", str(tmp_path), cwd=tmp_path)
     print(f"tank: {result.stdout.strip()}")
     assert result.returncode == 0, result.stderr
