@@ -28,15 +28,17 @@ let margin_m3_v = @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbia
 let margin_m4_v = @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_follower_v = @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_sink_v = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let margins = vector(6)
+let margin_sink_cascode_v = @m.xlna.xbuffer.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let margins = vector(7)
 let margins[0] = margin_m1_v
 let margins[1] = margin_m2_v
 let margins[2] = margin_m3_v
 let margins[3] = margin_m4_v
 let margins[4] = margin_follower_v
 let margins[5] = margin_sink_v
+let margins[6] = margin_sink_cascode_v
 let margin_min_v = vecmin(margins)
-print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_min_v
+print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_sink_cascode_v margin_min_v
 
 * bias currents
 let id_m1_ma = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3

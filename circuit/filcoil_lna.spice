@@ -24,10 +24,10 @@ rgate lg_end rf {rgate}
 xcore rf gate src tank vcas vss lna_core
 xbias iref gate vcas vsink vdd vss lna_bias
 xtank tank vss lna_tank_cap
-xbuffer tank rfout vsink vdd vss lna_buffer
+xbuffer tank rfout vsink vcas vdd vss lna_buffer
 
 xcore_wires rf gate src tank vcas vss lna_core_wires scale={core_wires}
 xbias_wires iref gate vcas vsink vdd vss lna_bias_wires scale={bias_wires}
 xtank_wires tank vss lna_tank_cap_wires scale={tank_wires}
-xbuffer_wires tank rfout vsink vdd vss lna_buffer_wires scale={buffer_wires}
+xbuffer_wires tank rfout vsink vcas vdd vss lna_buffer_wires scale={buffer_wires}
 .ends filcoil_lna

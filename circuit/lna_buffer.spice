@@ -1,17 +1,17 @@
 * lna_buffer
 
 * Source-follower test buffer into 50 ohm. The follower gate is AC-coupled
-* from the tank and biased from its own divider, so the sink takes its gate
-* from the bias block alone.
-.subckt lna_buffer in out vsink vdd vss
+* from the tank and biased from vdd through its own res_high_po, so the sink
+* takes its gates from the bias block alone.
+.subckt lna_buffer in out vsink vcas vdd vss
 
-* coupling, 1.6 pF
-xcc1 fgate in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcc2 fgate in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* coupling, 1.6 pF, bottom plates (c1) on the follower gate
+xcc1 in fgate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc2 in fgate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* divider, about 1.3 V at 1.8 V
+* Bias the follower gate at vdd, the tank's own DC level, because the
+* sink's cascode needs the follower source near 0.65 V at ss_cold.
 xrtop vdd bmid vss sky130_fd_pr__res_high_po w=0.35 l=13
-xrbot bmid vss vss sky130_fd_pr__res_high_po w=0.35 l=37
 xcmid1 bmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcmid2 bmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrgate bmid fgate vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -19,8 +19,15 @@ xrgate bmid fgate vss sky130_fd_pr__res_high_po w=0.35 l=20
 * follower, 40 x 5 um, narrow to load the tank little
 xmf vdd fgate fsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 
+* Cascode the sink as M2 cascodes M1, from vcas through its own RC, so the
+* sink's drain sits where M3's does and its current tracks M1's.
+xrcas vcas vcas_sink vss sky130_fd_pr__res_high_po w=0.35 l=9.0
+xccas1 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccas2 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=423 nf=90 ad=61.335 as=62.698 pd=26.1 ps=36.08
+
 * sink, 90 x 4.7 um, 45 times M3, degenerated as M1 and M3 are
-xms fsrc vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=423 nf=90 ad=61.335 as=62.698 pd=26.1 ps=36.08
+xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=423 nf=90 ad=61.335 as=62.698 pd=26.1 ps=36.08
 
 xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=1
 

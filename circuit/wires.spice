@@ -23,7 +23,7 @@ cvsink vsink vss {scale*10f}
 ctop top bottom {scale*10f}
 .ends lna_tank_cap_wires
 
-.subckt lna_buffer_wires in out vsink vdd vss scale=1
+.subckt lna_buffer_wires in out vsink vcas vdd vss scale=1
 cin in vss {scale*10f}
 cout out vss {scale*20f}
 cvsink vsink vss {scale*10f}
