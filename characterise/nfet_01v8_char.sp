@@ -16,8 +16,9 @@
 .csparam cap_freq = 1e7
 .csparam noise_freq = 2.44e9
 
-* place 90 fingers of 5 um, junctions from the strip rule
-xdut d g s b sky130_fd_pr__nfet_01v8 l=0.15 w=450 nf=90 ad=65.25 as=66.7 pd=26.1 ps=36.68
+* place 180 fingers of 2.1 um, junctions from the strip rule
+* python -m filcoil.characterise sets this line to each fingering it runs.
+xdut d g s b sky130_fd_pr__nfet_01v8 l=0.15 w=378 nf=180 ad=54.81 as=55.419 pd=52.2 ps=56.98
 
 * hold every terminal with a source
 vg g 0 dc 0.35 ac 0

@@ -11,11 +11,11 @@
 * is a schematic). rgate is the gate path resistance that the device model
 * lacks: poly fingers contacted at both ends and their straps.
 .subckt filcoil_lna rfin rfout tank iref vdd vss
-+ core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 rgate=2
++ core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 rgate=2.87
 
 * coils, values from the co-design point
-xlg rfin lg_end vss coil l=6.246n
-xls src vss vss coil l=0.7047n
+xlg rfin lg_end vss coil l=6.373n
+xls src vss vss coil l=0.3693n
 xlload vdd tank vss coil l=4.0n
 
 * gate path estimate

@@ -12,11 +12,11 @@ xrshift iref ref vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 * vcas filter, carries no DC
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
-* M4: replica of M2, 2 of its fingers
-xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=9.4 nf=2 ad=1.363 as=2.726 pd=0.58 ps=10.56
+* M4: replica of M2, 4 of its fingers
+xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.4 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
 
-* M3: reference, 2 of M1's fingers for a ratio of 45
-xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=9.4 nf=2 ad=1.363 as=2.726 pd=0.58 ps=10.56
+* M3: reference, 4 of M1's fingers for a ratio of 45
+xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.4 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
 
 * M1's source returns through Ls, whose 2.15 ohm drops about 10 mV at
 * 4.5 mA. 45 x 2.15 ohm under M3 matches that drop, so the ratio holds.

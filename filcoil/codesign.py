@@ -11,12 +11,14 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar, root
 
-from filcoil.characterise import REPOSITORY, TABLE_PATH, CharacterisationError, load_table
+from filcoil.characterise import (FINGERINGS, REPOSITORY, CharacterisationError, load_table, table_fingering,
+                                  table_path)
 
 BOLTZMANN = 1.380649e-23
 CELSIUS_ZERO_K = 273.15
 COIL_REFERENCE_C = 27.0
 MIRROR_RATIO = 45
+GATE_LENGTH_UM = 0.15
 
 
 @dataclass(frozen=True)
@@ -28,13 +30,42 @@ class Inputs:
     mirror_reference_a: float = 100e-6
     finger_max_um: float = 5.0
     finger_step_um: float = 0.05
-    ref_fingers_min: int = 2
     coil_fom_h: float = 23.8e-9
     coil_zeta_h: float = 4.6e-9
     coil_tempco_per_c: float = 3.9e-3
     coil_end_f_per_h: float = 40e-15 / 1e-9
-    rgate_ohm: float = 2.0
-    cin_f: float = 6e-12
+
+    # ground bond of the input stage, two 1 nH, 0.5 ohm wires in parallel
+    bond_h: float = 0.5e-9
+    bond_ohm: float = 0.25
+
+    # gate poly and contacts, typical values of the kit's
+    # libs.tech/ngspice/r+c/res_typical__cap_typical.spice:
+    # rp1 = 48.2 ohm/sq, rcp1 = 145.28 ohm a licon on poly, rcl1 = 9.3 ohm a mcon
+    poly_sheet_ohm: float = 48.2
+    licon_poly_ohm: float = 145.28
+    mcon_ohm: float = 9.3
+    gate_contact_ends: int = 1
+
+    # The nfet_01v8 generator at L = 0.15 um leaves the channel with 0.11 um
+    # of bare gate poly, then widens to a 0.33 um pad whose licon starts
+    # 0.08 um in: 0.11/0.15 + 0.08/0.33 squares before each contact.
+    gate_neck_squares: float = 0.11 / 0.15 + 0.08 / 0.33
+
+    # Estimate until the drawn gate route is computed.
+    gate_strap_ohm: float = 0.5
+
+    # None takes the gate resistance of the fingering
+    rgate_ohm: float | None = None
+
+    # Cin as equal cap_mim_m3_1 squares, their count chosen unless given
+    cin_unit_um: float = 27.2
+    cin_units: int | None = None
+    cin_units_max: int = 8
+    cin_f: float | None = None
+    plate_rf_f: float | None = None
+    plate_gate_f: float | None = None
+
     rbias_ohm: float = 10e3
     wire_rf_f: float = 10e-15
     wire_gate_f: float = 20e-15
@@ -58,6 +89,7 @@ class Inputs:
 
 
 DEFAULTS = Inputs()
+START_CIN_UNITS = 4
 
 
 def make_inputs(**overrides):
@@ -84,6 +116,85 @@ def coil_end_capacitance(inductance_h, inputs=DEFAULTS):
     return inputs.coil_end_f_per_h * inductance_h
 
 
+def source_coil(ls_h, inputs=DEFAULTS):
+    """Return the Ls coil's own inductance, the total less the ground bond."""
+    return ls_h - inputs.bond_h
+
+
+def source_return_resistance(ls_h, inputs=DEFAULTS):
+    """Return the series resistance of the Ls coil and the ground bond."""
+    return coil_resistance(source_coil(ls_h, inputs), inputs) + inputs.bond_ohm
+
+
+# Layout parasitics
+
+
+def finger_gate_resistance(finger_um, length_um, sheet_ohm, contact_ohm, ends, neck_squares=0.0):
+    """Return the gate resistance of one finger, contacted at one end or at both.
+
+    The distributed poly gives sheet*W/(3L) from one end and sheet*W/(12L)
+    from both. Each contacted end adds its contact and the poly before it.
+    """
+    end_ohm = contact_ohm + sheet_ohm * neck_squares
+    if ends == 1:
+        return sheet_ohm * finger_um / (3 * length_um) + end_ohm
+    if ends == 2:
+        return sheet_ohm * finger_um / (12 * length_um) + end_ohm / 2
+    raise ValueError(f"a gate finger is contacted at one end or both, not {ends}")
+
+
+def gate_resistance(fingers, finger_um, inputs=DEFAULTS):
+    """Return (poly and contacts, strap) of a gate of fingers in parallel, in ohm."""
+    finger = finger_gate_resistance(finger_um, GATE_LENGTH_UM, inputs.poly_sheet_ohm,
+                                    inputs.licon_poly_ohm + inputs.mcon_ohm, inputs.gate_contact_ends,
+                                    inputs.gate_neck_squares)
+    return finger / fingers, inputs.gate_strap_ohm
+
+
+# cap_mim_m3_1 of the typical corner, from the kit's
+# libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice (camimc, cpmimc)
+# and sky130_fd_pr__model__r+c.model.spice (m3_dw)
+MIM_AREA_F_PER_UM2 = 2.00e-15
+MIM_PERIMETER_F_PER_UM = 0.19e-15
+MIM_BIAS_UM = -0.025
+
+# Plate capacitance to substrate against the drawn w and l, fitted to Magic's
+# extraction (ext2spice, cthresh 0) of single gencell squares of 10 x 10,
+# 10 x 30, 27.2 x 27.2 and 30 x 30 um. The fit is within 0.17 fF.
+BOTTOM_PLATE_F_PER_UM2 = 0.01063e-15
+BOTTOM_PLATE_F_PER_UM = 0.0720e-15
+TOP_PLATE_F_PER_UM2 = 0.000895e-15
+TOP_PLATE_F_PER_UM = 0.0194e-15
+
+
+def mim_capacitance(width_um, length_um):
+    """Return the kit model's capacitance of one cap_mim_m3_1."""
+    width, length = width_um + MIM_BIAS_UM, length_um + MIM_BIAS_UM
+    return MIM_AREA_F_PER_UM2 * width * length + MIM_PERIMETER_F_PER_UM * 2 * (width + length)
+
+
+def mim_plates(width_um, length_um):
+    """Return (bottom, top) plate capacitance to substrate of one cap_mim_m3_1 as drawn."""
+    area, perimeter = width_um * length_um, 2 * (width_um + length_um)
+    return (BOTTOM_PLATE_F_PER_UM2 * area + BOTTOM_PLATE_F_PER_UM * perimeter,
+            TOP_PLATE_F_PER_UM2 * area + TOP_PLATE_F_PER_UM * perimeter)
+
+
+def layout_inputs(inputs, fingers, finger_um, cin_units):
+    """Return inputs with the gate resistance, Cin and plates of one layout filled in."""
+    values = {}
+    if inputs.rgate_ohm is None:
+        values["rgate_ohm"] = sum(gate_resistance(fingers, finger_um, inputs))
+    bottom, top = mim_plates(inputs.cin_unit_um, inputs.cin_unit_um)
+    if inputs.cin_f is None:
+        values["cin_f"] = cin_units * mim_capacitance(inputs.cin_unit_um, inputs.cin_unit_um)
+    if inputs.plate_rf_f is None:
+        values["plate_rf_f"] = cin_units * bottom
+    if inputs.plate_gate_f is None:
+        values["plate_gate_f"] = cin_units * top
+    return replace(inputs, **values)
+
+
 # Device table
 
 
@@ -105,13 +216,20 @@ class DeviceTable:
 
     SCALED = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb")
 
-    def __init__(self, path=TABLE_PATH):
-        self.path = path
+    def __init__(self, path):
+        self.path = Path(path)
+        self.fingers, self.finger_um = table_fingering(path)
+        if self.fingers % MIRROR_RATIO:
+            raise CharacterisationError(f"{path}: {self.fingers} fingers is not a multiple of {MIRROR_RATIO}")
         self.columns = load_table(path)
         self.vgs = self.columns["vgs"]
         self.log_id = CubicSpline(self.vgs, np.log(self.columns["id"]))
         self.splines = {name: CubicSpline(self.vgs, self.columns[name])
                         for name in self.SCALED + ("gamma",)}
+
+    @property
+    def ref_fingers(self):
+        return self.fingers // MIRROR_RATIO
 
     @property
     def vgs_range(self):
@@ -239,7 +357,12 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     """Return the input-stage network, with the source resistor when with_source is set.
 
     With lg_h set to None the Lg coil is left out and rfin is the same node as lg_end.
+    ls_h is the whole source return, the Ls coil and the ground bond.
     """
+    unresolved = [name for name in ("rgate_ohm", "cin_f", "plate_rf_f", "plate_gate_f")
+                  if getattr(inputs, name) is None]
+    if unresolved:
+        raise ValueError(f"input_network needs {', '.join(unresolved)}, see layout_inputs")
     network = Network()
     bench = inputs.bench_k
 
@@ -248,27 +371,37 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         network.add_admittance("rfin", "0", lambda omega: 1 / inputs.source_ohm)
         network.add_noise("source", "0", "rfin", 4 * BOLTZMANN * inputs.reference_k / inputs.source_ohm)
 
-    # add the coils with their loss and end capacitances
-    # With ls_loss_in_gate_loop set, R_Ls moves from the source branch into the
-    # Lg branch, where it no longer carries the drain current. That is the
+    # list the coils and the bond with their losses
+    # With ls_loss_in_gate_loop set, the loss of the source return moves into
+    # the Lg branch, where it no longer carries the drain current. That is the
     # hand equations' own assumption, kept only to compare with them.
-    moved = [("ls", ls_h)] if inputs.ls_loss_in_gate_loop else []
-    coils = [("src", "0", ls_h, [] if moved else [("ls", ls_h)])]
+    coil_h = source_coil(ls_h, inputs)
+    return_losses = [("ls", coil_resistance(coil_h, inputs)), ("bond", inputs.bond_ohm)]
+    moved = return_losses if inputs.ls_loss_in_gate_loop else []
+    kept = [] if moved else return_losses
+    branches = [("src", "ls_return", coil_h, kept[:1], True)]
+    if inputs.bond_h > 0 or inputs.bond_ohm > 0:
+        branches.append(("ls_return", "0", inputs.bond_h, kept[1:], False))
+    else:
+        network.short("0", "ls_return")
     if lg_h is None:
         network.short("rfin", "lg_end")
     else:
-        coils.append(("rfin", "lg_end", lg_h, [("lg", lg_h)] + moved))
-    for first, second, inductance, losses in coils:
-        resistances = [(loss_name, coil_resistance(value, inputs)) for loss_name, value in losses]
-        total = sum(resistance for _, resistance in resistances)
+        branches.append(("rfin", "lg_end", lg_h, [("lg", coil_resistance(lg_h, inputs))] + moved, True))
+
+    # add them, each coil with its end capacitances
+    for first, second, inductance, losses, coil in branches:
+        losses = [(name, resistance) for name, resistance in losses if resistance > 0]
+        total = sum(resistance for _, resistance in losses)
         impedance = lambda omega, r=total, l=inductance: r + 1j * omega * l
         network.add_admittance(first, second, lambda omega, z=impedance: 1 / z(omega))
-        for loss_name, resistance in resistances:
+        for loss_name, resistance in losses:
             network.add_noise(loss_name, first, second,
                               lambda omega, r=resistance, z=impedance: 4 * BOLTZMANN * bench * r / abs(z(omega)) ** 2)
-        end = coil_end_capacitance(inductance, inputs)
-        for node_name in (first, second):
-            network.add_admittance(node_name, "0", lambda omega, c=end: 1j * omega * c)
+        if coil:
+            end = coil_end_capacitance(inductance, inputs)
+            for node_name in (first, second):
+                network.add_admittance(node_name, "0", lambda omega, c=end: 1j * omega * c)
 
     # add the gate path
     if inputs.rgate_ohm > 0:
@@ -284,8 +417,10 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         network.add_admittance("gate", "0", lambda omega: 1 / inputs.rbias_ohm)
         network.add_noise("rbias", "gate", "0", 4 * BOLTZMANN * bench / inputs.rbias_ohm)
 
-    # add the wire capacitances
-    for node_name, capacitance in (("rf", inputs.wire_rf_f), ("gate", inputs.wire_gate_f),
+    # add the wire and plate capacitances
+    # Cin's bottom plate faces the coil, so it loads rf.
+    for node_name, capacitance in (("rf", inputs.wire_rf_f + inputs.plate_rf_f),
+                                   ("gate", inputs.wire_gate_f + inputs.plate_gate_f),
                                    ("src", inputs.wire_src_f), ("mid", inputs.wire_mid_f)):
         network.add_admittance(node_name, "0", lambda omega, c=capacitance: 1j * omega * c)
 
@@ -381,18 +516,21 @@ def closed_form(m1, inputs=DEFAULTS):
     if total >= inputs.coil_fom_h:
         raise MatchError(f"Lg + Ls = {total * 1e9:.2f} nH is beyond the coil family")
 
-    # solve R_Lg + R_Ls + wT*Ls = Rs along Lg + Ls = total
+    # solve R_Lg + R_Ls + wT*Ls = Rs along Lg + Ls = total, the bond within Ls
     def residual(ls_h):
-        return coil_resistance(total - ls_h, inputs) + coil_resistance(ls_h, inputs) + omega_t * ls_h - source
-    if residual(0.0) >= 0:
-        raise MatchError(f"R_Lg alone reaches {source:g} ohm at Lg = {total * 1e9:.2f} nH")
+        return (coil_resistance(total - ls_h, inputs) + source_return_resistance(ls_h, inputs)
+                + omega_t * ls_h - source)
+    if inputs.bond_h >= total:
+        raise MatchError(f"the ground bond alone exceeds Lg + Ls = {total * 1e9:.2f} nH")
+    if residual(inputs.bond_h) >= 0:
+        raise MatchError(f"R_Lg alone reaches {source:g} ohm at Lg = {(total - inputs.bond_h) * 1e9:.2f} nH")
     if residual(total) <= 0:
         raise MatchError(f"Ls up to {total * 1e9:.2f} nH gives less than {source:g} ohm")
-    ls_h = brentq(residual, 0.0, total, xtol=1e-18)
+    ls_h = brentq(residual, inputs.bond_h, total, xtol=1e-18)
     lg_h = total - ls_h
 
     # add the coil and channel terms
-    loss = coil_resistance(lg_h, inputs) + coil_resistance(ls_h, inputs)
+    loss = coil_resistance(lg_h, inputs) + source_return_resistance(ls_h, inputs)
     excess = (loss / source
               + m1.gamma * m1.gm * source * (omega0 / omega_t) ** 2 * (1 + loss / source) ** 2)
     return lg_h, ls_h, 1 + inputs.bench_k / inputs.reference_k * excess
@@ -402,7 +540,7 @@ def resonant_input(m1, m2, ls_h, inputs=DEFAULTS, points=400):
     """Return (lg_h, Re Zin) at the series resonance for a given Ls, or None."""
     omega = inputs.omega0
     rest = input_impedance(input_network(m1, m2, None, ls_h, inputs), inputs.f0_hz)
-    moved = coil_resistance(ls_h, inputs) if inputs.ls_loss_in_gate_loop else 0.0
+    moved = source_return_resistance(ls_h, inputs) if inputs.ls_loss_in_gate_loop else 0.0
 
     def gate_branch_resistance(lg_h):
         return coil_resistance(lg_h, inputs) + moved
@@ -430,13 +568,17 @@ def match_guess(m1, m2, inputs=DEFAULTS, ls_max_h=6e-9, points=150):
     Re(Zin) at resonance first rises with Ls and then falls, as the source node's
     capacitance takes over, so the Ls sweep keeps its first upward crossing of Rs.
     """
-    grid = np.linspace(ls_max_h / points, ls_max_h, points)
+    start = inputs.bond_h + ls_max_h / points
+    grid = np.linspace(start, ls_max_h, points)
     previous = None
     for ls_h in grid:
         resonance = resonant_input(m1, m2, ls_h, inputs)
         if resonance is None:
             previous = None
             continue
+        if ls_h == grid[0] and resonance[1] >= inputs.source_ohm:
+            raise MatchError(f"Re(Zin) at resonance exceeds {inputs.source_ohm:g} ohm with the ground bond "
+                             "and almost no Ls coil")
         if previous is not None and previous[1] < inputs.source_ohm <= resonance[1]:
             def excess(value):
                 found = resonant_input(m1, m2, value, inputs)
@@ -457,7 +599,7 @@ def solve_match(m1, m2, inputs=DEFAULTS, guess=None):
 
     def residual(nanohenry):
         lg_h, ls_h = nanohenry * 1e-9
-        if max(lg_h, ls_h) >= inputs.coil_fom_h:
+        if max(lg_h, source_coil(ls_h, inputs)) >= inputs.coil_fom_h or ls_h <= inputs.bond_h:
             return [1e3, 1e3]
         impedance = input_impedance(input_network(m1, m2, lg_h, ls_h, inputs), inputs.f0_hz)
         return [(impedance.real - inputs.source_ohm) / inputs.source_ohm, impedance.imag / inputs.source_ohm]
@@ -467,7 +609,7 @@ def solve_match(m1, m2, inputs=DEFAULTS, guess=None):
     lg_h, ls_h = solution.x * 1e-9
     if max(abs(value) for value in solution.fun) > 1e-9:
         raise MatchError(f"no match found ({solution.message.strip()})")
-    if not (0 < ls_h and 0 < lg_h < inputs.coil_fom_h):
+    if not (inputs.bond_h < ls_h and 0 < lg_h < inputs.coil_fom_h):
         raise MatchError(f"match needs Lg = {lg_h * 1e9:.3f} nH, Ls = {ls_h * 1e9:.3f} nH")
     return float(lg_h), float(ls_h)
 
@@ -513,19 +655,52 @@ class Candidate:
     lg_h: float
     ls_h: float
     noise_factor: float
+    cin_units: int = 0
 
 
-def evaluate(table, vgs, inputs=DEFAULTS, guess=None):
-    """Return the matched network candidate at one M1 bias, or None if no match exists."""
-    width = inputs.drain_a / table.current_density(vgs)
-    m1 = table.device(vgs, width)
-    m2 = second_device(table, vgs, width)
+def default_tables():
+    """Return the device tables of every characterised fingering."""
+    return [DeviceTable(table_path(fingers, finger_um)) for fingers, finger_um in FINGERINGS]
+
+
+def stage(table, vgs, width_um, inputs, cin_units):
+    """Return (m1, m2, inputs) at one bias and width, the table's fingering filled into the inputs."""
+    m1 = table.device(vgs, width_um)
+    m2 = second_device(table, vgs, width_um)
+    return m1, m2, layout_inputs(inputs, table.fingers, width_um / table.fingers, cin_units)
+
+
+def point_inputs(point, inputs=DEFAULTS):
+    """Return the inputs of a design point, its layout filled in."""
+    return layout_inputs(inputs, point["fingers"], point["wf_um"], point["cin_units"])
+
+
+def evaluate(table, vgs, inputs=DEFAULTS, cin_units=START_CIN_UNITS, guess=None, width_um=None):
+    """Return the matched candidate at one M1 bias, or None if no match exists.
+
+    The width follows from the drain current unless width_um is given.
+    """
+    width = width_um or inputs.drain_a / table.current_density(vgs)
+    m1, m2, staged = stage(table, vgs, width, inputs, cin_units)
     try:
-        lg_h, ls_h = solve_match(m1, m2, inputs, guess)
+        lg_h, ls_h = solve_match(m1, m2, staged, guess)
     except MatchError:
         return None
-    network = input_network(m1, m2, lg_h, ls_h, inputs, with_source=True)
-    return Candidate(vgs, width, lg_h, ls_h, noise_factor(network, inputs.f0_hz))
+    network = input_network(m1, m2, lg_h, ls_h, staged, with_source=True)
+    return Candidate(vgs, width, lg_h, ls_h, noise_factor(network, staged.f0_hz), cin_units)
+
+
+def choose_cin(table, vgs, width_um, inputs=DEFAULTS):
+    """Return the candidate of lowest F over the Cin unit counts, M1 held."""
+    if inputs.cin_units is not None or inputs.cin_f is not None:
+        counts = [inputs.cin_units or START_CIN_UNITS]
+    else:
+        counts = range(1, inputs.cin_units_max + 1)
+    found = [evaluate(table, vgs, inputs, units, width_um=width_um) for units in counts]
+    found = [candidate for candidate in found if candidate is not None]
+    if not found:
+        raise MatchError(f"no Cin gives a match at {width_um:.1f} um of {table.fingers} fingers")
+    return min(found, key=lambda candidate: candidate.noise_factor)
 
 
 def closed_candidate(table, vgs, inputs=DEFAULTS):
@@ -542,7 +717,7 @@ def minimise(table, candidate_at, label, progress=None):
     """Return the candidate of lowest F over the table's vgs grid, refined between neighbours."""
     candidates = [found for found in map(candidate_at, map(float, table.vgs)) if found is not None]
     if not candidates:
-        raise MatchError(f"{label}: no bias in {table.path} gives a match")
+        raise MatchError(f"{label}: no bias in {table.path.name} gives a match")
     if progress:
         progress(f"codesign: {label} matches at {len(candidates)} of {len(table.vgs)} table biases, "
                  f"vgs {candidates[0].vgs:.3f} to {candidates[-1].vgs:.3f} V")
@@ -563,46 +738,67 @@ def minimise(table, candidate_at, label, progress=None):
     return refined
 
 
-def realise(width_um, inputs=DEFAULTS):
-    """Return (ref_fingers, finger_um) for M1 = 45*k fingers near width_um.
-
-    The fewest fingers are used, so the finger width stays close to the 5 um
-    fingers of the table.
-    """
-    k = inputs.ref_fingers_min
-    while True:
-        finger = round(width_um / (MIRROR_RATIO * k) / inputs.finger_step_um) * inputs.finger_step_um
-        if finger <= inputs.finger_max_um + 1e-9:
-            return k, round(finger, 6)
-        k += 1
+def realise(table, width_um, inputs=DEFAULTS):
+    """Return the finger width, in whole steps, that brings the table's fingers nearest width_um."""
+    finger = round(width_um / table.fingers / inputs.finger_step_um) * inputs.finger_step_um
+    return round(min(finger, inputs.finger_max_um), 6)
 
 
-def design_point(table=None, progress=None, **overrides):
+def fingering_design(table, inputs=DEFAULTS, progress=None):
+    """Return (unrounded optimum, realised candidate) of one fingering."""
+    label = f"{table.fingers} fingers"
+
+    # minimise F over the bias, choose Cin there and minimise again
+    start = inputs.cin_units or START_CIN_UNITS
+    optimum = minimise(table, lambda vgs: evaluate(table, vgs, inputs, start), label, progress)
+    units = choose_cin(table, optimum.vgs, optimum.width_um, inputs).cin_units
+    if units != start:
+        optimum = minimise(table, lambda vgs: evaluate(table, vgs, inputs, units), label)
+
+    # round to whole finger-width steps and match again
+    finger_um = realise(table, optimum.width_um, inputs)
+    width = table.fingers * finger_um
+    vgs = table.vgs_for_density(inputs.drain_a / width)
+    return optimum, choose_cin(table, vgs, width, inputs)
+
+
+def design_point(tables=None, progress=None, **overrides):
     """Return the co-design point as a flat dict of numbers."""
     inputs = make_inputs(**overrides)
-    table = table or DeviceTable()
+    tables = tables or default_tables()
 
-    # minimise the network F over the overdrive
-    optimum = minimise(table, lambda vgs: evaluate(table, vgs, inputs), "network", progress)
+    # design each fingering and keep the one of lowest F
+    designs = []
+    for table in tables:
+        try:
+            optimum, realised = fingering_design(table, inputs, progress)
+        except MatchError as error:
+            if progress:
+                progress(f"codesign: {table.fingers} fingers: {error}")
+            continue
+        designs.append((table, optimum, realised))
+        if progress:
+            finger_um = realised.width_um / table.fingers
+            progress(f"codesign: {table.fingers} fingers of {finger_um:.2f} um, "
+                     f"Rgate {sum(gate_resistance(table.fingers, finger_um, inputs)):.2f} ohm, "
+                     f"Cin {realised.cin_units} units, NF {to_db(realised.noise_factor):.3f} dB")
+    if not designs:
+        raise MatchError("no characterised fingering gives a match")
+    table, optimum, realised = min(designs, key=lambda design: design[2].noise_factor)
+    fingers, width, vgs = table.fingers, realised.width_um, realised.vgs
+    finger_um = round(width / fingers, 6)
+    cin_units = realised.cin_units
     if progress:
-        progress(f"codesign: network optimum at vgs {optimum.vgs:.4f} V, width {optimum.width_um:.1f} um, "
-                 f"NF {to_db(optimum.noise_factor):.3f} dB")
+        progress(f"codesign: chose {fingers} fingers of {finger_um:.2f} um with {cin_units} Cin units")
 
-    # round to realisable fingers and match again
-    ref_fingers, finger_um = realise(optimum.width_um, inputs)
-    fingers = MIRROR_RATIO * ref_fingers
-    width = fingers * finger_um
-    vgs = table.vgs_for_density(inputs.drain_a / width)
-    m1 = table.device(vgs, width)
-    m2 = second_device(table, vgs, width)
-    lg_h, ls_h = solve_match(m1, m2, inputs, (optimum.lg_h, optimum.ls_h))
-    powers = noise_contributions(input_network(m1, m2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
+    # rebuild the chosen stage
+    m1, m2, staged = stage(table, vgs, width, inputs, cin_units)
+    lg_h, ls_h = realised.lg_h, realised.ls_h
+    powers = noise_contributions(input_network(m1, m2, lg_h, ls_h, staged, with_source=True), inputs.f0_hz)
     total = sum(powers.values())
-    if progress:
-        progress(f"codesign: realised as {fingers} fingers of {finger_um:.2f} um and matched again")
 
     # check the match on a fine S11 sweep
-    bare = input_network(m1, m2, lg_h, ls_h, inputs)
+    bare = input_network(m1, m2, lg_h, ls_h, staged)
     impedance = input_impedance(bare, inputs.f0_hz)
     s11_frequency, s11_magnitude = s11_minimum(bare, inputs.source_ohm, inputs.f0_hz)
 
@@ -614,14 +810,18 @@ def design_point(table=None, progress=None, **overrides):
     except MatchError:
         closed_at_width = False
     vth = table.threshold()
+    coil_h = source_coil(ls_h, inputs)
+    poly_ohm, strap_ohm = gate_resistance(fingers, finger_um, inputs)
+    bottom, top = mim_plates(inputs.cin_unit_um, inputs.cin_unit_um)
 
     point = {
         "vth_v": vth,
         "vov_v": vgs - vth,
         "vgs_v": vgs,
         "wf_um": finger_um,
+        "table_wf_um": table.finger_um,
         "fingers": fingers,
-        "ref_fingers": ref_fingers,
+        "ref_fingers": table.ref_fingers,
         "width_um": width,
         "width_opt_um": optimum.width_um,
         "nf_opt_db": to_db(optimum.noise_factor),
@@ -629,14 +829,24 @@ def design_point(table=None, progress=None, **overrides):
         "cgs_f": m1.cgs,
         "ft_hz": m1.gm / (2 * math.pi * (m1.cgs + m1.cgd + m1.cgb)),
         "gamma": m1.gamma,
+        "rgate_ohm": staged.rgate_ohm,
+        "rgate_poly_ohm": poly_ohm,
+        "rgate_strap_ohm": strap_ohm,
+        "cin_units": cin_units,
+        "cin_unit_um": inputs.cin_unit_um,
+        "cin_pf": staged.cin_f * 1e12,
+        "plate_rf_ff": staged.plate_rf_f * 1e15,
+        "plate_gate_ff": staged.plate_gate_f * 1e15,
+        "plate_unit_ff": bottom * 1e15,
         "lg_nh": lg_h * 1e9,
         "ls_nh": ls_h * 1e9,
+        "ls_coil_nh": coil_h * 1e9,
         "q_lg": coil_q(lg_h, inputs),
-        "q_ls": coil_q(ls_h, inputs),
+        "q_ls": coil_q(coil_h, inputs),
         "r_lg_ohm": coil_resistance(lg_h, inputs),
-        "r_ls_ohm": coil_resistance(ls_h, inputs),
+        "r_ls_ohm": coil_resistance(coil_h, inputs),
         "c_end_lg_ff": coil_end_capacitance(lg_h, inputs) * 1e15,
-        "c_end_ls_ff": coil_end_capacitance(ls_h, inputs) * 1e15,
+        "c_end_ls_ff": coil_end_capacitance(coil_h, inputs) * 1e15,
         "nf_db": to_db(total / powers["source"]),
         "nf_closed_db": to_db(closed.noise_factor),
         "closed_vgs_v": closed.vgs,
@@ -649,6 +859,8 @@ def design_point(table=None, progress=None, **overrides):
         "zin_re_ohm": impedance.real,
         "zin_im_ohm": impedance.imag,
     }
+    for other, _, candidate in designs:
+        point[f"nf_{other.fingers}_fingers_db"] = to_db(candidate.noise_factor)
     for name, power in powers.items():
         point[f"share_{name}"] = power / total
     return point
@@ -662,6 +874,7 @@ DESCRIPTIONS = {
     "vov_v": "M1 overdrive vgs - vth",
     "vgs_v": "M1 gate-source voltage",
     "wf_um": "finger width",
+    "table_wf_um": "finger width of the device table",
     "fingers": "M1 fingers (M2 the same)",
     "ref_fingers": "M3 fingers k, M1 has 45*k",
     "width_um": "M1 width",
@@ -671,8 +884,18 @@ DESCRIPTIONS = {
     "cgs_f": "M1 cgs",
     "ft_hz": "M1 ft from cgs + cgd + cgb",
     "gamma": "M1 drain noise factor",
+    "rgate_ohm": "gate resistance, the rgate default",
+    "rgate_poly_ohm": "gate poly and contacts",
+    "rgate_strap_ohm": "gate strap (estimate)",
+    "cin_units": "Cin squares",
+    "cin_unit_um": "Cin square side",
+    "cin_pf": "Cin",
+    "plate_rf_ff": "Cin bottom plates on rf",
+    "plate_gate_ff": "Cin top plates on gate",
+    "plate_unit_ff": "bottom plate of one square",
     "lg_nh": "gate coil",
-    "ls_nh": "source coil",
+    "ls_nh": "source return, coil and ground bond",
+    "ls_coil_nh": "source coil",
     "q_lg": "gate coil Q",
     "q_ls": "source coil Q",
     "r_lg_ohm": "gate coil series R",
@@ -683,8 +906,8 @@ DESCRIPTIONS = {
     "nf_closed_db": "NF of the closed form at its own optimum",
     "closed_vgs_v": "closed-form optimum vgs",
     "closed_width_um": "closed-form optimum width",
-    "closed_lg_nh": "closed-form Lg",
-    "closed_ls_nh": "closed-form Ls",
+    "closed_lg_nh": "closed-form Lg, bond included",
+    "closed_ls_nh": "closed-form Ls, bond included",
     "closed_matches_at_width": "closed form has a match at width_um",
     "f_s11min_ghz": "S11 minimum of a fine sweep",
     "s11_min_db": "S11 at that minimum",
@@ -693,7 +916,7 @@ DESCRIPTIONS = {
 }
 
 
-def input_rows(inputs, table_path):
+def input_rows(inputs, tables):
     return [
         ("f0", f"{inputs.f0_hz / 1e9:g} GHz"),
         ("source resistance Rs", f"{inputs.source_ohm:g} ohm"),
@@ -704,13 +927,18 @@ def input_rows(inputs, table_path):
         ("coil family Q_L", f"({inputs.coil_fom_h * 1e9:g} nH - L)/{inputs.coil_zeta_h * 1e9:g} nH at f0, 27 C"),
         ("coil R temperature", f"x (1 + {inputs.coil_tempco_per_c:g}/C * (T - 27 C))"),
         ("coil end capacitance", f"{inputs.coil_end_f_per_h * 1e6:g} fF/nH at each end"),
-        ("gate resistance Rgate", f"{inputs.rgate_ohm:g} ohm"),
-        ("coupling capacitor Cin", f"{inputs.cin_f * 1e12:g} pF"),
+        ("ground bond", f"{inputs.bond_h * 1e9:g} nH, {inputs.bond_ohm:g} ohm in series with the Ls coil"),
+        ("gate poly", f"{inputs.poly_sheet_ohm:g} ohm/sq, contacted at {inputs.gate_contact_ends} end(s), "
+                      f"{inputs.gate_neck_squares:.3f} sq before each contact"),
+        ("gate contacts", f"licon {inputs.licon_poly_ohm:g} ohm and mcon {inputs.mcon_ohm:g} ohm a finger"),
+        ("gate strap", f"{inputs.gate_strap_ohm:g} ohm, estimated"),
+        ("coupling capacitor Cin", f"cap_mim_m3_1 squares of {inputs.cin_unit_um:g} um, "
+                                   f"up to {inputs.cin_units_max} of them"),
         ("bias resistor Rbias", f"{inputs.rbias_ohm / 1e3:g} kohm"),
         ("wire capacitance", f"rf {inputs.wire_rf_f * 1e15:g} fF, gate {inputs.wire_gate_f * 1e15:g} fF, "
                              f"src {inputs.wire_src_f * 1e15:g} fF, mid {inputs.wire_mid_f * 1e15:g} fF"),
         ("load coil Lload", f"{inputs.lload_h * 1e9:g} nH, tuned to f0"),
-        ("device table", str(table_path)),
+        ("device tables", ", ".join(table.path.name for table in tables)),
     ]
 
 
@@ -724,7 +952,13 @@ def notes(point, inputs):
         "Its gmb and csb keep their zero-vsb values, which overstates both a little.",
         "The closed form uses wT = gm/cgs and scales its excess terms by T/T0 "
         f"({inputs.bench_k / inputs.reference_k:.4f}).",
+        f"The netlist's Ls coil is ls_coil_nh, as the package's ground bond brings the other "
+        f"{inputs.bond_h * 1e9:g} nH.",
     ]
+    if abs(point["wf_um"] - point["table_wf_um"]) > 1e-6:
+        lines.append(f"The realised finger width {point['wf_um']:g} um differs from the table's "
+                     f"{point['table_wf_um']:g} um and may lie in another model bin, so run "
+                     f"python -m filcoil.characterise --fingers {point['fingers']} --finger-um {point['wf_um']:g}.")
     if not point["closed_matches_at_width"]:
         lines.append(f"The closed form has no match at {point['width_um']:g} um, as Lg + Ls = 1/(w0^2*cgs) "
                      "would need R_Lg above Rs, so nf_closed_db is its own optimum.")
@@ -739,12 +973,18 @@ def format_value(value):
     return f"{value:.6g}"
 
 
-def print_report(point, inputs, table_path):
+def print_report(point, inputs, tables):
     print("LNA input stage co-design")
     print()
     print("Inputs")
-    for name, value in input_rows(inputs, table_path):
+    for name, value in input_rows(inputs, tables):
         print(f"  {name:<24} {value}")
+    print()
+    print("Fingerings")
+    for table in tables:
+        key = f"nf_{table.fingers}_fingers_db"
+        shown = f"{point[key]:.3f} dB" if key in point else "no match"
+        print(f"  {table.fingers:>3} x {table.finger_um:<5g} um{'':<11} {shown:>14}")
     print()
     print("Design point")
     for key, description in DESCRIPTIONS.items():
@@ -762,23 +1002,23 @@ def print_report(point, inputs, table_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Co-design the LNA input stage with its coil family.")
     parser.add_argument("--json", action="store_true", help="print the design point as one JSON object")
-    parser.add_argument("--table", type=Path, default=TABLE_PATH, help="device table")
+    parser.add_argument("--table", type=Path, action="append",
+                        help="device table to weigh, repeatable (default: every characterised fingering)")
     arguments = parser.parse_args(argv)
 
     def progress(message):
         print(message, file=sys.stderr)
 
     try:
-        table = DeviceTable(arguments.table)
-        point = design_point(table, progress)
+        tables = [DeviceTable(path) for path in arguments.table] if arguments.table else default_tables()
+        point = design_point(tables, progress)
     except (CharacterisationError, MatchError) as error:
         print(f"codesign: error: {error}", file=sys.stderr)
         return 1
     if arguments.json:
         print(json.dumps(point))
     else:
-        shown = arguments.table.resolve()
-        print_report(point, DEFAULTS, shown.relative_to(REPOSITORY) if shown.is_relative_to(REPOSITORY) else shown)
+        print_report(point, DEFAULTS, tables)
     return 0
 
 

@@ -5,9 +5,11 @@ import sys
 
 from filcoil import codesign, report, rfmeasure, schematic
 
+# row key: (file, pattern, key of the design point when it differs)
+# The netlist's xls is the Ls coil alone, as the ground bond brings the rest.
 NETLIST_VALUES = {
     "lg_nh": ("filcoil_lna.spice", r"^xlg\s.*\bcoil\s+l=([0-9.]+)n"),
-    "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n"),
+    "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n", "ls_coil_nh"),
     "width_um": ("lna_core.spice", r"^xm1\s.*\bw=([0-9.]+)"),
     "fingers": ("lna_core.spice", r"^xm1\s.*\bnf=([0-9]+)"),
     "ref_fingers": ("lna_bias.spice", r"^xm3\s.*\bnf=([0-9]+)"),
@@ -21,7 +23,7 @@ class CheckError(RuntimeError):
 def netlist_values():
     """Return the design values as they stand in the schematics."""
     values = {}
-    for name, (file_name, pattern) in NETLIST_VALUES.items():
+    for name, (file_name, pattern, *_) in NETLIST_VALUES.items():
         path = schematic.ROOT / "circuit" / file_name
         found = re.findall(pattern, path.read_text(), re.M | re.I)
         if len(found) != 1:
@@ -32,8 +34,12 @@ def netlist_values():
 
 def gaps(point, values):
     """Return the netlist's departure from the design point, in percent."""
-    return {f"{name}_gap_pct": 100 * abs(values[name] - point[name]) / abs(point[name])
-            for name in values}
+    figures = {}
+    for name, value in values.items():
+        _, _, *point_key = NETLIST_VALUES[name]
+        target = point[point_key[0] if point_key else name]
+        figures[f"{name}_gap_pct"] = 100 * abs(value - target) / abs(target)
+    return figures
 
 
 def measure():
