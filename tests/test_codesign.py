@@ -12,49 +12,65 @@ import pytest
 from filcoil import characterise
 from filcoil.codesign import (
     DEFAULTS,
-    DeviceTable,
+    START_CIN_UNITS,
+    Network,
     closed_form,
     coil_q,
     coil_resistance,
+    default_tables,
     design_point,
+    finger_gate_resistance,
+    gate_resistance,
     input_impedance,
     input_network,
+    layout_inputs,
     make_inputs,
+    mim_plates,
     noise_factor,
+    point_inputs,
     resonance_frequency,
     s11_minimum,
     second_device,
     solve_match,
+    source_return_resistance,
     to_db,
 )
 
 REPOSITORY = characterise.REPOSITORY
 POINT_FOLDER = REPOSITORY / "build" / "codesign_work" / "test_point"
+CASES = REPOSITORY / "tests" / "cases" / "codesign"
 
 
 @pytest.fixture(scope="module")
-def table():
-    return DeviceTable()
+def tables():
+    return default_tables()
 
 
 @pytest.fixture(scope="module")
-def point(table):
+def point(tables):
     print("\ncodesign: finding the design point")
-    return design_point(table, progress=print)
+    return design_point(tables, progress=print)
+
+
+@pytest.fixture(scope="module")
+def table(tables, point):
+    """Return the device table of the chosen fingering."""
+    return next(table for table in tables if table.fingers == point["fingers"])
 
 
 @pytest.fixture(scope="module")
 def stage(table, point):
-    """Return (m1, m2, lg_h, ls_h) of the design point."""
+    """Return (m1, m2, lg_h, ls_h, inputs) of the design point."""
     width = point["width_um"]
     m1 = table.device(point["vgs_v"], width)
     m2 = second_device(table, point["vgs_v"], width)
-    return m1, m2, point["lg_nh"] * 1e-9, point["ls_nh"] * 1e-9
+    return m1, m2, point["lg_nh"] * 1e-9, point["ls_nh"] * 1e-9, point_inputs(point)
 
 
 def ideal_comparison(table, vgs, inputs, m1_removed, m2_removed):
     """Return (network F, closed-form F) at one bias with the named parts removed."""
     width = inputs.drain_a / table.current_density(vgs)
+    inputs = layout_inputs(inputs, table.fingers, width / table.fingers, START_CIN_UNITS)
     m1 = replace(table.device(vgs, width), **m1_removed)
     m2 = replace(second_device(table, vgs, width), **m2_removed)
     lg_closed, ls_closed, factor_closed = closed_form(m1, inputs)
@@ -63,8 +79,8 @@ def ideal_comparison(table, vgs, inputs, m1_removed, m2_removed):
     return noise_factor(network, inputs.f0_hz), factor_closed
 
 
-LISTED_INPUTS = dict(wire_rf_f=0.0, wire_gate_f=0.0, wire_src_f=0.0, wire_mid_f=0.0,
-                     coil_end_f_per_h=0.0, rbias_ohm=math.inf, cin_f=math.inf, tank_load=False)
+LISTED_INPUTS = dict(wire_rf_f=0.0, wire_gate_f=0.0, wire_src_f=0.0, wire_mid_f=0.0, plate_rf_f=0.0,
+                     plate_gate_f=0.0, coil_end_f_per_h=0.0, rbias_ohm=math.inf, cin_f=math.inf, tank_load=False)
 LISTED_M1 = dict(cgd=0.0, gds=0.0, gmb=0.0, cgb=0.0)
 LISTED_M2 = dict(gamma=0.0)
 
@@ -101,52 +117,173 @@ def test_junction_rule_by_hand():
     assert characterise.junctions(3, 2.0) == pytest.approx((1.16, 1.16, 3.16, 3.16), rel=1e-12)
 
 
+def test_source_return_by_hand():
+    # 0.5 nH coil: 2*pi*2.44e9*0.5e-9 = 7.665486 ohm of reactance over
+    # Q = (23.8 - 0.5)/4.6 = 5.065217 gives 1.513358 ohm, and the bond adds 0.25 ohm
+    resistance = source_return_resistance(1.0e-9)
+    print(f"bond: 1 nH of source return has {resistance:.6f} ohm, hand value 1.763358 ohm")
+    assert resistance == pytest.approx(1.763358, rel=1e-6)
+
+
+# Layout parasitics
+
+
+def test_gate_finger_resistance_by_hand():
+    # 4.7 um finger, L = 0.15 um, 48.2 ohm/sq, 145.28 ohm contact
+    # one end:   48.2*4.7/(3*0.15) = 503.422222, plus 145.28 = 648.702222 ohm
+    # both ends: 48.2*4.7/(12*0.15) = 125.855556, plus 145.28/2 = 198.495556 ohm
+    one_end = finger_gate_resistance(4.7, 0.15, 48.2, 145.28, ends=1)
+    both_ends = finger_gate_resistance(4.7, 0.15, 48.2, 145.28, ends=2)
+    print(f"gate: 4.7 um finger {one_end:.6f} ohm from one end, {both_ends:.6f} ohm from both")
+    assert one_end == pytest.approx(648.702222, rel=1e-8)
+    assert both_ends == pytest.approx(198.495556, rel=1e-8)
+
+
+def test_gate_resistance_of_90_fingers_by_hand():
+    # 90 fingers in parallel: 648.702222/90 = 7.207803 ohm from one end,
+    # 198.495556/90 = 2.205506 ohm from both, 503.422222/90 = 5.593580 ohm of it poly
+    bare = dict(licon_poly_ohm=145.28, mcon_ohm=0.0, gate_neck_squares=0.0, gate_strap_ohm=0.0)
+    one_end, _ = gate_resistance(90, 4.7, make_inputs(**bare))
+    both_ends, _ = gate_resistance(90, 4.7, make_inputs(gate_contact_ends=2, **bare))
+    poly, _ = gate_resistance(90, 4.7, make_inputs(**dict(bare, licon_poly_ohm=0.0)))
+    print(f"gate: 90 x 4.7 um gives {one_end:.6f} ohm from one end, {both_ends:.6f} ohm from both, "
+          f"{poly:.6f} ohm of poly")
+    assert one_end == pytest.approx(7.207803, rel=1e-6)
+    assert both_ends == pytest.approx(2.205506, rel=1e-6)
+    assert poly == pytest.approx(5.593580, rel=1e-6)
+
+
+def test_gate_resistance_as_drawn_by_hand():
+    # the kit's values for 90 x 4.7 um, contacted at one end:
+    # neck 0.11/0.15 + 0.08/0.33 = 0.975758 sq, 48.2*0.975758 = 47.031515 ohm
+    # 503.422222 + 145.28 + 9.3 + 47.031515 = 705.033737 ohm a finger, /90 = 7.833708 ohm
+    poly, strap = gate_resistance(90, 4.7)
+    print(f"gate: 90 x 4.7 um as drawn {poly:.6f} ohm, strap estimate {strap:g} ohm")
+    assert poly == pytest.approx(7.833708, rel=1e-6)
+    assert strap == DEFAULTS.gate_strap_ohm
+
+
+def test_plate_fit_against_magic():
+    lines = [line for line in (CASES / "mim_plates.csv").read_text().splitlines() if not line.startswith("#")]
+    assert lines[0] == "w_um,l_um,bottom_ff,top_ff"
+    for line in lines[1:]:
+        width, length, bottom, top = map(float, line.split(","))
+        fitted = [value * 1e15 for value in mim_plates(width, length)]
+        print(f"plates: {width:g} x {length:g} um bottom {fitted[0]:.3f} fF against Magic's {bottom:.3f} fF, "
+              f"top {fitted[1]:.3f} fF against {top:.3f} fF")
+        assert fitted[0] == pytest.approx(bottom, abs=0.2)
+        assert fitted[1] == pytest.approx(top, abs=0.2)
+
+
+def test_bottom_plate_of_cin_square_by_hand():
+    # 27.2 um square: area 739.84 um^2, perimeter 108.8 um
+    # 0.01063*739.84 + 0.07196*108.8 = 7.864499 + 7.829248 = 15.693747 fF
+    bottom, _ = mim_plates(27.2, 27.2)
+    print(f"plates: 27.2 um square has {bottom * 1e15:.6f} fF of bottom plate")
+    assert bottom * 1e15 == pytest.approx(15.693747, rel=1e-6)
+
+
+def test_plate_moves_resonance_by_hand():
+    # 50 ohm, 10 nH and 1 pF in series resonate at 1/(2*pi*sqrt(10n*1p)) = 1.591549 GHz.
+    # 0.21 pF of plate beside the 1 pF makes 1.21 pF, sqrt(1.21) = 1.1, so 1.446863 GHz.
+    def series_circuit(plate_f):
+        network = Network()
+        network.add_admittance("rfin", "a", lambda omega: 1 / 50.0)
+        network.add_admittance("a", "rf", lambda omega: 1 / (1j * omega * 10e-9))
+        network.add_admittance("rf", "0", lambda omega: 1j * omega * 1e-12)
+        network.add_admittance("rf", "0", lambda omega: 1j * omega * plate_f)
+        return network
+
+    bare = resonance_frequency(series_circuit(0.0), 1.5e9)
+    loaded = resonance_frequency(series_circuit(0.21e-12), 1.5e9)
+    print(f"plates: resonance {bare / 1e9:.6f} GHz bare, {loaded / 1e9:.6f} GHz with 0.21 pF of plate")
+    assert bare == pytest.approx(1.591549e9, abs=2e3)
+    assert loaded == pytest.approx(1.446863e9, abs=2e3)
+    assert input_impedance(series_circuit(0.21e-12), loaded).real == pytest.approx(50.0, rel=1e-9)
+
+
+def test_cin_plate_loads_rf(stage):
+    # 100 fF more plate adds j*2*pi*2.44e9*100e-15 = 1.533097e-3 S to rf's own admittance
+    m1, m2, lg_h, ls_h, inputs = stage
+    before = input_network(m1, m2, lg_h, ls_h, inputs)
+    after = input_network(m1, m2, lg_h, ls_h, replace(inputs, plate_rf_f=inputs.plate_rf_f + 100e-15))
+    diagonals = []
+    for network in (before, after):
+        matrix = network.matrix(2.44e9)
+        index = network.node("rf")
+        diagonals.append(matrix[index, index])
+    step = diagonals[1] - diagonals[0]
+    print(f"plates: 100 fF more on rf adds {step.imag * 1e3:.6f}j mS at rf")
+    assert step == pytest.approx(1.533097e-3j, rel=1e-6)
+
+
 # Design point
 
 
 def test_design_point_input_impedance(stage):
-    m1, m2, lg_h, ls_h = stage
-    impedance = input_impedance(input_network(m1, m2, lg_h, ls_h), DEFAULTS.f0_hz)
+    m1, m2, lg_h, ls_h, inputs = stage
+    impedance = input_impedance(input_network(m1, m2, lg_h, ls_h, inputs), DEFAULTS.f0_hz)
     print(f"match: Zin at 2.44 GHz is {impedance.real:.4f} {impedance.imag:+.4f}j ohm")
     assert abs(impedance.real - 50.0) < 0.5
     assert abs(impedance.imag) < 0.5
 
 
 def test_design_point_is_realisable(point):
-    print(f"layout: {point['fingers']} fingers of {point['wf_um']} um, k = {point['ref_fingers']}")
+    print(f"layout: {point['fingers']} fingers of {point['wf_um']} um, k = {point['ref_fingers']}, "
+          f"{point['cin_units']} Cin squares")
     assert point["fingers"] == 45 * point["ref_fingers"]
     assert point["ref_fingers"] >= 2
     assert point["wf_um"] <= 5.0
     assert round(point["wf_um"] / 0.05) * 0.05 == pytest.approx(point["wf_um"], abs=1e-9)
     assert point["width_um"] == pytest.approx(point["fingers"] * point["wf_um"], rel=1e-12)
+    assert 1 <= point["cin_units"] <= DEFAULTS.cin_units_max
+
+
+def test_design_point_uses_its_own_table(point):
+    print(f"layout: finger width {point['wf_um']} um, table at {point['table_wf_um']} um")
+    assert point["wf_um"] == pytest.approx(point["table_wf_um"], abs=1e-9)
+
+
+def test_design_point_counts_the_bond(point):
+    print(f"bond: Ls {point['ls_nh']:.4f} nH in all, coil {point['ls_coil_nh']:.4f} nH")
+    assert point["ls_nh"] - point["ls_coil_nh"] == pytest.approx(0.5, abs=1e-12)
+    assert point["ls_coil_nh"] > 0
+
+
+def test_design_point_weighs_every_fingering(point):
+    weighed = {fingers: point.get(f"nf_{fingers}_fingers_db") for fingers, _ in characterise.FINGERINGS}
+    print("fingerings: " + ", ".join(f"{fingers} at {value:.3f} dB" for fingers, value in weighed.items()
+                                      if value is not None))
+    assert all(value is not None for value in weighed.values()), weighed
+    assert point["nf_db"] == pytest.approx(min(weighed.values()), abs=1e-12)
 
 
 def test_resonance_at_f0(stage):
-    m1, m2, lg_h, ls_h = stage
-    frequency = resonance_frequency(input_network(m1, m2, lg_h, ls_h), DEFAULTS.f0_hz)
+    m1, m2, lg_h, ls_h, inputs = stage
+    frequency = resonance_frequency(input_network(m1, m2, lg_h, ls_h, inputs), DEFAULTS.f0_hz)
     print(f"match: Im(Zin) crosses zero at {frequency / 1e9:.6f} GHz")
     assert frequency == pytest.approx(2.44e9, abs=1e6)
 
 
 def test_s11_minimum_near_f0_with_cgd(stage):
-    m1, m2, lg_h, ls_h = stage
+    m1, m2, lg_h, ls_h, inputs = stage
     assert m1.cgd > 0
-    frequency, magnitude = s11_minimum(input_network(m1, m2, lg_h, ls_h), 50.0, DEFAULTS.f0_hz)
+    frequency, magnitude = s11_minimum(input_network(m1, m2, lg_h, ls_h, inputs), 50.0, DEFAULTS.f0_hz)
     print(f"match: S11 minimum {20 * math.log10(magnitude):.1f} dB at {frequency / 1e9:.6f} GHz")
     assert abs(frequency - 2.44e9) <= 0.05e9
 
 
 def test_removing_cgd_raises_resonance(stage):
-    m1, m2, lg_h, ls_h = stage
-    with_cgd = resonance_frequency(input_network(m1, m2, lg_h, ls_h), DEFAULTS.f0_hz)
-    without_cgd = resonance_frequency(input_network(replace(m1, cgd=0.0), m2, lg_h, ls_h), DEFAULTS.f0_hz)
+    m1, m2, lg_h, ls_h, inputs = stage
+    with_cgd = resonance_frequency(input_network(m1, m2, lg_h, ls_h, inputs), DEFAULTS.f0_hz)
+    without_cgd = resonance_frequency(input_network(replace(m1, cgd=0.0), m2, lg_h, ls_h, inputs), DEFAULTS.f0_hz)
     print(f"match: resonance {with_cgd / 1e9:.4f} GHz with Cgd, {without_cgd / 1e9:.4f} GHz without")
     assert without_cgd > with_cgd
 
 
 def test_noiseless_stage_has_unit_noise_factor(stage):
-    m1, m2, lg_h, ls_h = stage
-    inputs = make_inputs(coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf)
+    m1, m2, lg_h, ls_h, inputs = stage
+    inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0)
     quiet1, quiet2 = replace(m1, gamma=0.0), replace(m2, gamma=0.0)
     factor = noise_factor(input_network(quiet1, quiet2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
     print(f"noise: F of a stage whose only noise is Rs is {factor:.9f}")
@@ -156,10 +293,11 @@ def test_noiseless_stage_has_unit_noise_factor(stage):
 # Closed form
 
 
-@pytest.mark.xfail(strict=False, reason="with only the listed parts removed the network is 0.33 dB above the "
-                                        "closed form at its optimum, as Rgate stays in the gate loop (0.15 dB), "
-                                        "R_Ls carries the drain current and adds -j*wT/w0*R_Ls to Zin (0.16 dB) "
-                                        "and csb stays at the source (0.02 dB)")
+@pytest.mark.xfail(strict=False, reason="with only the listed parts removed the network finds no match at the "
+                                        "closed form's optimum, as the source return's loss carries the drain "
+                                        "current and lifts Re(Zin) above 50 ohm with the ground bond's 0.5 nH "
+                                        "alone, while the closed form asks for 0.53 nH; before the bond the "
+                                        "network lay 0.33 dB above the closed form")
 def test_closed_form_against_network_with_listed_parts_removed(table, point):
     network, closed = ideal_comparison(table, point["closed_vgs_v"], make_inputs(**LISTED_INPUTS),
                                        LISTED_M1, LISTED_M2)
@@ -191,9 +329,9 @@ def test_codesign_json_output():
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr.strip().splitlines()[-1:]
     point = json.loads(result.stdout)
-    for key in ("vov_v", "vgs_v", "wf_um", "fingers", "ref_fingers", "width_um", "lg_nh", "ls_nh", "q_lg",
-                "q_ls", "r_lg_ohm", "r_ls_ohm", "c_end_lg_ff", "c_end_ls_ff", "nf_db", "nf_closed_db",
-                "f_s11min_ghz", "zin_re_ohm", "zin_im_ohm"):
+    for key in ("vov_v", "vgs_v", "wf_um", "fingers", "ref_fingers", "width_um", "lg_nh", "ls_nh", "ls_coil_nh",
+                "q_lg", "q_ls", "r_lg_ohm", "r_ls_ohm", "c_end_lg_ff", "c_end_ls_ff", "rgate_ohm", "cin_units",
+                "cin_pf", "plate_rf_ff", "nf_db", "nf_closed_db", "f_s11min_ghz", "zin_re_ohm", "zin_im_ohm"):
         assert key in point, f"codesign --json: {key} missing"
         assert math.isfinite(point[key]), f"codesign --json: {key} is not finite"
 
@@ -201,28 +339,33 @@ def test_codesign_json_output():
 # Device table
 
 
-def test_table_is_generated_and_monotonic(table):
-    first_line = characterise.TABLE_PATH.read_text().splitlines()[0]
-    print(f"table: {first_line}")
-    assert first_line.startswith("# Generated by python -m filcoil.characterise")
+def test_tables_are_generated_and_monotonic(tables):
+    assert [(table.fingers, table.finger_um) for table in tables] == list(characterise.FINGERINGS)
+    for table in tables:
+        first_line = table.path.read_text().splitlines()[0]
+        print(f"table: {first_line}")
+        assert first_line.startswith("# Generated by python -m filcoil.characterise")
 
-    columns = table.columns
-    steps = np.diff(columns["vgs"])
-    assert columns["vgs"][0] <= 0.35 + 1e-9 and columns["vgs"][-1] >= 0.9 - 1e-9
-    assert np.all(steps > 0) and np.max(steps) <= 0.010 + 1e-9
-    assert np.all(np.diff(columns["id"]) > 0), "id does not rise with vgs"
-    assert np.all(np.diff(columns["gm"]) > 0), "gm does not rise with vgs"
+        columns = table.columns
+        steps = np.diff(columns["vgs"])
+        assert columns["vgs"][0] <= 0.35 + 1e-9 and columns["vgs"][-1] >= 0.9 - 1e-9
+        assert np.all(steps > 0) and np.max(steps) <= 0.010 + 1e-9
+        assert np.all(np.diff(columns["id"]) > 0), f"{table.path.name}: id does not rise with vgs"
+        assert np.all(np.diff(columns["gm"]) > 0), f"{table.path.name}: gm does not rise with vgs"
 
-    efficiency = columns["gm"] / columns["id"]
-    print(f"table: gm/id from {efficiency[0]:.1f} to {efficiency[-1]:.1f} /V")
-    assert efficiency[0] > 20 and efficiency[-1] < 10
+        efficiency = columns["gm"] / columns["id"]
+        print(f"table: {table.fingers} x {table.finger_um:g} um, gm/id from {efficiency[0]:.1f} "
+              f"to {efficiency[-1]:.1f} /V")
+        assert efficiency[0] > 20 and efficiency[-1] < 10
 
 
 def test_deck_point_matches_table(table, point):
     """Run the deck at the table row nearest the design bias and compare."""
     vgs = float(table.vgs[np.argmin(np.abs(table.vgs - point["vgs_v"]))])
-    print(f"table: running the deck at vgs = {vgs:.3f} V in {POINT_FOLDER.relative_to(REPOSITORY)}")
-    points, _, width = characterise.run_deck(POINT_FOLDER, vgs_start=vgs, vgs_stop=vgs)
+    print(f"table: running the deck at {table.fingers} x {table.finger_um:g} um, vgs = {vgs:.3f} V "
+          f"in {POINT_FOLDER.relative_to(REPOSITORY)}")
+    points, _, width = characterise.run_deck(POINT_FOLDER, vgs_start=vgs, vgs_stop=vgs,
+                                             fingering=(table.fingers, table.finger_um))
     assert len(points) == 1
     rerun = characterise.table_rows(points, width)[0]
     row = int(np.argmin(np.abs(table.vgs - vgs)))
