@@ -11,8 +11,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar, root
 
-from filcoil.characterise import (FINGERINGS, REPOSITORY, CharacterisationError, load_table, table_fingering,
-                                  table_path)
+from filcoil.characterise import FINGERINGS, CharacterisationError, load_table, table_fingering, table_path
 
 BOLTZMANN = 1.380649e-23
 CELSIUS_ZERO_K = 273.15
@@ -158,13 +157,14 @@ MIM_AREA_F_PER_UM2 = 2.00e-15
 MIM_PERIMETER_F_PER_UM = 0.19e-15
 MIM_BIAS_UM = -0.025
 
-# Plate capacitance to substrate against the drawn w and l, fitted to Magic's
-# extraction (ext2spice, cthresh 0) of single gencell squares of 10 x 10,
-# 10 x 30, 27.2 x 27.2 and 30 x 30 um. The fit is within 0.17 fF.
+# Plate capacitance to substrate against the drawn w and l, a least-squares
+# fit to Magic's extraction (ext2spice, cthresh 0) of single squares of 10 x 10,
+# 10 x 30, 27.2 x 27.2 and 30 x 30 um from the kit's generator, drawn by
+# tests/cases/codesign/mim_plates.tcl. Every square fits within 0.17 fF.
 BOTTOM_PLATE_F_PER_UM2 = 0.01063e-15
-BOTTOM_PLATE_F_PER_UM = 0.0720e-15
+BOTTOM_PLATE_F_PER_UM = 0.07196e-15
 TOP_PLATE_F_PER_UM2 = 0.000895e-15
-TOP_PLATE_F_PER_UM = 0.0194e-15
+TOP_PLATE_F_PER_UM = 0.01945e-15
 
 
 def mim_capacitance(width_um, length_um):
@@ -984,7 +984,8 @@ def print_report(point, inputs, tables):
     for table in tables:
         key = f"nf_{table.fingers}_fingers_db"
         shown = f"{point[key]:.3f} dB" if key in point else "no match"
-        print(f"  {table.fingers:>3} x {table.finger_um:<5g} um{'':<11} {shown:>14}")
+        label = f"{table.fingers} x {table.finger_um:g} um"
+        print(f"  {label:<24} {shown:>14}")
     print()
     print("Design point")
     for key, description in DESCRIPTIONS.items():
