@@ -1,0 +1,228 @@
+"""Series resistance of the drawn routes"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+ROUTES_PATH = REPOSITORY / "build" / "layout" / "routes.txt"
+CORE_PATH = REPOSITORY / "circuit" / "lna_core.spice"
+OUTPUT_PATH = REPOSITORY / "circuit" / "lna_routes.spice"
+COMMAND = "python3 -m filcoil.routes"
+KIT_VALUES = Path("libs.tech/combined/rescap/res_typical__cap_typical.spice")
+
+# Drawn layer to the kit's resistor model and its sheet parameter
+LAYERS = {
+    "poly": ("sky130_fd_pr__res_generic_po", "rp1"),
+    "li": ("sky130_fd_pr__res_generic_l1", "rl1"),
+    "metal1": ("sky130_fd_pr__res_generic_m1", "rm1"),
+    "metal2": ("sky130_fd_pr__res_generic_m2", "rm2"),
+    "metal3": ("sky130_fd_pr__res_generic_m3", "rm3"),
+    "metal4": ("sky130_fd_pr__res_generic_m4", "rm4"),
+    "metal5": ("sky130_fd_pr__res_generic_m5", "rm5"),
+}
+LAYER_NAMES = {"locali": "li", "li1": "li", "m1": "metal1", "m2": "metal2", "m3": "metal3",
+               "m4": "metal4", "m5": "metal5"}
+
+# Contact or via to the kit's per-cut model and its parameter
+VIAS = {
+    "licon": ("mrcp1", "rcp1"),
+    "mcon": ("mrcl1", "rcl1"),
+    "via1": ("mrcvia", "rcvia"),
+    "via2": ("mrcvia2", "rcvia2"),
+    "via3": ("mrcvia3", "rcvia3"),
+    "via4": ("mrcvia4", "rcvia4"),
+}
+VIA_NAMES = {"via": "via1"}
+
+# Cell net to the route that filcoil_lna places in series with it
+ROUTES = {
+    ("lna_core", "rf"): "gate",
+    ("lna_core", "gate"): "gate",
+    ("lna_core", "src"): "src",
+    ("lna_core", "vcas"): "vcas",
+    ("lna_bias", "gate"): "bias",
+}
+ABOUT = {
+    "gate": "M1's gate path, from the coil end through Cin to the poly fingers",
+    "src": "M1's source strips to port src",
+    "vcas": "M2's gate bars to port vcas",
+    "bias": "Rbias to port gate of lna_bias",
+}
+
+# Kit resistors are written this wide, so their dw is negligible
+MODEL_WIDTH_UM = 10.0
+
+
+class RouteError(RuntimeError):
+    """A route record or kit file that could not be read."""
+
+
+@dataclass
+class Route:
+    name: str
+    squares: dict = field(default_factory=dict)
+    cuts: list = field(default_factory=list)
+
+    def add_squares(self, layer, squares):
+        self.squares[layer] = self.squares.get(layer, 0.0) + squares
+
+    def add_cuts(self, via, count):
+        self.cuts.append((via, count))
+
+    def resistance(self, sheet):
+        """Return the route's resistance with the given sheet and cut values."""
+        total = sum(sheet[LAYERS[layer][1]] * squares for layer, squares in self.squares.items())
+        for via, count in self.cuts:
+            total += sheet[VIAS[via][1]] / count
+        return total
+
+
+def kit_values(pdk_root=None):
+    """Return the kit's typical sheet and cut resistances."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RouteError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / KIT_VALUES
+    if not path.is_file():
+        raise RouteError(f"{path}: kit resistance file missing")
+    values = {}
+    for name, value in re.findall(r"^\+?\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M):
+        values[name] = float(value)
+    wanted = [parameter for _, parameter in LAYERS.values()] + [parameter for _, parameter in VIAS.values()]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise RouteError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def parse_number(path, number, text):
+    """Return a positive finite number from one field of a record."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise RouteError(f"{path}: line {number}: '{text}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise RouteError(f"{path}: line {number}: '{text}' must be positive")
+    return value
+
+
+def read_routes(path):
+    """Return the routes of a route record, by route name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RouteError(f"{path}: route record missing, run make layout")
+    routes = {name: Route(name) for name in sorted(set(ROUTES.values()))}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        cell, net = fields[0:2] if len(fields) >= 2 else (None, None)
+        route = ROUTES.get((cell, net))
+
+        # segments: cell net layer length width [parallel copies]
+        if len(fields) in (5, 6) and not fields[2].isdigit():
+            layer = LAYER_NAMES.get(fields[2].lower(), fields[2].lower())
+            if layer not in LAYERS:
+                raise RouteError(f"{path}: line {number}: unknown layer '{fields[2]}'")
+            length, width = (parse_number(path, number, text) for text in fields[3:5])
+            copies = parse_number(path, number, fields[5]) if len(fields) == 6 else 1.0
+            if route:
+                routes[route].add_squares(layer, length / width / copies)
+
+        # cuts: cell net via count
+        elif len(fields) == 4:
+            via = VIA_NAMES.get(fields[2].lower(), fields[2].lower())
+            if via not in VIAS:
+                raise RouteError(f"{path}: line {number}: unknown via '{fields[2]}'")
+            count = parse_number(path, number, fields[3])
+            if route:
+                routes[route].add_cuts(via, count)
+        else:
+            raise RouteError(f"{path}: line {number}: cannot read '{line}'")
+
+    empty = [name for name, route in routes.items() if not route.squares and not route.cuts]
+    if empty:
+        raise RouteError(f"{path}: no record of route {', '.join(empty)}")
+    return routes
+
+
+def gate_fingers(path=CORE_PATH):
+    """Return (fingers, finger_um, length_um) of M1 in the core's schematic."""
+    text = Path(path).read_text()
+    lines = re.findall(r"^xm1\s.*$", text, re.M | re.I)
+    if len(lines) != 1:
+        raise RouteError(f"{path}: expected one xm1 line, found {len(lines)}")
+    values = dict(re.findall(r"\b(w|l|nf)=([0-9.]+)", lines[0]))
+    if set(values) != {"w", "l", "nf"}:
+        raise RouteError(f"{path}: xm1 lacks w, l or nf")
+    fingers = int(float(values["nf"]))
+    return fingers, float(values["w"]) / fingers, float(values["l"])
+
+
+def add_fingers(route, fingers, finger_um, length_um):
+    """Add the gate fingers, each contacted at one end by one poly contact, in parallel."""
+    # A finger fed from one end carries its current a third of its width on average.
+    route.add_squares("poly", finger_um / (3 * length_um) / fingers)
+    route.add_cuts("licon", fingers)
+
+
+def spice_text(routes, source):
+    """Return the generated subcircuits, one a route."""
+    lines = [
+        "* lna_routes",
+        f"* Generated by {COMMAND} from {source} and the M1 line of circuit/lna_core.spice,",
+        "* do not edit. Each route is the kit's resistors in series: one a layer, sized",
+        f"* {MODEL_WIDTH_UM:g} um wide for its squares, and one a group of cuts in parallel.",
+        "",
+    ]
+    for name, route in sorted(routes.items()):
+        lines.append(f"* {ABOUT[name]}")
+        lines.append(f".subckt lna_route_{name} a b")
+        node = "a"
+        pieces = [("layer", layer, value) for layer, value in sorted(route.squares.items())]
+        pieces += [("via", via, count) for via, count in route.cuts]
+        for index, (kind, part, value) in enumerate(pieces):
+            end = "b" if index == len(pieces) - 1 else f"n{index + 1}"
+            if kind == "layer":
+                model = LAYERS[part][0]
+                length = value * MODEL_WIDTH_UM
+                prefix = "x" if part == "poly" else "r"
+                lines.append(f"{prefix}{part} {node} {end} {model} w={MODEL_WIDTH_UM:g} l={length:.6g}")
+            else:
+                lines.append(f"r{part}{index + 1} {node} {end} {VIAS[part][0]} m={value:.6g}")
+            node = end
+        lines.append(f".ends lna_route_{name}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Turn the drawn routes into the kit's resistors.")
+    parser.add_argument("--routes", type=Path, default=ROUTES_PATH, help="route record from make layout")
+    parser.add_argument("--output", type=Path, default=OUTPUT_PATH, help="subcircuits to write")
+    arguments = parser.parse_args(argv)
+    try:
+        sheet = kit_values()
+        routes = read_routes(arguments.routes)
+        add_fingers(routes["gate"], *gate_fingers())
+    except (RouteError, OSError) as error:
+        print(f"routes: error: {error}", file=sys.stderr)
+        return 1
+
+    # print the totals at the typical corner
+    for name, route in sorted(routes.items()):
+        print(f"routes: {name} {route.resistance(sheet):.3f} ohm at tt ({ABOUT[name]})")
+    source = arguments.routes.relative_to(REPOSITORY) if arguments.routes.is_relative_to(REPOSITORY) else arguments.routes
+    arguments.output.write_text(spice_text(routes, source))
+    print(f"routes: wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
