@@ -1,5 +1,6 @@
 filcoil-lna power-up and transient gain
 .include ../circuit/filcoil_lna.spice
+.include conditions.inc
 
 * M1's gate charges through rbias into Cin and M1, a time constant of
 * 64 ns at tt and 81 ns at ss_hot (11.3 kohm, 7.2 pF). The tone starts
@@ -16,22 +17,16 @@ filcoil-lna power-up and transient gain
 .csparam v_emf = {v_emf}
 .csparam v_supply = {vdd}
 
-* supply ramp through the bond wire
-vsupply vdd_pad 0 pwl(0 0 {t_ramp} {vdd})
-lbond vdd_pad vdd_bond 1n
-rbond vdd_bond vdd 0.5
+* Ramp the supply and reference over t_ramp. ngspice keeps the last
+* definition of a parameter, so these two override the defaults of the
+* conditions, which precede them.
+.param power_up = 1
+.param supply_ramp = {t_ramp}
 
-* reference current, ramped with the supply
-iref vdd_pad iref pwl(0 0 {t_ramp} 100u)
-cref iref 0 1p
+* tone at port 1
+vin emf1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
 
-* tone behind 50 ohm, 50 ohm load
-vin src1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
-rsource src1 p1 50
-rload p2 0 50
-
-xlna p1 p2 tank iref vdd 0 filcoil_lna
-cmix tank 0 150f
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1

@@ -1,21 +1,11 @@
 filcoil-lna operating regions
 .include ../circuit/filcoil_lna.spice
+.include conditions.inc
 
-* supply through the bond wire
-vsupply vdd_pad 0 {vdd}
-lbond vdd_pad vdd_bond 1n
-rbond vdd_bond vdd 0.5
+* port 1 at rest
+vin emf1 0 dc 0
 
-* reference current
-iref vdd_pad iref 100u
-cref iref 0 1p
-
-* 50 ohm source and load
-rsource p1 0 50
-rload p2 0 50
-
-xlna p1 p2 tank iref vdd 0 filcoil_lna
-cmix tank 0 150f
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1

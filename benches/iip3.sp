@@ -1,14 +1,6 @@
 filcoil-lna two-tone IIP3
 .include ../circuit/filcoil_lna.spice
-
-* supply through the bond wire
-vsupply vdd_pad 0 {vdd}
-lbond vdd_pad vdd_bond 1n
-rbond vdd_bond vdd 0.5
-
-* reference current
-iref vdd_pad iref 100u
-cref iref 0 1p
+.include conditions.inc
 
 * Tones, available power per tone P = Vemf^2/(8*50). At tt the IM3 products
 * moved 3.0 dB per dB between -40 and -30 dBm per tone.
@@ -20,14 +12,11 @@ cref iref 0 1p
 .csparam tone2_hz={tone2_hz}
 .csparam tone_dbm={tone_dbm}
 
-* two tones in series behind 50 ohm
-vtone1 src_low 0 dc 0 sin(0 {tone_emf} {tone1_hz})
-vtone2 src src_low dc 0 sin(0 {tone_emf} {tone2_hz})
-rsource src p1 50
-rload p2 0 50
+* two tones in series at port 1
+vtone1 tone_low 0 dc 0 sin(0 {tone_emf} {tone1_hz})
+vtone2 emf1 tone_low dc 0 sin(0 {tone_emf} {tone2_hz})
 
-xlna p1 p2 tank iref vdd 0 filcoil_lna
-cmix tank 0 150f
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1

@@ -1,25 +1,11 @@
 filcoil-lna two-port S-parameters
 .include ../circuit/filcoil_lna.spice
+.include conditions.inc
 
-* supply through the bond wire
-vsupply vdd_pad 0 {vdd}
-lbond vdd_pad vdd_bond 1n
-rbond vdd_bond vdd 0.5
+* port 1, 1 V EMF
+vport1 emf1 0 dc 0 ac 1
 
-* reference current
-iref vdd_pad iref 100u
-cref iref 0 1p
-
-* ports, 1 V EMF behind 50 ohm; the probes read the current into the LNA
-vport1 src1 0 dc 0 ac 1
-rport1 src1 src1_r 50
-vprobe1 src1_r p1 0
-vport2 src2 0 dc 0 ac 0
-rport2 src2 src2_r 50
-vprobe2 src2_r p2 0
-
-xlna p1 p2 tank iref vdd 0 filcoil_lna
-cmix tank 0 150f
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1

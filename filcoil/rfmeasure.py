@@ -146,8 +146,20 @@ def db20(value):
     return 20 * np.log10(np.maximum(np.abs(value), 1e-12))
 
 
+def mu_factor(s):
+    """Return Edwards and Sinsky's mu for S-parameter matrices of shape (..., 2, 2).
+
+    mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|) is the distance from the
+    centre of the load plane's Smith chart to its nearest unstable load, so mu > 1 alone
+    means unconditional stability.
+    """
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def sparam_figures(log_network, band_network):
-    """Return s11_max_db, s21_db, k_min and delta_max from the two sweeps."""
+    """Return s11_max_db, s21_db, k_min, delta_max and mu_min from the two sweeps."""
     check_log_grid(log_network)
     check_band_grid(band_network)
     source = f"{log_network.name}; {band_network.name}"
@@ -168,15 +180,19 @@ def sparam_figures(log_network, band_network):
     # Gather stability over both sweeps
     k_values = []
     delta_values = []
+    mu_values = []
     for network in (log_network, band_network):
         inside = (network.f >= LOG_START_HZ * (1 - RELATIVE_SLOP)) & (network.f <= LOG_STOP_HZ * (1 + RELATIVE_SLOP))
         s = network.s[inside]
         k_values.append(network.stability[inside])
         delta_values.append(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
+        mu_values.append(mu_factor(s))
     k_min = float(np.min(np.concatenate(k_values)))
     delta_max = float(np.max(np.concatenate(delta_values)))
+    mu_min = float(np.min(np.concatenate(mu_values)))
 
-    figures = {"s11_max_db": s11_max_db, "s21_db": s21_db, "k_min": k_min, "delta_max": delta_max}
+    figures = {"s11_max_db": s11_max_db, "s21_db": s21_db, "k_min": k_min, "delta_max": delta_max,
+               "mu_min": mu_min}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{source}: {name} is not finite ({value})")

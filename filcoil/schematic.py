@@ -1,5 +1,6 @@
-"""Schematic-only bench runs."""
+"""Schematic-only bench runs"""
 
+import math
 import os
 import pathlib
 import re
@@ -10,10 +11,14 @@ from filcoil import rfmeasure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit" / "filcoil_lna.spice"
+BENCHES = ROOT / "benches"
 INCLUDE = re.compile(r"^\.include\s+\S*circuit/filcoil_lna\.spice\s*$", re.M | re.I)
+OTHER_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INSTANCE = re.compile(r"^(xlna\s.*\sfilcoil_lna)\s*$", re.M | re.I)
 WIRES = "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+MODES = ("sparam", "nf", "op")
 
 
 class SchematicRunError(RuntimeError):
@@ -25,6 +30,26 @@ def subcircuits(text):
     return {name.lower() for name in SUBCKT.findall(text)}
 
 
+def leaf_schematics(netlist_path):
+    """Return the schematic file of every leaf that the bench's netlist holds.
+
+    The netlist that signoff writes names the bench's leaves, but holds the
+    extraction of those that are drawn, so only the names are taken from it.
+    """
+    cells = sorted(subcircuits(pathlib.Path(netlist_path).read_text()))
+    if not cells:
+        raise SchematicRunError(f"{netlist_path} defines no subcircuit")
+    paths = {}
+    for cell in cells:
+        path = CIRCUIT.parent / f"{cell}.spice"
+        if not path.is_file():
+            raise SchematicRunError(f"{netlist_path} names {cell}, which has no schematic {path}")
+        if cell not in subcircuits(path.read_text()):
+            raise SchematicRunError(f"{path} does not define {cell}")
+        paths[cell] = path
+    return paths
+
+
 def top_level(cells):
     """Return filcoil_lna and its coils and wire estimates, leaves left out."""
     lines = []
@@ -32,36 +57,48 @@ def top_level(cells):
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if match:
             path = CIRCUIT.parent / match.group(1)
-            if subcircuits(path.read_text()) & cells:
+            if subcircuits(path.read_text()) & set(cells):
                 continue
             line = f".include {path}"
         lines.append(line)
     return "\n".join(lines)
 
 
-def schematic_deck(deck_text, header_path, netlist_path):
-    """Return the deck on the given leaf netlists, with every wire estimate."""
+def absolute_include(match, deck_folder):
+    path = pathlib.Path(match.group(1))
+    return match.group(0) if path.is_absolute() else f".include {(deck_folder / path).resolve()}"
+
+
+def schematic_deck(deck_text, header_path, leaves, deck_folder=BENCHES):
+    """Return the deck on the leaf schematics, with every wire estimate.
+
+    leaves maps each leaf's name to its schematic file. The deck's other
+    includes are made absolute from deck_folder, because the deck runs in
+    the bench's run folder.
+    """
     if not INCLUDE.search(deck_text):
         raise SchematicRunError("deck does not include circuit/filcoil_lna.spice")
     if len(INSTANCE.findall(deck_text)) != 1:
         raise SchematicRunError("deck must hold exactly one xlna instance of filcoil_lna")
-    netlist = pathlib.Path(netlist_path).read_text()
-    cells = subcircuits(netlist)
-    if not cells:
-        raise SchematicRunError(f"{netlist_path} defines no subcircuit")
+    if not leaves:
+        raise SchematicRunError("no leaf schematic given")
 
     # Keep the title line first, then the corner, the leaves and the level above
     title, body = deck_text.split("\n", 1)
-    body = INCLUDE.sub(lambda match: top_level(cells), body)
+    body = INCLUDE.sub(lambda match: top_level(leaves), body)
+    body = OTHER_INCLUDE.sub(lambda match: absolute_include(match, pathlib.Path(deck_folder)), body)
     body = INSTANCE.sub(lambda match: f"{match.group(1)} {WIRES}", body)
-    return f"{title}\n.include {header_path}\n{netlist}\n{body}"
+    cells = "\n".join(f".include {path}" for path in leaves.values())
+    return f"{title}\n.include {header_path}\n{cells}\n{body}"
 
 
 def run_deck(deck_path, folder, header_path, netlist_path):
-    """Write the schematic deck into folder and run ngspice there."""
+    """Write the schematic deck into folder, run ngspice there and return its log."""
+    deck_path = pathlib.Path(deck_path)
     folder = pathlib.Path(folder)
-    deck = schematic_deck(pathlib.Path(deck_path).read_text(), header_path, netlist_path)
-    run_path = folder / f"{pathlib.Path(deck_path).stem}_schematic.sp"
+    leaves = leaf_schematics(netlist_path)
+    deck = schematic_deck(deck_path.read_text(), header_path, leaves, deck_path.resolve().parent)
+    run_path = folder / f"{deck_path.stem}_schematic.sp"
     run_path.write_text(deck)
 
     # Run batch ngspice and keep its log beside the deck
@@ -81,6 +118,22 @@ def run_deck(deck_path, folder, header_path, netlist_path):
     return log
 
 
+def printed_figures(log):
+    """Return the name = number lines that a deck printed, in order."""
+    figures = {}
+    for name, text in FIGURE.findall(log):
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise SchematicRunError(f"the deck printed {name} = {text}")
+        figures[name.lower()] = value
+    if not figures:
+        raise SchematicRunError("the deck printed no figure")
+    return figures
+
+
 def signoff_folder():
     """Return the run folder, corner header and leaf netlists that signoff provides."""
     try:
@@ -92,20 +145,26 @@ def signoff_folder():
 
 
 def main(argv=None):
-    """Run one bench deck on the schematics and measure it."""
+    """Run one bench deck on the schematics and print its figures."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[1] not in ("sparam", "nf"):
-        print("schematic: usage: python -m filcoil.schematic DECK sparam|nf", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"schematic: usage: python -m filcoil.schematic DECK {'|'.join(MODES)}", file=sys.stderr)
         return 2
-    deck, measurement = argv
+    deck, mode = argv
     try:
         folder, header, netlist = signoff_folder()
         print(f"schematic: running {deck} with every wire estimate in {folder}", file=sys.stderr)
-        run_deck(ROOT / deck, folder, header, netlist)
-    except SchematicRunError as error:
+        log = run_deck(ROOT / deck, folder, header, netlist)
+        if mode == "op":
+            figures = printed_figures(log)
+    except (SchematicRunError, OSError) as error:
         print(f"schematic: error: {error}", file=sys.stderr)
         return 1
-    return rfmeasure.main([measurement, str(folder)])
+    if mode == "op":
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    return rfmeasure.main([mode, str(folder)])
 
 
 if __name__ == "__main__":

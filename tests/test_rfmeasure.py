@@ -175,7 +175,7 @@ def test_cli_prints_pad_figures(simulate):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["s11_max_db", "s21_db", "k_min", "delta_max"]
+    assert names == ["s11_max_db", "s21_db", "k_min", "delta_max", "mu_min"]
     printed = parse_figures(result.stdout)
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, abs=1e-6)

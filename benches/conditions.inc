@@ -1,0 +1,43 @@
+* filcoil-lna bench conditions
+
+* bond wire of the package
+.subckt bond_wire chip board
+lwire chip wire 1n
+rwire wire board 0.5
+.ends bond_wire
+
+* Supply and reference. Both hold their full value unless a deck sets
+* power_up = 1, which starts them at zero and ramps them over supply_ramp.
+.param power_up = 0
+.param supply_ramp = 100n
+.param reference_current = 100u
+.csparam reference_current = {reference_current}
+vsupply vdd_pad 0 pwl(0 {vdd*(1 - power_up)} {supply_ramp} {vdd})
+iref vdd_pad iref pwl(0 {reference_current*(1 - power_up)} {supply_ramp} {reference_current})
+cref iref 0 1p
+
+* supply pad, one wire
+xbond_vdd vdd vdd_pad bond_wire
+
+* ground pads, six wires in all
+xbond_input1 vss_input 0 bond_wire
+xbond_input2 vss_input 0 bond_wire
+xbond_buffer1 vss_buffer 0 bond_wire
+xbond_buffer2 vss_buffer 0 bond_wire
+xbond_bias1 vss_bias 0 bond_wire
+xbond_bias2 vss_bias 0 bond_wire
+
+* Port 1 is a 50 ohm source whose EMF each deck places at node emf1.
+* Port 2 is the 50 ohm load, with an EMF at emf2 that stays at 0 V unless
+* a deck drives it. Both resistors are noiseless, so the inoise of a
+* .noise run holds the LNA's own noise. They return to board ground, as
+* the board's connectors do.
+rport1 emf1 port1 50 noisy=0
+vprobe1 port1 p1 0
+vport2 emf2 0 dc 0 ac 0
+rport2 emf2 port2 50 noisy=0
+vprobe2 port2 p2 0
+
+* The mixer's gate returns to the ground of the supply decoupling, as the
+* tank capacitor does, so the tank current circulates on chip.
+cmix tank vss_bias 150f
