@@ -16,8 +16,20 @@ xcmid1 bmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcmid2 bmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrgate bmid fgate vss sky130_fd_pr__res_high_po w=0.35 l=20
 
+* Feed the follower's drain from its own node, decoupled to the buffer's
+* ground, so the output current circulates through the buffer's pad. Fed
+* straight from vdd it returned through the bias pad's bond wires, which
+* also carry M2's gate and the tank, and took K to 0.67 at 5.8 GHz at tt.
+xrfeed vdd vdd_follower sky130_fd_pr__res_generic_po w=20 l=8
+xcfeed1 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed2 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed3 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed4 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed5 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed6 vdd_follower vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * follower, 40 x 5 um, narrow to load the tank little
-xmf vdd fgate fsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+xmf vdd_follower fgate fsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 
 * Cascode the sink as M2 cascodes M1, from vcas through its own RC, so the
 * sink's drain sits where M3's does and its current tracks M1's.

@@ -149,13 +149,35 @@ def db20(value):
 def mu_factor(s):
     """Return Edwards and Sinsky's mu for S-parameter matrices of shape (..., 2, 2).
 
-    mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|) is the distance from the
-    centre of the load plane's Smith chart to its nearest unstable load, so mu > 1 alone
-    means unconditional stability.
+    mu is the distance from the centre of the Smith chart to the nearest load
+    that makes the input unstable, so mu > 1 alone means unconditional stability.
     """
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def stability_figures(log_network, band_network):
+    """Return k_min, delta_max and mu_min over both sweeps from 0.1 to 10 GHz."""
+    k_values = []
+    delta_values = []
+    mu_values = []
+    for network in (log_network, band_network):
+        inside = (network.f >= LOG_START_HZ * (1 - RELATIVE_SLOP)) & (network.f <= LOG_STOP_HZ * (1 + RELATIVE_SLOP))
+        s = network.s[inside]
+        k_values.append(network.stability[inside])
+        delta_values.append(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
+        mu_values.append(mu_factor(s))
+    return {"k_min": float(np.min(np.concatenate(k_values))),
+            "delta_max": float(np.max(np.concatenate(delta_values))),
+            "mu_min": float(np.min(np.concatenate(mu_values)))}
+
+
+def check_finite(figures, source):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: {name} is not finite ({value})")
+    return figures
 
 
 def sparam_figures(log_network, band_network):
@@ -177,26 +199,17 @@ def sparam_figures(log_network, band_network):
     else:
         s21_db = float(np.interp(CENTER_HZ, band_f, s21_band_db))
 
-    # Gather stability over both sweeps
-    k_values = []
-    delta_values = []
-    mu_values = []
-    for network in (log_network, band_network):
-        inside = (network.f >= LOG_START_HZ * (1 - RELATIVE_SLOP)) & (network.f <= LOG_STOP_HZ * (1 + RELATIVE_SLOP))
-        s = network.s[inside]
-        k_values.append(network.stability[inside])
-        delta_values.append(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
-        mu_values.append(mu_factor(s))
-    k_min = float(np.min(np.concatenate(k_values)))
-    delta_max = float(np.max(np.concatenate(delta_values)))
-    mu_min = float(np.min(np.concatenate(mu_values)))
+    figures = {"s11_max_db": s11_max_db, "s21_db": s21_db}
+    figures.update(stability_figures(log_network, band_network))
+    return check_finite(figures, source)
 
-    figures = {"s11_max_db": s11_max_db, "s21_db": s21_db, "k_min": k_min, "delta_max": delta_max,
-               "mu_min": mu_min}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{source}: {name} is not finite ({value})")
-    return figures
+
+def mu_figures(log_network, band_network):
+    """Return mu_min alone, for a port 2 that is not the amplifier's output."""
+    check_log_grid(log_network)
+    check_band_grid(band_network)
+    mu_min = stability_figures(log_network, band_network)["mu_min"]
+    return check_finite({"mu_min": mu_min}, f"{log_network.name}; {band_network.name}")
 
 
 def noise_figure_db(path):
@@ -223,12 +236,12 @@ def abs_gap_db(a_db, b_db):
     return abs(a_db - b_db)
 
 
-USAGE = "usage: python -m filcoil.rfmeasure {sparam|nf} [DIR]"
+USAGE = "usage: python -m filcoil.rfmeasure {sparam|mu|nf} [DIR]"
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if not arguments or arguments[0] not in ("sparam", "nf") or len(arguments) > 2:
+    if not arguments or arguments[0] not in ("sparam", "mu", "nf") or len(arguments) > 2:
         print(f"rfmeasure: {USAGE}", file=sys.stderr)
         return 2
     command = arguments[0]
@@ -237,6 +250,8 @@ def main(argv=None):
     def compute():
         if command == "sparam":
             return sparam_figures(*read_networks(directory))
+        if command == "mu":
+            return mu_figures(*read_networks(directory))
         if not directory.is_dir():
             raise MeasureError(f"{directory}: run folder not found")
         return {"nf_db": noise_figure_db(directory / NOISE_FILE)}
