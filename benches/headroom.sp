@@ -29,10 +29,5 @@ let margins[5] = margin_sink_v
 let margins[6] = margin_sink_cascode_v
 let margin_min_v = vecmin(margins)
 print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_sink_cascode_v margin_min_v
-
-* bias currents
-let id_m1_ma = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
-let id_sink_ma = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[id]*1e3
-print id_m1_ma id_sink_ma
 .endc
 .end

@@ -120,6 +120,8 @@ def run_deck(deck_path, folder, header_path, netlist_path):
 
 def printed_figures(log):
     """Return the name = number lines that a deck printed, in order."""
+    if "Transient op finished" in log:
+        raise SchematicRunError("the operating point converged only by the transient fallback")
     figures = {}
     for name, text in FIGURE.findall(log):
         try:

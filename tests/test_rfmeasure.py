@@ -267,6 +267,70 @@ def test_stability_worst_at_sweep_ends(tmp_path, sweep, extreme, runner_up):
     assert figures["delta_max"] == pytest.approx(0.48, abs=1e-6)
 
 
+# Edwards and Sinsky's mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|), by hand.
+# Stable: S11 = 0.6j, S22 = 0.5, S12 = 0.1, S21 = 2. delta = 0.3j - 0.2, delta conj(S11) =
+# (-0.2 + 0.3j)(-0.6j) = 0.18 + 0.12j, |0.5 - 0.18 - 0.12j| = sqrt(0.1024 + 0.0144) = 0.341760,
+# so mu = (1 - 0.36) / (0.341760 + 0.2) = 0.64 / 0.541760 = 1.181335.
+# Unstable: S11 = 0.5, S22 = 0.6, S12 = 0.2, S21 = 2. delta = 0.3 - 0.4 = -0.1,
+# |0.6 + 0.05| = 0.65, so mu = (1 - 0.25) / (0.65 + 0.4) = 0.75 / 1.05 = 0.714286.
+MU_STABLE = np.array([[0.6j, 0.1], [2.0, 0.5]])
+MU_UNSTABLE = np.array([[0.5, 0.2], [2.0, 0.6]])
+
+
+def test_mu_by_hand():
+    print("rfmeasure: mu of two hand-worked two-ports")
+    assert rfmeasure.mu_factor(MU_STABLE) == pytest.approx(1.181335, abs=1e-6)
+    assert rfmeasure.mu_factor(MU_UNSTABLE) == pytest.approx(0.714286, abs=1e-6)
+    both = rfmeasure.mu_factor(np.stack([MU_STABLE, MU_UNSTABLE]))
+    assert both == pytest.approx([1.181335, 0.714286], abs=1e-6)
+
+
+# Every flat point has S11 = S22 = 0.1 and S12 = S21 = 0.5, so delta = 0.01 - 0.25 = -0.24 and
+# mu = 0.99 / (0.1 + 0.024 + 0.25) = 2.647059. One planted unstable point sets mu_min.
+@pytest.mark.parametrize("sweep", ["log", "band"])
+def test_mu_min_over_both_sweeps(tmp_path, sweep):
+    print(f"rfmeasure: mu_min finds the unstable point in the {sweep} sweep")
+    log_s, band_s = flat_s(LOG_F), flat_s(BAND_F)
+    s = log_s if sweep == "log" else band_s
+    s[len(s) // 2] = MU_UNSTABLE
+    folder = write_run(tmp_path, log_s=log_s, band_s=band_s)
+    assert measure(folder)["mu_min"] == pytest.approx(0.714286, abs=1e-5)
+    assert rfmeasure.mu_figures(*rfmeasure.read_networks(folder)) == {
+        "mu_min": pytest.approx(0.714286, abs=1e-5)}
+
+
+def test_mu_of_flat_run(tmp_path):
+    print("rfmeasure: mu_min of a flat two-port")
+    assert measure(write_run(tmp_path))["mu_min"] == pytest.approx(2.647059, abs=1e-5)
+
+
+def test_mu_cli_prints_mu_alone(tmp_path):
+    print("rfmeasure: the mu mode prints mu_min alone")
+    log_s = flat_s(LOG_F)
+    log_s[3] = MU_STABLE
+    folder = write_run(tmp_path, log_s=log_s)
+    result = run_cli("mu", str(folder), cwd=REPO)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["mu_min = 1.181335"]
+
+
+def test_mu_cli_missing_sweep_fails(tmp_path):
+    print("rfmeasure: the mu mode fails without its sweeps")
+    folder = write_run(tmp_path)
+    delete_file(folder / "sparam_drive2_band.txt")
+    result = run_cli("mu", str(folder), cwd=REPO)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sparam_drive2_band.txt" in result.stderr
+
+
+# Pad with S21 = 0.5 and S11 = S22 = 0: mu = 1 / (0 + 0.25) = 4
+def test_pi_pad_mu(simulate):
+    print("rfmeasure: mu of the matched pad in ngspice")
+    figures = measure(simulate("pi_pad_half.sp"))
+    assert figures["mu_min"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_s21_reads_center_point(tmp_path):
     band_s = flat_s(BAND_F)
     center = np.argmin(np.abs(BAND_F - 2.44e9))

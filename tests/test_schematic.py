@@ -178,3 +178,85 @@ def test_netlist_holds_the_design_point():
     assert gaps["width_um_gap_pct"] < 0.5
     assert gaps["fingers_gap_pct"] == 0
     assert gaps["ref_fingers_gap_pct"] == 0
+
+
+# Operating-point mode
+
+CASES = schematic.ROOT / "tests" / "cases" / "schematic"
+
+
+def test_op_figures_are_read_in_order():
+    print("schematic op: the deck's printed margins are read in order")
+    figures = schematic.printed_figures((CASES / "headroom_op.log").read_text())
+    assert list(figures) == ["margin_m1_v", "margin_m2_v", "margin_m3_v", "margin_m4_v",
+                             "margin_follower_v", "margin_sink_v", "margin_sink_cascode_v", "margin_min_v"]
+    assert figures["margin_min_v"] == pytest.approx(0.26080435377)
+    assert figures["margin_min_v"] == min(figures.values())
+
+
+def test_op_nan_fails():
+    print("schematic op: a figure the deck could not read is refused")
+    with pytest.raises(schematic.SchematicRunError, match="margin_m3_v = nan"):
+        schematic.printed_figures((CASES / "headroom_op_nan.log").read_text())
+
+
+def test_op_without_figures_fails():
+    print("schematic op: a deck that printed nothing is refused")
+    with pytest.raises(schematic.SchematicRunError, match="no figure"):
+        schematic.printed_figures((CASES / "no_figures.log").read_text())
+
+
+def test_op_transient_fallback_fails():
+    print("schematic op: an operating point found by the transient fallback is refused")
+    log = (CASES / "headroom_op.log").read_text() + "Transient op finished successfully\n"
+    with pytest.raises(schematic.SchematicRunError, match="transient fallback"):
+        schematic.printed_figures(log)
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch, netlist):
+    """Stand in for the run folder and for ngspice, and record the deck that would run."""
+    runs = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    def run_deck(deck, folder, header, netlist_path):
+        runs.append((deck, folder, header, netlist_path))
+        return (CASES / "headroom_op.log").read_text()
+
+    monkeypatch.setattr(schematic, "run_deck", run_deck)
+    return runs
+
+
+def test_op_mode_prints_the_figures(signoff_run, capsys):
+    print("schematic op: the command prints every figure of the deck")
+    capsys.readouterr()
+    assert schematic.main(["benches/headroom.sp", "op"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 8
+    assert out[-1] == "margin_min_v = 0.260804"
+    deck, folder, header, netlist = signoff_run[0]
+    assert deck == schematic.ROOT / "benches" / "headroom.sp"
+    assert netlist.name == "cells.spice"
+
+
+def test_op_mode_failure_exits_nonzero(signoff_run, monkeypatch, capsys):
+    print("schematic op: a failed run exits non-zero with one error line")
+
+    def failing(*arguments):
+        raise schematic.SchematicRunError("ngspice failed")
+
+    monkeypatch.setattr(schematic, "run_deck", failing)
+    capsys.readouterr()
+    assert schematic.main(["benches/headroom.sp", "op"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines()[-1] == "schematic: error: ngspice failed"
+
+
+def test_unknown_mode_is_refused(capsys):
+    print("schematic: an unknown mode is refused")
+    capsys.readouterr()
+    assert schematic.main(["benches/headroom.sp", "dc"]) == 2
+    assert "usage" in capsys.readouterr().err
