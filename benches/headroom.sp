@@ -1,21 +1,11 @@
 filcoil-lna operating regions
 .include ../circuit/filcoil_lna.spice
+.include conditions.inc
 
-* supply through the bond wire
-vsupply vdd_pad 0 {vdd}
-lbond vdd_pad vdd_bond 1n
-rbond vdd_bond vdd 0.5
+* port 1 at rest
+vin emf1 0 dc 0
 
-* reference current
-iref vdd_pad iref 100u
-cref iref 0 1p
-
-* 50 ohm source and load
-rsource p1 0 50
-rload p2 0 50
-
-xlna p1 p2 tank iref vdd 0 filcoil_lna
-cmix tank 0 150f
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1
@@ -39,10 +29,5 @@ let margins[5] = margin_sink_v
 let margins[6] = margin_sink_cascode_v
 let margin_min_v = vecmin(margins)
 print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_sink_cascode_v margin_min_v
-
-* bias currents
-let id_m1_ma = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
-let id_sink_ma = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[id]*1e3
-print id_m1_ma id_sink_ma
 .endc
 .end
