@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test check design iip3 crossings characterise plots clean
+.PHONY: venv test layout check design iip3 crossings characterise plots clean
 
 venv: $(VENV)/.installed
 
@@ -18,7 +18,18 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	python3 -m pytest -v
 
-check: test
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+LAYOUT_CELLS := lna_core lna_bias lna_tank_cap
+
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null | grep ' area '
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
+	done
+
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
