@@ -151,6 +151,10 @@ proc mim_array {side cols rows x y} {
     return [list $units [expr {$rows * $pitch_y / 2}]]
 }
 
+proc mim_array_size {side rows} {
+    return [expr {$rows * ($side + 1.6) / 2}]
+}
+
 # Join a MIM array's top plates above it and bottom plates below it
 proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0}} {
     if {$bottom_bar == 0} {set bottom_bar $bar}
@@ -183,6 +187,79 @@ lassign [mim_bars $tank_unit $tank_cols $tank_rows 0 0 "" "" 1.0 3.0] left right
 tie $left [expr {$bottom_y - 3.0}] $right [expr {$bottom_y - 1.6}]
 pin top m4 $left $top_y [expr {$left + 1}] [expr {$top_y + 1}] 1
 pin bottom m4 $left [expr {$bottom_y - 1}] [expr {$left + 1}] $bottom_y 2
+finish
+
+# lna_core
+start lna_core
+set pitch 0.48
+set n $m1_fingers
+set w $m1_finger_width
+set half [expr {$n * $pitch / 2}]
+set stack_gap 3.0
+set dy [expr {$w + $stack_gap}]
+set bar [expr {$stack_gap / 2 - 0.24}]
+set device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $w l 0.15 nf $n guard 1 viagr 100]
+place $device 0 0
+place $device 0 $dy
+
+# Gate bars over the pad rows, joined on the left
+set join_right [expr {-$half - 1.0}]
+set join_left [expr {$join_right - 2.0}]
+set bar_right [expr {$half - 0.05}]
+foreach {net center} [list gate 0 vcas $dy] {
+    set top [expr {$center + $w / 2 + 0.14}]
+    set bottom [expr {$center - $w / 2 - 0.14}]
+    wire $net m1 $join_left $top $bar_right [expr {$top + $bar}]
+    wire $net m1 $join_left [expr {$bottom - $bar}] $bar_right $bottom
+    wire $net m1 $join_left [expr {$bottom - $bar}] $join_right [expr {$top + $bar}]
+}
+
+# Source, mid and drain strips to metal2, mid as one sheet between the devices
+set src_top [expr {-$w / 2 - $bar - 0.34}]
+set src_bottom [expr {$src_top - 2.0}]
+set out_bottom [expr {$dy + $w / 2 + $bar + 0.34}]
+set out_top [expr {$out_bottom + 2.0}]
+for {set k 0} {$k <= $n} {incr k} {
+    set x [expr {($k - $n / 2.0) * $pitch}]
+    set x1 [expr {$x - 0.13}]
+    set x2 [expr {$x + 0.13}]
+    if {$k % 2 == 0} {
+        via src via1 $x1 [expr {-$w / 2 + 0.03}] $x2 [expr {$w / 2 - 0.03}]
+        wire src m2 $x1 $src_top $x2 [expr {$w / 2}]
+        via "" via1 $x1 [expr {$dy - $w / 2 + 0.03}] $x2 [expr {$dy + $w / 2 - 0.03}]
+        wire "" m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
+    } else {
+        via "" via1 $x1 [expr {-$w / 2 + 0.03}] $x2 [expr {$w / 2 - 0.03}]
+        via "" via1 $x1 [expr {$dy - $w / 2 + 0.03}] $x2 [expr {$dy + $w / 2 - 0.03}]
+        wire "" m2 $x1 [expr {-$w / 2}] $x2 [expr {$dy + $w / 2}]
+    }
+}
+set strip_left [expr {-$half - 0.13}]
+set strip_right [expr {$half + 0.13}]
+wire src m2 $strip_left $src_bottom $strip_right $src_top
+wire "" m2 $strip_left $out_bottom $strip_right $out_top
+wire "" m2 $strip_left [expr {$w / 2 + 0.14}] $strip_right [expr {$dy - $w / 2 - 0.14}]
+
+# Guard rings' metal joined on the right
+set ring_left [expr {$half + 0.455}]
+wire "" m1 $ring_left [expr {-$w / 2 - 0.76}] [expr {$ring_left + 2.0}] [expr {$dy + $w / 2 + 0.76}]
+
+# Cin below, its top plates up to the gate join
+lassign [mim_array_size $cin_unit $cin_rows] cin_half
+set cin_y [expr {$src_bottom - 1.0 - 2.0 - 0.4 - $cin_half}]
+lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 2.0 3.0] cin_left cin_right cin_top rf_top
+set gate_bottom [expr {-$w / 2 - 0.14 - $bar}]
+wire gate m4 $join_left [expr {$cin_top + 2.0}] $join_right $gate_bottom
+stack gate $join_left $gate_bottom $join_right [expr {$w / 2 + 0.14 + $bar}]
+
+# Ports
+pin rf m4 $cin_left [expr {$rf_top - 3.0}] [expr {$cin_left + 3.0}] $rf_top 1
+pin gate m4 $join_left $gate_bottom $join_right [expr {$gate_bottom + 2.0}] 2
+pin src m2 [expr {$strip_right - 2.0}] $src_bottom $strip_right $src_top 3
+pin out m2 [expr {$strip_right - 2.0}] $out_bottom $strip_right $out_top 4
+pin vcas m1 $join_left [expr {$dy - 1.0}] $join_right [expr {$dy + 1.0}] 5
+pin vss m1 $ring_left -1.0 [expr {$ring_left + 2.0}] 1.0 6
 finish
 
 close $routes
