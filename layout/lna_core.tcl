@@ -17,6 +17,19 @@ set tank_unit 6.5         ;# unit side, um
 set tank_cols 2           ;# units across
 set tank_rows 2           ;# units down
 
+# Bias decoupling
+set cvcas_unit 24         ;# vcas, um
+set cvcas_cols 2
+set cvcas_rows 2
+set csink_unit 20         ;# vsink, um
+set csink_cols 2
+set csink_rows 1
+set cdd_unit 30           ;# each half of the supply decoupling, um
+set cdd_cols 5
+set cdd_rows 2
+set rdamp_width 10        ;# supply damping, um
+set rdamp_length 1
+
 # Bias resistors
 set rdegen_length 1.9     ;# M3 degeneration, um
 set rshift_length 4.0     ;# level shift, um
@@ -82,28 +95,35 @@ proc via {net type x1 y1 x2 y2} {
     }
 }
 
-# Stack metal1 to metal4 over one area
-proc stack {net x1 y1 x2 y2 {bottom m1}} {
+# Stack metals over one area
+proc stack {net x1 y1 x2 y2 {bottom m1} {top m4}} {
     set layers {m1 m2 m3 m4}
     set first [lsearch $layers $bottom]
-    foreach layer [lrange $layers $first end] {
+    set last [lsearch $layers $top]
+    foreach layer [lrange $layers $first $last] {
         rect $layer $x1 $y1 $x2 $y2
     }
-    foreach layer [lrange $layers $first end-1] type [lrange {via1 via2 via3} $first end] {
+    foreach type [lrange {via1 via2 via3} $first [expr {$last - 1}]] {
         via $net $type [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     }
 }
 
-# Substrate tie from tap to metal4
-proc tie {x1 y1 x2 y2 {top m4}} {
+# Substrate tie from tap up to a metal
+proc tie {x1 y1 x2 y2 {top m4} {net ""}} {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
-    via "" licon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    via $net licon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect m1 $x1 $y1 $x2 $y2
-    via "" mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    if {$top ne "m1"} {
-        stack "" $x1 $y1 $x2 $y2
-    }
+    via $net mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    stack $net $x1 $y1 $x2 $y2 m1 $top
+}
+
+# Small metal1 to metal3 via on a gate bar
+proc gate_tap {net x y} {
+    via $net via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    via $net via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc place {device x y} {
@@ -153,6 +173,10 @@ proc mim_array {side cols rows x y} {
 
 proc mim_array_size {side rows} {
     return [expr {$rows * ($side + 1.6) / 2}]
+}
+
+proc mim_half_width {side cols} {
+    return [expr {$cols * ($side + 3.06) / 2 - 0.6}]
 }
 
 # Join a MIM array's top plates above it and bottom plates below it
@@ -260,6 +284,203 @@ pin src m2 [expr {$strip_right - 2.0}] $src_bottom $strip_right $src_top 3
 pin out m2 [expr {$strip_right - 2.0}] $out_bottom $strip_right $out_top 4
 pin vcas m1 $join_left [expr {$dy - 1.0}] $join_right [expr {$dy + 1.0}] 5
 pin vss m1 $ring_left -1.0 [expr {$ring_left + 2.0}] 1.0 6
+finish
+
+# lna_bias
+start lna_bias
+set w $m1_finger_width
+set nd $m3_fingers
+
+proc half_diff {fingers} {
+    return [expr {$fingers * 0.48 / 2 + 0.145}]
+}
+
+proc strip {center fingers k} {
+    return [expr {$center + ($k - $fingers / 2.0) * 0.48}]
+}
+
+# Mirror row: dummy, M3, M4, dummy
+set gap 1.0
+set xd0 0
+set x3 [expr {$xd0 + [half_diff 1] + $gap + [half_diff $nd]}]
+set x4 [expr {$x3 + 2 * [half_diff $nd] + $gap}]
+set xd1 [expr {$x4 + [half_diff $nd] + $gap + [half_diff 1]}]
+set row_right [expr {$xd1 + [half_diff 1]}]
+foreach {x fingers} [list $xd0 1 $x3 $nd $x4 $nd $xd1 1] {
+    place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $w l 0.15 nf $fingers guard 0] $x 0
+}
+
+# Ties above and below the row
+set xdeg [expr {$xd0 - [half_diff 1] - 2.5}]
+set tie_left [expr {$xdeg - 2.2}]
+set top_tie [expr {$w / 2 + 2.5}]
+set bottom_tie [expr {-$w / 2 - 3.0}]
+tie $tie_left $top_tie [expr {$row_right + 12}] [expr {$top_tie + 0.5}] m1 vss
+tie $tie_left $bottom_tie [expr {$row_right + 12}] [expr {$bottom_tie + 0.5}] m1
+
+# Dummies shorted to the ties
+foreach x [list $xd0 $xd1] {
+    rect m1 [expr {$x - 0.355}] [expr {$w / 2 - 0.3}] [expr {$x + 0.355}] [expr {$top_tie + 0.1}]
+    rect m1 [expr {$x - 0.355}] [expr {$bottom_tie + 0.4}] [expr {$x + 0.355}] [expr {-$w / 2 + 0.3}]
+}
+
+# M3 sources and M4 drains up, the tail between them down, gates to metal3
+set pad_y [expr {$w / 2 + 0.44}]
+set bus_near [expr {$w / 2 + 1.04}]
+set bus_far [expr {$w / 2 + 2.04}]
+foreach {xc up up_net} [list $x3 0 m3_source $x4 1 ""] {
+    set left [strip $xc $nd 0]
+    set right [strip $xc $nd $nd]
+    rect m1 [expr {$left - 0.2}] [expr {$w / 2 + 0.14}] [expr {$right + 0.2}] [expr {$w / 2 + 0.74}]
+    rect m1 [expr {$left - 0.2}] [expr {-$w / 2 - 0.74}] [expr {$right + 0.2}] [expr {-$w / 2 - 0.14}]
+    for {set k 0} {$k <= $nd} {incr k} {
+        set x [strip $xc $nd $k]
+        if {$k % 2 == $up} {
+            via $up_net via1 [expr {$x - 0.13}] [expr {-$w / 2 + 0.03}] [expr {$x + 0.13}] [expr {$w / 2 - 0.03}]
+            wire $up_net m2 [expr {$x - 0.13}] [expr {-$w / 2}] [expr {$x + 0.13}] $bus_near
+        } else {
+            via "" via1 [expr {$x - 0.13}] [expr {-$w / 2 + 0.03}] [expr {$x + 0.13}] [expr {$w / 2 - 0.03}]
+            rect m2 [expr {$x - 0.13}] [expr {-$bus_near}] [expr {$x + 0.13}] [expr {$w / 2}]
+        }
+    }
+    wire $up_net m2 [expr {$left - 0.13}] $bus_near [expr {$right + 0.13}] $bus_far
+    set xt [strip $xc $nd [expr {1 - $up}]]
+    set xb [strip $xc $nd $up]
+    gate_tap "" $xt $pad_y
+    gate_tap "" $xb [expr {-$pad_y}]
+    set gate_left($xc) [expr {min($xt, $xb) - 0.2}]
+    set gate_right($xc) [expr {max($xt, $xb) + 0.2}]
+}
+rect m2 [expr {[strip $x3 $nd 0] - 0.13}] [expr {-$bus_far}] [expr {[strip $x4 $nd $nd] + 0.13}] [expr {-$bus_near}]
+
+# Resistor row above, ref ends down on one metal3 rail
+set rail [expr {$w / 2 + 3.5}]
+proc resistor {device length x rail} {
+    set y [expr {$rail + $length / 2 + 2.2}]
+    place $device $x $y
+    return [list [expr {$y - $length / 2 - 1.5}] [expr {$y - $length / 2 - 0.6}] \
+        [expr {$y + $length / 2 + 0.6}] [expr {$y + $length / 2 + 1.5}]]
+}
+proc high_po {length x rail} {
+    resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        l $length guard 0] $length $x $rail
+}
+set xsink $x3
+set xbias [expr {$x3 + 3}]
+set xshift [expr {$x3 + 6}]
+set xcas [expr {$x3 + 9}]
+set sink_ends [high_po $rsink_length $xsink $rail]
+set bias_ends [high_po $rbias_length $xbias $rail]
+set shift_ends [high_po $rshift_length $xshift $rail]
+set cas_ends [high_po $rcas_length $xcas $rail]
+set degen_ends [resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+    w 1 l $rdegen_length guard 0] $rdegen_length $xdeg $rail]
+
+foreach x [list $xsink $xbias $xshift] {
+    lassign [set [lindex {sink bias shift} [lsearch [list $xsink $xbias $xshift] $x]]_ends] y1 y2
+    stack "" [expr {$x - 0.35}] $y1 [expr {$x + 0.35}] $y2 m1 m3
+}
+rect m3 [expr {$xsink - 0.35}] [lindex $sink_ends 0] [expr {$xshift + 0.35}] [lindex $sink_ends 1]
+rect m3 $gate_left($x3) [expr {-$pad_y - 0.2}] $gate_right($x3) [lindex $sink_ends 1]
+rect m2 [expr {min($x4, $xbias) - 0.35}] $bus_near [expr {max($x4, $xbias) + 0.35}] [lindex $sink_ends 1]
+via "" via2 [expr {$x4 - 0.25}] [expr {[lindex $sink_ends 0] + 0.1}] [expr {$x4 + 0.25}] [expr {[lindex $sink_ends 1] - 0.1}]
+
+# M3's source through its degeneration to the top tie
+lassign $degen_ends y1 y2 y3 y4
+wire m3_source m2 [expr {$xdeg - 0.35}] $bus_near [expr {[strip $x3 $nd 0] - 0.13}] $bus_far
+wire m3_source m2 [expr {$xdeg - 0.35}] $bus_far [expr {$xdeg + 0.35}] $y2
+rect m1 [expr {$xdeg - 0.4}] $y1 [expr {$xdeg + 0.4}] $y2
+via m3_source via1 [expr {$xdeg - 0.3}] [expr {$y1 + 0.1}] [expr {$xdeg + 0.3}] [expr {$y2 - 0.1}]
+wire vss m1 [expr {$xdeg - 1.9}] $y3 [expr {$xdeg + 0.4}] $y4
+wire vss m1 [expr {$xdeg - 1.9}] $top_tie [expr {$xdeg - 1.3}] $y3
+
+# Gate, iref and vsink ends
+lassign $bias_ends y1 y2 y3 y4
+wire gate m1 [expr {$xbias - 0.3}] $y3 [expr {$xbias + 0.3}] [expr {$y4 + 1.5}]
+set gate_pin [list [expr {$xbias - 0.3}] $y4 [expr {$xbias + 0.3}] [expr {$y4 + 1.5}]]
+set iref_y [expr {max([lindex $shift_ends 3], [lindex $cas_ends 3]) + 0.5}]
+rect m1 [expr {$xshift - 0.3}] [lindex $shift_ends 2] [expr {$xshift + 0.3}] [expr {$iref_y + 1}]
+rect m1 [expr {$xcas - 0.3}] [lindex $cas_ends 2] [expr {$xcas + 0.3}] [expr {$iref_y + 1}]
+rect m1 [expr {$xshift - 0.3}] $iref_y [expr {$xcas + 0.3}] [expr {$iref_y + 1}]
+lassign $sink_ends y1 y2 y3 y4
+stack "" [expr {$xsink - 0.35}] $y3 [expr {$xsink + 0.35}] $y4 m1 m3
+set vsink_x [expr {$tie_left - 4}]
+rect m3 [expr {$vsink_x - 1}] $y3 [expr {$xsink + 0.35}] $y4
+
+# vcas from M4's gate and rcas down to its decoupling
+lassign $cas_ends y1 y2
+stack "" [expr {$xcas - 0.35}] $y1 [expr {$xcas + 0.35}] $y2 m1 m3
+set vcas_y [expr {$bottom_tie - 0.6}]
+rect m3 [expr {$xcas - 0.35}] [expr {$vcas_y - 1}] [expr {$xcas + 0.35}] $y2
+rect m3 $gate_left($x4) [expr {$vcas_y - 1}] $gate_right($x4) $pad_y
+
+# Decoupling arrays: vsink and vcas, then the damped and plain supply halves
+set caps_top [expr {$vcas_y - 4}]
+set arrays_left [expr {$vsink_x - 1}]
+set sink_half [mim_half_width $csink_unit $csink_cols]
+set vcas_half [mim_half_width $cvcas_unit $cvcas_cols]
+set dd_half [mim_half_width $cdd_unit $cdd_cols]
+set x_sink [expr {$arrays_left + $sink_half}]
+set x_vcas [expr {$x_sink + $sink_half + 3 + $vcas_half}]
+set x_dd [expr {$arrays_left + $dd_half}]
+set spine [expr {$x_dd + $dd_half + 3 + $rdamp_width + 2}]
+
+set y [expr {$caps_top - 1.9 - [mim_array_size $csink_unit $csink_rows]}]
+lassign [mim_bars $csink_unit $csink_cols $csink_rows $x_sink $y "" "" 1.5] l1 r1 t1 b1
+set y [expr {$caps_top - 1.9 - [mim_array_size $cvcas_unit $cvcas_rows]}]
+lassign [mim_bars $cvcas_unit $cvcas_cols $cvcas_rows $x_vcas $y "" "" 1.5] l2 r2 t2 b2
+rect m4 [expr {$vsink_x - 1}] [expr {$t1 + 1.5}] [expr {$vsink_x + 1}] $y4
+rect m3 [expr {$vsink_x - 1}] [expr {$t1 + 4}] [expr {$vsink_x + 1}] $y4
+via "" via3 [expr {$vsink_x - 0.9}] [expr {$t1 + 4.1}] [expr {$vsink_x + 0.9}] [expr {$t1 + 5}]
+rect m3 [expr {$gate_left($x4)}] [expr {$vcas_y - 1}] [expr {$l2 + 2}] $vcas_y
+rect m4 $l2 [expr {$t2 + 1.5}] [expr {$l2 + 2}] $vcas_y
+via "" via3 [expr {$l2 + 0.1}] [expr {$vcas_y - 0.9}] [expr {$l2 + 1.9}] [expr {$vcas_y - 0.1}]
+set link [expr {$x_sink + $sink_half + 0.9}]
+rect m4 $r1 [expr {$b1 - 1.5}] [expr {$link + 1.2}] $b1
+rect m4 $link [expr {$b2 - 1.5}] [expr {$link + 1.2}] $b1
+rect m4 $link [expr {$b2 - 1.5}] [expr {$spine + 2}] $b2
+
+set y [expr {$b2 - 1.5 - 2 - 1.9 - [mim_array_size $cdd_unit $cdd_rows]}]
+lassign [mim_bars $cdd_unit $cdd_cols $cdd_rows $x_dd $y "" "" 1.5] l3 r3 t3 b3
+set y [expr {$b3 - 1.5 - 2 - 1.9 - [mim_array_size $cdd_unit $cdd_rows]}]
+lassign [mim_bars $cdd_unit $cdd_cols $cdd_rows $x_dd $y "" "" 1.5 3.0] l4 r4 t4 b4
+tie $l4 [expr {$b4 - 3.0}] [expr {$spine + 2}] [expr {$b4 - 1.6}]
+rect m4 $r4 [expr {$b4 - 3.0}] [expr {$spine + 2}] $b4
+
+# Supply spine on the left, ground spine on the right
+set vdd_left [expr {$arrays_left - 3.5}]
+rect m4 $vdd_left $t4 [expr {$vdd_left + 2}] [expr {$t3 + 1.5}]
+rect m4 $vdd_left $t3 $l3 [expr {$t3 + 1.5}]
+rect m4 $vdd_left $t4 $l4 [expr {$t4 + 1.5}]
+rect m4 $spine [expr {$b4 - 3.0}] [expr {$spine + 2}] [expr {$top_tie + 0.5}]
+foreach y [list $top_tie $bottom_tie] {
+    stack "" $spine $y [expr {$spine + 2}] [expr {$y + 0.5}] m1 m4
+}
+wire vss m1 [expr {$row_right + 12}] $top_tie $spine [expr {$top_tie + 0.5}]
+rect m1 [expr {$row_right + 12}] $bottom_tie $spine [expr {$bottom_tie + 0.5}]
+
+# Damping resistor between the damped half's plates and the ground spine
+set x_damp [expr {$spine - 2 - $rdamp_width / 2}]
+set y_damp [expr {$b3 - 1.3 - $rdamp_length / 2 - 0.6}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+    w $rdamp_width l $rdamp_length guard 0] $x_damp $y_damp
+set reach [expr {$rdamp_width / 2 - 0.5}]
+rect m4 $r3 [expr {$b3 - 1.5}] [expr {$x_damp + $reach}] $b3
+stack "" [expr {$x_damp - $reach}] [expr {$y_damp + $rdamp_length / 2 + 0.6}] \
+    [expr {$x_damp + $reach}] [expr {$y_damp + $rdamp_length / 2 + 1.5}]
+stack "" [expr {$x_damp - $reach}] [expr {$y_damp - $rdamp_length / 2 - 1.5}] \
+    [expr {$x_damp + $reach}] [expr {$y_damp - $rdamp_length / 2 - 0.6}]
+rect m4 [expr {$x_damp - $reach}] [expr {$y_damp - $rdamp_length / 2 - 1.5}] \
+    $spine [expr {$y_damp - $rdamp_length / 2 - 0.6}]
+
+# Ports
+pin iref m1 $xshift $iref_y $xcas [expr {$iref_y + 1}] 1
+pin gate m1 {*}$gate_pin 2
+pin vcas m3 [expr {$l2 - 2}] [expr {$vcas_y - 1}] $l2 $vcas_y 3
+pin vsink m3 [expr {$vsink_x - 1}] [expr {$t1 + 5}] [expr {$vsink_x + 1}] [expr {$t1 + 7}] 4
+pin vdd m4 $vdd_left [expr {$t4 + 2}] [expr {$vdd_left + 2}] [expr {$t4 + 4}] 5
+pin vss m4 $spine [expr {$b4 - 1}] [expr {$spine + 2}] $b4 6
 finish
 
 close $routes
