@@ -88,7 +88,10 @@ proc via {net type x1 y1 x2 y2} {
     set count 1
     foreach side [list [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]] {
         set n [expr {int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6))}]
-        set count [expr {$count * max($n, 1)}]
+        if {$n < 1} {
+            error "$cell: no room for a $type cut in $x1 $y1 $x2 $y2"
+        }
+        set count [expr {$count * $n}]
     }
     if {$net ne ""} {
         puts $routes "$cell $net $type $count"
@@ -109,13 +112,13 @@ proc stack {net x1 y1 x2 y2 {bottom m1} {top m4}} {
 }
 
 # Substrate tie from tap up to a metal
-proc tie {x1 y1 x2 y2 {top m4} {net ""}} {
+proc tie {x1 y1 x2 y2 {top m4}} {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
-    via $net licon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    via "" licon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect m1 $x1 $y1 $x2 $y2
-    via $net mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    stack $net $x1 $y1 $x2 $y2 m1 $top
+    via "" mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    stack "" $x1 $y1 $x2 $y2 m1 $top
 }
 
 # Small metal1 to metal3 via on a gate bar
@@ -140,6 +143,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 proc start {name} {
     global cell
     set cell $name
+    cellname create $name
     load $name
     box values 0 0 0 0
 }
@@ -313,10 +317,10 @@ foreach {x fingers} [list $xd0 1 $x3 $nd $x4 $nd $xd1 1] {
 
 # Ties above and below the row
 set xdeg [expr {$xd0 - [half_diff 1] - 2.5}]
-set tie_left [expr {$xdeg - 2.2}]
+set tie_left [expr {$xdeg - 2.6}]
 set top_tie [expr {$w / 2 + 2.5}]
 set bottom_tie [expr {-$w / 2 - 3.0}]
-tie $tie_left $top_tie [expr {$row_right + 12}] [expr {$top_tie + 0.5}] m1 vss
+tie $tie_left $top_tie [expr {$row_right + 12}] [expr {$top_tie + 0.5}] m1
 tie $tie_left $bottom_tie [expr {$row_right + 12}] [expr {$bottom_tie + 0.5}] m1
 
 # Dummies shorted to the ties
@@ -392,8 +396,8 @@ wire m3_source m2 [expr {$xdeg - 0.35}] $bus_near [expr {[strip $x3 $nd 0] - 0.1
 wire m3_source m2 [expr {$xdeg - 0.35}] $bus_far [expr {$xdeg + 0.35}] $y2
 rect m1 [expr {$xdeg - 0.4}] $y1 [expr {$xdeg + 0.4}] $y2
 via m3_source via1 [expr {$xdeg - 0.3}] [expr {$y1 + 0.1}] [expr {$xdeg + 0.3}] [expr {$y2 - 0.1}]
-wire vss m1 [expr {$xdeg - 1.9}] $y3 [expr {$xdeg + 0.4}] $y4
-wire vss m1 [expr {$xdeg - 1.9}] $top_tie [expr {$xdeg - 1.3}] $y3
+wire vss m1 [expr {$xdeg - 2.3}] $y3 [expr {$xdeg + 0.4}] $y4
+wire vss m1 [expr {$xdeg - 2.3}] $top_tie [expr {$xdeg - 1.3}] $y3
 
 # Gate, iref and vsink ends
 lassign $bias_ends y1 y2 y3 y4
@@ -455,9 +459,9 @@ rect m4 $vdd_left $t3 $l3 [expr {$t3 + 1.5}]
 rect m4 $vdd_left $t4 $l4 [expr {$t4 + 1.5}]
 rect m4 $spine [expr {$b4 - 3.0}] [expr {$spine + 2}] [expr {$top_tie + 0.5}]
 foreach y [list $top_tie $bottom_tie] {
-    stack "" $spine $y [expr {$spine + 2}] [expr {$y + 0.5}] m1 m4
+    stack "" $spine [expr {$y - 0.25}] [expr {$spine + 2}] [expr {$y + 0.75}] m1 m4
 }
-wire vss m1 [expr {$row_right + 12}] $top_tie $spine [expr {$top_tie + 0.5}]
+rect m1 [expr {$row_right + 12}] $top_tie $spine [expr {$top_tie + 0.5}]
 rect m1 [expr {$row_right + 12}] $bottom_tie $spine [expr {$bottom_tie + 0.5}]
 
 # Damping resistor between the damped half's plates and the ground spine
@@ -480,7 +484,7 @@ pin gate m1 {*}$gate_pin 2
 pin vcas m3 [expr {$l2 - 2}] [expr {$vcas_y - 1}] $l2 $vcas_y 3
 pin vsink m3 [expr {$vsink_x - 1}] [expr {$t1 + 5}] [expr {$vsink_x + 1}] [expr {$t1 + 7}] 4
 pin vdd m4 $vdd_left [expr {$t4 + 2}] [expr {$vdd_left + 2}] [expr {$t4 + 4}] 5
-pin vss m4 $spine [expr {$b4 - 1}] [expr {$spine + 2}] $b4 6
+pin vss m1 $tie_left $top_tie [expr {$tie_left + 1}] [expr {$top_tie + 0.5}] 6
 finish
 
 close $routes
