@@ -48,10 +48,12 @@ proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
+# Set the box in um
 proc setbox {x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
 }
 
+# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
@@ -129,17 +131,20 @@ proc gate_tap {net x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# Place a generated cell with its origin at x y
 proc place {device x y} {
     box values 0 0 0 0
     getcell $device child 0 0 parent [grid $x]um [grid $y]um
 }
 
+# Label a port on metal
 proc pin {name layer x1 y1 x2 y2 index} {
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
 
+# Open a new top cell
 proc start {name} {
     global cell
     set cell $name
@@ -148,6 +153,7 @@ proc start {name} {
     box values 0 0 0 0
 }
 
+# Print the area and write GDS
 proc finish {} {
     global cell out_dir
     select top cell
@@ -158,7 +164,7 @@ proc finish {} {
     gds write $out_dir/$cell.gds
 }
 
-# MIM array geometry, from the generator's unit pitch
+# Place a MIM array and list its unit centres from the generator's pitch
 proc mim_array {side cols rows x y} {
     set device [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $side l $side nx $cols ny $rows]
@@ -175,7 +181,8 @@ proc mim_array {side cols rows x y} {
     return [list $units [expr {$rows * $pitch_y / 2}]]
 }
 
-proc mim_array_size {side rows} {
+# Give a MIM array's half height and half width
+proc mim_half_height {side rows} {
     return [expr {$rows * ($side + 1.6) / 2}]
 }
 
@@ -274,7 +281,7 @@ set ring_left [expr {$half + 0.455}]
 wire "" m1 $ring_left [expr {-$w / 2 - 0.76}] [expr {$ring_left + 2.0}] [expr {$dy + $w / 2 + 0.76}]
 
 # Cin below, its top plates up to the gate join
-lassign [mim_array_size $cin_unit $cin_rows] cin_half
+lassign [mim_half_height $cin_unit $cin_rows] cin_half
 set cin_y [expr {$src_bottom - 1.0 - 2.0 - 0.4 - $cin_half}]
 lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 2.0 3.0] cin_left cin_right cin_top rf_top
 set gate_bottom [expr {-$w / 2 - 0.14 - $bar}]
@@ -295,6 +302,7 @@ start lna_bias
 set w $m1_finger_width
 set nd $m3_fingers
 
+# Give a device's half diffusion width and a strip's centre
 proc half_diff {fingers} {
     return [expr {$fingers * 0.48 / 2 + 0.145}]
 }
@@ -360,12 +368,14 @@ rect m2 [expr {[strip $x3 $nd 0] - 0.13}] [expr {-$bus_far}] [expr {[strip $x4 $
 
 # Resistor row above, ref ends down on one metal3 rail
 set rail [expr {$w / 2 + 3.5}]
+# Place a resistor above the rail and give its bottom and top contact spans
 proc resistor {device length x rail} {
     set y [expr {$rail + $length / 2 + 2.2}]
     place $device $x $y
     return [list [expr {$y - $length / 2 - 1.5}] [expr {$y - $length / 2 - 0.6}] \
         [expr {$y + $length / 2 + 0.6}] [expr {$y + $length / 2 + 1.5}]]
 }
+# Place a high-resistance poly resistor
 proc high_po {length x rail} {
     resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
         l $length guard 0] $length $x $rail
@@ -381,8 +391,8 @@ set cas_ends [high_po $rcas_length $xcas $rail]
 set degen_ends [resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
     w 1 l $rdegen_length guard 0] $rdegen_length $xdeg $rail]
 
-foreach x [list $xsink $xbias $xshift] {
-    lassign [set [lindex {sink bias shift} [lsearch [list $xsink $xbias $xshift] $x]]_ends] y1 y2
+foreach {x ends} [list $xsink $sink_ends $xbias $bias_ends $xshift $shift_ends] {
+    lassign $ends y1 y2
     stack "" [expr {$x - 0.35}] $y1 [expr {$x + 0.35}] $y2 m1 m3
 }
 rect m3 [expr {$xsink - 0.35}] [lindex $sink_ends 0] [expr {$xshift + 0.35}] [lindex $sink_ends 1]
@@ -430,9 +440,9 @@ set x_vcas [expr {$x_sink + $sink_half + 3 + $vcas_half}]
 set x_dd [expr {$arrays_left + $dd_half}]
 set spine [expr {$x_dd + $dd_half + 3 + $rdamp_width + 2}]
 
-set y [expr {$caps_top - 1.9 - [mim_array_size $csink_unit $csink_rows]}]
+set y [expr {$caps_top - 1.9 - [mim_half_height $csink_unit $csink_rows]}]
 lassign [mim_bars $csink_unit $csink_cols $csink_rows $x_sink $y "" "" 1.5] l1 r1 t1 b1
-set y [expr {$caps_top - 1.9 - [mim_array_size $cvcas_unit $cvcas_rows]}]
+set y [expr {$caps_top - 1.9 - [mim_half_height $cvcas_unit $cvcas_rows]}]
 lassign [mim_bars $cvcas_unit $cvcas_cols $cvcas_rows $x_vcas $y "" "" 1.5] l2 r2 t2 b2
 rect m4 [expr {$vsink_x - 1}] [expr {$t1 + 1.5}] [expr {$vsink_x + 1}] $y4
 rect m3 [expr {$vsink_x - 1}] [expr {$t1 + 4}] [expr {$vsink_x + 1}] $y4
@@ -445,9 +455,9 @@ rect m4 $r1 [expr {$b1 - 1.5}] [expr {$link + 1.2}] $b1
 rect m4 $link [expr {$b2 - 1.5}] [expr {$link + 1.2}] $b1
 rect m4 $link [expr {$b2 - 1.5}] [expr {$spine + 2}] $b2
 
-set y [expr {$b2 - 1.5 - 2 - 1.9 - [mim_array_size $cdd_unit $cdd_rows]}]
+set y [expr {$b2 - 1.5 - 2 - 1.9 - [mim_half_height $cdd_unit $cdd_rows]}]
 lassign [mim_bars $cdd_unit $cdd_cols $cdd_rows $x_dd $y "" "" 1.5] l3 r3 t3 b3
-set y [expr {$b3 - 1.5 - 2 - 1.9 - [mim_array_size $cdd_unit $cdd_rows]}]
+set y [expr {$b3 - 1.5 - 2 - 1.9 - [mim_half_height $cdd_unit $cdd_rows]}]
 lassign [mim_bars $cdd_unit $cdd_cols $cdd_rows $x_dd $y "" "" 1.5 3.0] l4 r4 t4 b4
 tie $l4 [expr {$b4 - 3.0}] [expr {$spine + 2}] [expr {$b4 - 1.6}]
 rect m4 $r4 [expr {$b4 - 3.0}] [expr {$spine + 2}] $b4
