@@ -19,13 +19,15 @@ cref iref 0 1p
 * supply pad, one wire
 xbond_vdd vdd vdd_pad bond_wire
 
-* ground pads, six wires in all
+* Ground pads, six wires in all. The input pad takes three because its
+* wires are the shared part of both the input loop and the output loop, and
+* the bias pad, which carries little current, takes one.
 xbond_input1 vss_input 0 bond_wire
 xbond_input2 vss_input 0 bond_wire
+xbond_input3 vss_input 0 bond_wire
 xbond_buffer1 vss_buffer 0 bond_wire
 xbond_buffer2 vss_buffer 0 bond_wire
-xbond_bias1 vss_bias 0 bond_wire
-xbond_bias2 vss_bias 0 bond_wire
+xbond_bias vss_bias 0 bond_wire
 
 * Port 1 is a 50 ohm source whose EMF each deck places at node emf1.
 * Port 2 is the 50 ohm load, with an EMF at emf2 that stays at 0 V unless

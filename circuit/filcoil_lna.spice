@@ -9,7 +9,7 @@
 
 * The *_wires parameters switch each leaf's wire estimate (1 while the leaf
 * is a schematic). rgate is the gate path resistance that the device model
-* lacks: poly fingers contacted at both ends and their straps.
+* lacks: poly fingers contacted at one end, their contacts and straps.
 *
 * Grounds leave by three pads. vss_input takes M1's source return through
 * Ls and lna_core's ground, and nothing else, because its bond wires sit in
@@ -17,12 +17,12 @@
 * the supply decoupling and the tank capacitor, so the tank current closes
 * through the decoupling to vdd without crossing a bond wire.
 .subckt filcoil_lna rfin rfout tank iref vdd vss_input vss_buffer vss_bias
-+ core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 rgate=2.87
++ core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 rgate=4.18
 
-* Coils. xls is the Ls coil alone, as the two input pad wires bring the
-* other 0.5 nH of the co-design's Ls.
-xlg rfin lg_end vss_input coil l=6.373n
-xls src vss_input vss_input coil l=0.3693n
+* Coils. xls is the Ls coil alone, as the input pad's three wires bring
+* the other 0.33 nH of the co-design's Ls.
+xlg rfin lg_end vss_input coil l=6.2635n
+xls src vss_input vss_input coil l=0.7412n
 xlload vdd tank vss_bias coil l=4.0n
 
 * gate path estimate

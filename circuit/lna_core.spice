@@ -9,9 +9,9 @@ xcin1 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin2 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin3 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* M1: 180 x 2.1 um, 45 times M3, width from the co-design point
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=378 nf=180 ad=54.81 as=55.419 pd=52.2 ps=56.98
+* M1: 135 x 2.75 um, 45 times M3, width from the co-design point
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=371.25 nf=135 ad=54.23 as=54.23 pd=42.19 ps=42.19
 
 * M2: same fingers as M1, sharing its drain diffusion
-xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=378 nf=180 ad=54.81 as=55.419 pd=52.2 ps=56.98
+xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=371.25 nf=135 ad=54.23 as=54.23 pd=42.19 ps=42.19
 .ends lna_core

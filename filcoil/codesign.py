@@ -34,9 +34,14 @@ class Inputs:
     coil_tempco_per_c: float = 3.9e-3
     coil_end_f_per_h: float = 40e-15 / 1e-9
 
-    # ground bond of the input stage, two 1 nH, 0.5 ohm wires in parallel
-    bond_h: float = 0.5e-9
-    bond_ohm: float = 0.25
+    # ground bond of the input stage, three 1 nH, 0.5 ohm wires in parallel
+    bond_h: float = 1e-9 / 3
+    bond_ohm: float = 0.5 / 3
+
+    # M2's gate returns through the vcas decoupling, 4 squares of 24 um,
+    # behind the poly resistor that damps it against the ground bonds
+    vcas_damp_ohm: float | None = 50.0
+    vcas_cap_f: float = 2.4e-12
 
     # gate poly and contacts, typical values of the kit's
     # libs.tech/ngspice/r+c/res_typical__cap_typical.spice:
@@ -433,7 +438,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     network.add_transconductance("mid", "src", "0", "src", m1.gmb)
     network.add_noise("m1", "mid", "src", 4 * BOLTZMANN * bench * m1.gamma * m1.gm)
 
-    # add M2 with its gate and bulk at AC ground
+    # add M2, its bulk at AC ground
     if not inputs.tank_load:
         m2_conductance = m2.gm + m2.gmb + m2.gds
         network.add_admittance("mid", "0", lambda omega: m2_conductance)
@@ -441,10 +446,19 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         network.add_noise("m2", "0", "mid", 4 * BOLTZMANN * bench * m2.gamma * m2.gm, direct=1.0)
         network.add_output("mid", -m2_conductance)
         return network
-    for first, capacitance in (("mid", m2.cgs + m2.csb), ("out", m2.cgd + m2.cdb)):
-        network.add_admittance(first, "0", lambda omega, c=capacitance: 1j * omega * c)
+    gate = "0"
+    if inputs.vcas_damp_ohm is not None:
+        gate = "vcas"
+        damping = lambda omega: inputs.vcas_damp_ohm + 1 / (1j * omega * inputs.vcas_cap_f)
+        network.add_admittance("vcas", "0", lambda omega: 1 / damping(omega))
+        network.add_noise("vcas_damp", "vcas", "0",
+                          lambda omega: 4 * BOLTZMANN * bench * inputs.vcas_damp_ohm / abs(damping(omega)) ** 2)
+    for first, second, capacitance in (("mid", gate, m2.cgs), ("mid", "0", m2.csb),
+                                       ("out", gate, m2.cgd), ("out", "0", m2.cdb)):
+        network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)
     network.add_admittance("out", "mid", lambda omega: m2.gds)
-    network.add_transconductance("out", "mid", "0", "mid", m2.gm + m2.gmb)
+    network.add_transconductance("out", "mid", gate, "mid", m2.gm)
+    network.add_transconductance("out", "mid", "0", "mid", m2.gmb)
     network.add_noise("m2", "out", "mid", 4 * BOLTZMANN * bench * m2.gamma * m2.gm)
 
     # load M2 with the tank, tuned to f0 by the capacitance it lacks

@@ -35,7 +35,14 @@ AC_COLUMNS = (
     "v(p2)", "v(p2)",
     "i(vprobe2)", "i(vprobe2)",
 )
+# Port 2 at the tank returns to the mixer's ground, vss_bias, not to node 0
+TANK_COLUMNS = AC_COLUMNS[:5] + (
+    "v(ptank,vss_bias)", "v(ptank,vss_bias)",
+    "i(vprobetank)", "i(vprobetank)",
+)
 NOISE_COLUMNS = ("frequency", "inoise_spectrum", "onoise_spectrum")
+PEAK_COLUMNS = ("frequency", "v(p2)", "v(p2)")
+PEAK_FILE = "tank_peak.txt"
 
 SWEEP_FILES = {
     "log": ("sparam_drive1_log.txt", "sparam_drive2_log.txt"),
@@ -70,10 +77,10 @@ def _port_waves(data):
     return incident, reflected
 
 
-def read_twoport(drive1_path, drive2_path):
+def read_twoport(drive1_path, drive2_path, columns=AC_COLUMNS):
     """Return the 50 ohm S-parameter Network from the port 1 and port 2 drive files."""
-    drive1 = read_wrdata(drive1_path, AC_COLUMNS)
-    drive2 = read_wrdata(drive2_path, AC_COLUMNS)
+    drive1 = read_wrdata(drive1_path, columns)
+    drive2 = read_wrdata(drive2_path, columns)
     source = f"{drive1_path} and {drive2_path}"
 
     # Match the two frequency grids
@@ -98,7 +105,7 @@ def read_twoport(drive1_path, drive2_path):
     return network
 
 
-def read_networks(directory):
+def read_networks(directory, columns=AC_COLUMNS):
     """Return the log-sweep and band-sweep Networks held in a run folder."""
     directory = Path(directory)
     if not directory.is_dir():
@@ -106,7 +113,7 @@ def read_networks(directory):
     networks = []
     for kind in ("log", "band"):
         drive1, drive2 = SWEEP_FILES[kind]
-        networks.append(read_twoport(directory / drive1, directory / drive2))
+        networks.append(read_twoport(directory / drive1, directory / drive2, columns))
     return tuple(networks)
 
 
@@ -231,17 +238,34 @@ def noise_figure_db(path):
     return float(10 * math.log10(factor))
 
 
+def peak_figures(path):
+    """Return the frequency of the largest S21 and its distance from 2.44 GHz."""
+    data = read_wrdata(path, PEAK_COLUMNS)
+    frequency = data[:, 0]
+    s21_db = db20(2 * (data[:, 1] + 1j * data[:, 2]))
+    top = int(np.argmax(s21_db))
+    if top in (0, len(frequency) - 1):
+        raise MeasureError(f"{path}: S21 peaks at the sweep's edge ({frequency[top] / 1e9:.4f} GHz)")
+
+    # Fit a parabola through the top three points
+    left, middle, right = s21_db[top - 1:top + 2]
+    step = frequency[top + 1] - frequency[top]
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    peak_hz = frequency[top] + shift * step
+    return {"s21_peak_ghz": peak_hz / 1e9, "peak_offset_mhz": abs(peak_hz - CENTER_HZ) / 1e6}
+
+
 def abs_gap_db(a_db, b_db):
     """Return the magnitude of the difference between two dB figures."""
     return abs(a_db - b_db)
 
 
-USAGE = "usage: python -m filcoil.rfmeasure {sparam|mu|nf} [DIR]"
+USAGE = "usage: python -m filcoil.rfmeasure {sparam|mu|tank|peak|nf} [DIR]"
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if not arguments or arguments[0] not in ("sparam", "mu", "nf") or len(arguments) > 2:
+    if not arguments or arguments[0] not in ("sparam", "mu", "tank", "peak", "nf") or len(arguments) > 2:
         print(f"rfmeasure: {USAGE}", file=sys.stderr)
         return 2
     command = arguments[0]
@@ -252,8 +276,12 @@ def main(argv=None):
             return sparam_figures(*read_networks(directory))
         if command == "mu":
             return mu_figures(*read_networks(directory))
+        if command == "tank":
+            return mu_figures(*read_networks(directory, TANK_COLUMNS))
         if not directory.is_dir():
             raise MeasureError(f"{directory}: run folder not found")
+        if command == "peak":
+            return peak_figures(directory / PEAK_FILE)
         return {"nf_db": noise_figure_db(directory / NOISE_FILE)}
 
     return report.run("rfmeasure", compute, MeasureError)

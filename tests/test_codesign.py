@@ -118,9 +118,9 @@ def test_junction_rule_by_hand():
 
 
 def test_source_return_by_hand():
-    # 0.5 nH coil: 2*pi*2.44e9*0.5e-9 = 7.665486 ohm of reactance over
-    # Q = (23.8 - 0.5)/4.6 = 5.065217 gives 1.513358 ohm, and the bond adds 0.25 ohm
-    resistance = source_return_resistance(1.0e-9)
+    # two wires: a 0.5 nH coil has 2*pi*2.44e9*0.5e-9 = 7.665486 ohm of reactance over
+    # Q = (23.8 - 0.5)/4.6 = 5.065217, so 1.513358 ohm, and the bond adds 0.25 ohm
+    resistance = source_return_resistance(1.0e-9, make_inputs(bond_h=0.5e-9, bond_ohm=0.25))
     print(f"bond: 1 nH of source return has {resistance:.6f} ohm, hand value 1.763358 ohm")
     assert resistance == pytest.approx(1.763358, rel=1e-6)
 
@@ -246,7 +246,8 @@ def test_design_point_uses_its_own_table(point):
 
 def test_design_point_counts_the_bond(point):
     print(f"bond: Ls {point['ls_nh']:.4f} nH in all, coil {point['ls_coil_nh']:.4f} nH")
-    assert point["ls_nh"] - point["ls_coil_nh"] == pytest.approx(0.5, abs=1e-12)
+    # three 1 nH wires in parallel
+    assert point["ls_nh"] - point["ls_coil_nh"] == pytest.approx(1 / 3, abs=1e-12)
     assert point["ls_coil_nh"] > 0
 
 
@@ -283,7 +284,7 @@ def test_removing_cgd_raises_resonance(stage):
 
 def test_noiseless_stage_has_unit_noise_factor(stage):
     m1, m2, lg_h, ls_h, inputs = stage
-    inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0)
+    inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0, vcas_damp_ohm=0.0)
     quiet1, quiet2 = replace(m1, gamma=0.0), replace(m2, gamma=0.0)
     factor = noise_factor(input_network(quiet1, quiet2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
     print(f"noise: F of a stage whose only noise is Rs is {factor:.9f}")

@@ -65,7 +65,7 @@ def flat_s(frequency, s11=0.1, s21=0.5):
     return s
 
 
-def write_drive(path, frequency, s, drive, incident=None):
+def write_drive(path, frequency, s, drive, incident=None, names=rfmeasure.AC_COLUMNS):
     """Write the port voltages and currents seen when one port is driven by 1 V EMF through 50 ohm."""
     root = np.sqrt(rfmeasure.Z0)
     if incident is None:
@@ -79,7 +79,7 @@ def write_drive(path, frequency, s, drive, incident=None):
     for port in range(2):
         for value in (voltage[:, port], current[:, port]):
             columns += [value.real, value.imag]
-    lines = [" " + "".join(f"{name:<16}" for name in rfmeasure.AC_COLUMNS)]
+    lines = [" " + "".join(f"{name:<16} " for name in names)]
     lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in np.column_stack(columns)]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -90,12 +90,12 @@ def write_noise(path, frequency, inoise):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, log_s=None, band_s=None, log_f=LOG_F, band_f=BAND_F):
+def write_run(folder, log_s=None, band_s=None, log_f=LOG_F, band_f=BAND_F, columns=rfmeasure.AC_COLUMNS):
     log_s = flat_s(log_f) if log_s is None else log_s
     band_s = flat_s(band_f) if band_s is None else band_s
     for drive in (1, 2):
-        write_drive(folder / f"sparam_drive{drive}_log.txt", log_f, log_s, drive)
-        write_drive(folder / f"sparam_drive{drive}_band.txt", band_f, band_s, drive)
+        write_drive(folder / f"sparam_drive{drive}_log.txt", log_f, log_s, drive, names=columns)
+        write_drive(folder / f"sparam_drive{drive}_band.txt", band_f, band_s, drive, names=columns)
     write_noise(folder / "noise.txt", 2.44e9, 1e-9)
     return folder
 
@@ -314,6 +314,23 @@ def test_mu_cli_prints_mu_alone(tmp_path):
     assert result.stdout.splitlines() == ["mu_min = 1.181335"]
 
 
+def test_tank_cli_reads_the_tank_port(tmp_path):
+    print("rfmeasure: the tank mode reads port 2 against vss_bias")
+    log_s = flat_s(LOG_F)
+    log_s[3] = MU_STABLE
+    folder = write_run(tmp_path, log_s=log_s, columns=rfmeasure.TANK_COLUMNS)
+    result = run_cli("tank", str(folder), cwd=REPO)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["mu_min = 1.181335"]
+
+
+def test_tank_cli_refuses_a_board_port(tmp_path):
+    print("rfmeasure: the tank mode refuses port 2 read against node 0")
+    result = run_cli("tank", str(write_run(tmp_path)), cwd=REPO)
+    assert result.returncode != 0
+    assert "v(ptank,vss_bias)" in result.stderr
+
+
 def test_mu_cli_missing_sweep_fails(tmp_path):
     print("rfmeasure: the mu mode fails without its sweeps")
     folder = write_run(tmp_path)
@@ -466,3 +483,31 @@ def test_bad_command_line(tmp_path):
     result = run_cli("sparam", str(tmp_path / "nofolder"), cwd=tmp_path)
     assert result.returncode != 0
     assert "run folder not found" in result.stderr
+
+
+# Tank peak
+
+def write_peak(path, frequency, gain):
+    lines = [" frequency        v(p2)            v(p2)"]
+    lines += [f" {f: .8e} {g.real: .8e} {g.imag: .8e}" for f, g in zip(frequency, gain)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_peak_of_a_parallel_tank(tmp_path):
+    print("rfmeasure: the S21 peak of a tank tuned to 2.4513 GHz")
+    # A parallel RLC tank peaks where w^2 L C = 1, here at 2.4513 GHz, 11.3 MHz above 2.44 GHz
+    frequency = np.linspace(2.2e9, 2.7e9, 501)
+    peak_hz, quality = 2.4513e9, 8.0
+    gain = 1 / (1 + 1j * quality * (frequency / peak_hz - peak_hz / frequency))
+    write_peak(tmp_path / rfmeasure.PEAK_FILE, frequency, gain)
+    figures = rfmeasure.peak_figures(tmp_path / rfmeasure.PEAK_FILE)
+    assert figures["s21_peak_ghz"] == pytest.approx(2.4513, abs=2e-4)
+    assert figures["peak_offset_mhz"] == pytest.approx(11.3, abs=0.2)
+
+
+def test_peak_at_the_edge_fails(tmp_path):
+    print("rfmeasure: a peak at the sweep's edge is refused")
+    frequency = np.linspace(2.2e9, 2.7e9, 501)
+    write_peak(tmp_path / rfmeasure.PEAK_FILE, frequency, frequency / 1e9)
+    with pytest.raises(rfmeasure.MeasureError, match="edge"):
+        rfmeasure.peak_figures(tmp_path / rfmeasure.PEAK_FILE)

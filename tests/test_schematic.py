@@ -165,9 +165,6 @@ def test_netlist_values_are_read_once_each():
     assert values["fingers"] == 45 * values["ref_fingers"]
 
 
-@pytest.mark.xfail(strict=False, reason="xls holds the on-chip coil alone (0.205 nH) while the co-design point holds "
-                                        "Ls with the input pad's bond wires (0.7047 nH), so netlist_values still "
-                                        "compares the coil with the total")
 def test_netlist_holds_the_design_point():
     point = codesign.design_point()
     values = codesign_check.netlist_values()
