@@ -30,7 +30,7 @@ xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
 .control
 set num_threads=1
-save p2 vsupply#branch @r.xlna.xls.rs[i] xlna.gate xlna.vcas tank xlna.xcore.mid
+save p2 vsupply#branch @r.xlna.xls.rs[i] xlna.gate xlna.vcas tank
 tran 5p $&t_stop 0 10p
 
 * read back the window
@@ -61,7 +61,6 @@ let id_m1_drift_pct = 100*abs(id_m1_end - id_m1_start)/id_m1_start
 
 * bias nodes at the window start
 meas tran v_gate avg xlna.gate from=$&t0 to=$&t0_end
-meas tran v_mid avg xlna.xcore.mid from=$&t0 to=$&t0_end
 meas tran v_vcas avg xlna.vcas from=$&t0 to=$&t0_end
 meas tran v_tank avg tank from=$&t0 to=$&t0_end
 

@@ -2,14 +2,18 @@
 
 .include coil.spice
 .include wires.spice
+.include lna_routes.spice
 .include lna_core.spice
 .include lna_bias.spice
 .include lna_tank_cap.spice
 .include lna_buffer.spice
 
-* The *_wires parameters switch each leaf's wire estimate (1 while the leaf
-* is a schematic). rgate is the gate path resistance that the device model
-* lacks: poly fingers contacted at one end, their contacts and straps.
+* The *_wires parameters switch each leaf's wire estimate. lna_core,
+* lna_bias and lna_tank_cap are drawn, so their estimates are off here and
+* their extraction brings the wiring capacitance. The schematic-only runs
+* switch every estimate on. Extraction is capacitance only, so the routes'
+* resistance, computed from the drawing, stands in series with lna_core's
+* rf, src and vcas ports and lna_bias's gate port in either view.
 *
 * Grounds leave by three pads. vss_input takes M1's source return through
 * Ls and lna_core's ground, and nothing else, because its bond wires sit in
@@ -17,24 +21,27 @@
 * the supply decoupling and the tank capacitor, so the tank current closes
 * through the decoupling to vdd without crossing a bond wire.
 .subckt filcoil_lna rfin rfout tank iref vdd vss_input vss_buffer vss_bias
-+ core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 rgate=4.18
++ core_wires=0 bias_wires=0 tank_wires=0 buffer_wires=1
 
 * Coils. xls is the Ls coil alone, as the input pad's three wires bring
 * the other 0.33 nH of the co-design's Ls.
 xlg rfin lg_end vss_input coil l=6.2635n
-xls src vss_input vss_input coil l=0.7412n
+xls src_coil vss_input vss_input coil l=0.7412n
 xlload vdd tank vss_bias coil l=4.0n
 
-* gate path estimate
-rgate lg_end rf {rgate}
+* drawn routes
+xroute_gate lg_end rf lna_route_gate
+xroute_src src_coil src lna_route_src
+xroute_vcas vcas vcas_core lna_route_vcas
+xroute_bias gate_bias gate lna_route_bias
 
-xcore rf gate src tank vcas vss_input lna_core
-xbias iref gate vcas vsink vdd vss_bias lna_bias
+xcore rf gate src tank vcas_core vss_input lna_core
+xbias iref gate_bias vcas vsink vdd vss_bias lna_bias
 xtank tank vss_bias lna_tank_cap
 xbuffer tank rfout vsink vcas vdd vss_buffer lna_buffer
 
-xcore_wires rf gate src tank vcas vss_input lna_core_wires scale={core_wires}
-xbias_wires iref gate vcas vsink vdd vss_bias lna_bias_wires scale={bias_wires}
+xcore_wires rf gate src tank vcas_core vss_input lna_core_wires scale={core_wires}
+xbias_wires iref gate_bias vcas vsink vdd vss_bias lna_bias_wires scale={bias_wires}
 xtank_wires tank vss_bias lna_tank_cap_wires scale={tank_wires}
 xbuffer_wires tank rfout vsink vcas vdd vss_buffer lna_buffer_wires scale={buffer_wires}
 .ends filcoil_lna

@@ -125,15 +125,22 @@ def read_routes(path):
         cell, net = fields[0:2] if len(fields) >= 2 else (None, None)
         route = ROUTES.get((cell, net))
 
-        # segments: cell net layer length width [parallel copies]
-        if len(fields) in (5, 6) and not fields[2].isdigit():
+        # segments: cell net layer length width [parallel copies [spread]]
+        if len(fields) in (5, 6, 7) and not fields[2].isdigit() and fields[2].lower() not in VIAS:
             layer = LAYER_NAMES.get(fields[2].lower(), fields[2].lower())
             if layer not in LAYERS:
                 raise RouteError(f"{path}: line {number}: unknown layer '{fields[2]}'")
             length, width = (parse_number(path, number, text) for text in fields[3:5])
-            copies = parse_number(path, number, fields[5]) if len(fields) == 6 else 1.0
+            copies = parse_number(path, number, fields[5]) if len(fields) >= 6 else 1.0
+            share = 1.0
+            if len(fields) == 7:
+                if fields[6] != "spread":
+                    raise RouteError(f"{path}: line {number}: '{fields[6]}' is not 'spread'")
+                # A wire fed at one end that hands its current out evenly along
+                # its length drops a third of what its whole length would.
+                share = 1 / 3
             if route:
-                routes[route].add_squares(layer, length / width / copies)
+                routes[route].add_squares(layer, share * length / width / copies)
 
         # cuts: cell net via count
         elif len(fields) == 4:

@@ -25,8 +25,8 @@ def test_case_totals_by_hand():
     assert found["gate"].resistance(SHEET) == pytest.approx(15.872, abs=1e-3)
     # src: 0.125 * 4.7 / 0.23 / 90 + 0.125 * 20 / 10 + 4.5 / 100 = 0.02838 + 0.25 + 0.045
     assert found["src"].resistance(SHEET) == pytest.approx(0.32338, abs=1e-4)
-    # vcas: 0.125 * 40 + 9.3 / 20 = 5.465
-    assert found["vcas"].resistance(SHEET) == pytest.approx(5.465, abs=1e-4)
+    # vcas: 0.125 * 40 + 9.3 / 20 + 0.047 * 30 / 2 / 2 / 3 = 5.465 + 0.1175
+    assert found["vcas"].resistance(SHEET) == pytest.approx(5.5825, abs=1e-4)
     # bias: 0.125 * 12 / 0.5 = 3.0
     assert found["bias"].resistance(SHEET) == pytest.approx(3.0, abs=1e-4)
 
@@ -47,6 +47,7 @@ def test_spice_text_keeps_squares_and_cuts():
     ("lna_core gate metal1 3 0", "must be positive"),
     ("lna_core gate metal1 3 wide", "not a number"),
     ("lna_core gate", "cannot read"),
+    ("lna_core gate metal1 3 1 2 evenly", "is not 'spread'"),
 ])
 def test_bad_record_fails(tmp_path, line, words):
     print(f"routes: '{line}' is refused")
