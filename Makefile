@@ -28,6 +28,7 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
 	done
+	python3 -m filcoil.routes
 
 check: test layout
 	@for config in $(CONFIGS); do \

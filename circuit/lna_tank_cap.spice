@@ -6,5 +6,4 @@
 xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 .ends lna_tank_cap

@@ -22,6 +22,44 @@ Input network without its load
 
 The co-design network first took M2's drain as an AC ground. M2's output resistance at L = 0.15 um is only a few hundred ohm, so the tank reaches back to M1's drain and changes the Miller part of the input: retuning the tank moved the S11 minimum by about 100 MHz. The tool now loads M2 with the tank (Lload of the family, tuned to f0), which moved the optimum from 383 um to 423 um.
 
+Cascode gate ringing with the package
+-------------------------------------
+
+With the ground pads modelled (two wires each on the input, buffer and bias pads), K at rfout fell to 0.26 at ss_cold and 0.28 at ff_cold near 5.8 GHz, and mu at the tank port to 0.75. With every pad ideal the same circuit gave mu 1.02 at the tank. The vcas decoupling (2.4 pF) returns to the bias pad while M2's source current returns through M1 and the input pad, so the bond wires of both pads sit in M2's gate loop. Above their series resonance with the decoupling, near 4 GHz, M2's gate looks inductive, and a common-gate stage with an inductive gate shows negative resistance at its drain.
+
+Runs of the sparam and sparam_tank decks at ss_cold on edited copies of the schematic gave these least mu figures (rfout, then the tank with its port still returned to board ground):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - mu at rfout
+     - mu at the tank
+   * - none
+     - 0.60
+     - 0.75
+   * - gate stopper of 100 ohm on the follower
+     - not run
+     - 0.65
+   * - a local 3.6 pF from M2's gate to the input pad, fed through 11 kohm
+     - not run
+     - -0.41
+   * - an RC snubber on the tank (40 to 150 ohm, 0.1 to 0.3 pF)
+     - not run
+     - 0.74 to 0.77
+   * - one ground pad of six wires for everything
+     - 1.03
+     - 0.89
+   * - 100 ohm in series with the vcas decoupling
+     - 1.05
+     - 0.98
+
+The damping resistor fixes the output, but it costs S11 (-12.0 dB at ss_cold before the match was solved again) and 0.2 dB of NF at tt. The wires were then regrouped: three on the input pad, whose wires carry both the input and the output loop currents, one on the bias pad, which carries little current, and two on the buffer pad. With that grouping K at rfout stayed above 1.78 at every corner with no damping, and 50 ohm of damping was enough for the tank.
+
+The tank port was first returned to board ground. The mixer sits on the die and returns its gate capacitance to the bias pad, as the bench's cmix does, so it never sees the pad wires in series. The port now returns to vss_bias. Returned to board ground, the regrouped circuit with 100 ohm of damping read 0.96 to 1.05 at the tank over the four corners. Returned to vss_bias, it reads 1.05 to 1.07 with 50 ohm.
+
+The co-design network now holds M2's gate behind the damped decoupling and the input pad's three wires in Ls, and the match was solved again.
+
 Tank tuned low
 --------------
 

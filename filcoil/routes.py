@@ -172,10 +172,15 @@ def gate_fingers(path=CORE_PATH):
     return fingers, float(values["w"]) / fingers, float(values["l"])
 
 
+# The generator leaves the channel with 0.11 um of bare gate poly, then
+# widens to a 0.33 um pad whose licon starts 0.08 um in.
+NECK_SQUARES = 0.11 / 0.15 + 0.08 / 0.33
+
+
 def add_fingers(route, fingers, finger_um, length_um):
     """Add the gate fingers, each contacted at one end by one poly contact, in parallel."""
     # A finger fed from one end carries its current a third of its width on average.
-    route.add_squares("poly", finger_um / (3 * length_um) / fingers)
+    route.add_squares("poly", (finger_um / (3 * length_um) + NECK_SQUARES) / fingers)
     route.add_cuts("licon", fingers)
 
 

@@ -14,8 +14,8 @@ set m3_fingers 3          ;# M3 and M4 each
 
 # Tank
 set tank_unit 6.5         ;# unit side, um
-set tank_cols 2           ;# units across
-set tank_rows 2           ;# units down
+set tank_cols 3           ;# units across
+set tank_rows 1           ;# units down
 
 # Bias decoupling
 set cvcas_unit 24         ;# vcas, um
@@ -61,13 +61,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Record a segment, or identical segments in parallel
-proc record {net layer length width {copies 1}} {
+# Record a segment, or identical segments in parallel. A spread segment
+# is fed at one end and hands its current out evenly along its length.
+proc record {net layer length width {copies 1} {spread 0}} {
     global routes cell
     if {$net eq ""} {
         return
     }
-    if {$copies == 1} {
+    if {$spread} {
+        puts $routes [format "%s %s %s %.3f %.3f %d spread" $cell $net $layer $length $width $copies]
+    } elseif {$copies == 1} {
         puts $routes [format "%s %s %s %.3f %.3f" $cell $net $layer $length $width]
     } else {
         puts $routes [format "%s %s %s %.3f %.3f %d" $cell $net $layer $length $width $copies]
@@ -75,11 +78,11 @@ proc record {net layer length width {copies 1}} {
 }
 
 # Paint a wire and record it, once for all its parallel copies
-proc wire {net layer x1 y1 x2 y2 {copies 1}} {
+proc wire {net layer x1 y1 x2 y2 {copies 1} {spread 0}} {
     rect $layer $x1 $y1 $x2 $y2
     set dx [expr {abs($x2 - $x1)}]
     set dy [expr {abs($y2 - $y1)}]
-    record $net $layer [expr {max($dx, $dy)}] [expr {min($dx, $dy)}] $copies
+    record $net $layer [expr {max($dx, $dy)}] [expr {min($dx, $dy)}] $copies $spread
 }
 
 # Cut pitch of each via as Magic writes it: border, size, space
@@ -236,15 +239,15 @@ proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_
     record $top_net m4 [expr {$y2 - $y1}] [expr {$x2 - $x1}] $cols
     lassign $bottom_leg x1 y1 x2 y2
     record $bottom_net m4 [expr {$y1 - $y2}] [expr {$x2 - $x1}] $cols
-    record $bottom_net m4 [expr {$rows * ($side + 1.6) - 1.32}] 0.48 $cols
+    record $bottom_net m4 [expr {$rows * ($side + 1.6) - 1.32}] 0.48 $cols 1
 
     # Record the bars, the bottom one from its feed
-    wire $top_net m4 $left $top_y $right [expr {$top_y + $bar}]
+    wire $top_net m4 $left $top_y $right [expr {$top_y + $bar}] 1 1
     rect m4 $left $bottom_y $right [expr {$bottom_y - $bottom_bar}]
     if {$bottom_feed eq "centre"} {
-        record $bottom_net m4 [expr {($right - $left) / 2}] $bottom_bar 2
+        record $bottom_net m4 [expr {($right - $left) / 2}] $bottom_bar 2 1
     } else {
-        record $bottom_net m4 [expr {$right - $left}] $bottom_bar
+        record $bottom_net m4 [expr {$right - $left}] $bottom_bar 1 1
     }
     return [list $left $right $top_y $bottom_y]
 }
@@ -280,13 +283,13 @@ foreach {net center} [list gate 0 vcas $dy] {
     set bottom [expr {$center - $w / 2 - 0.14}]
     # Each bar feeds half the fingers, so the pair is recorded as two copies.
     rect m1 $join_left $top $bar_right [expr {$top + $bar}]
-    wire $net m1 $join_left [expr {$bottom - $bar}] $bar_right $bottom 2
+    wire $net m1 $join_left [expr {$bottom - $bar}] $bar_right $bottom 2 1
     wire $net m1 $join_left [expr {$bottom - $bar}] $join_right [expr {$top + $bar}]
 }
 
 # Source, mid and drain strips to metal2, mid as one sheet between the devices
 set src_top [expr {-$w / 2 - $bar - 0.34}]
-set src_bottom [expr {$src_top - 2.0}]
+set src_bottom [expr {$src_top - 6.0}]
 set out_bottom [expr {$dy + $w / 2 + $bar + 0.34}]
 set out_top [expr {$out_bottom + 2.0}]
 set src_strips 0
@@ -310,11 +313,11 @@ for {set k 0} {$k <= $n} {incr k} {
 # Record the source strips as parallel copies
 set src_cuts [cuts via1 0 [expr {-$w / 2 + 0.03}] 0.26 [expr {$w / 2 - 0.03}]]
 puts $routes "$cell src via1 [expr {$src_strips * $src_cuts}]"
-record src m2 [expr {$w / 2 - $src_top}] 0.26 $src_strips
+record src m2 [expr {$w / 2 - $src_top}] 0.26 $src_strips 1
 
 set strip_left [expr {-$half - 0.13}]
 set strip_right [expr {$half + 0.13}]
-wire src m2 $strip_left $src_bottom $strip_right $src_top
+wire src m2 $strip_left $src_bottom $strip_right $src_top 1 1
 wire "" m2 $strip_left $out_bottom $strip_right $out_top
 wire "" m2 $strip_left [expr {$w / 2 + 0.14}] $strip_right [expr {$dy - $w / 2 - 0.14}]
 

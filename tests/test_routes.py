@@ -14,8 +14,9 @@ def test_gate_fingers_contacted_at_one_end():
     print("routes: 90 fingers of 4.7 um at 0.15 um, one poly contact each")
     route = routes.Route("gate")
     routes.add_fingers(route, 90, 4.7, 0.15)
-    # 48.2 * 4.7 / (3 * 0.15) / 90 = 5.594 ohm of poly, 145.28 / 90 = 1.614 ohm of contacts
-    assert route.resistance(SHEET) == pytest.approx(5.594 + 1.614, abs=0.002)
+    # 48.2 * 4.7 / (3 * 0.15) / 90 = 5.594 ohm of poly, 48.2 * (0.11 / 0.15 + 0.08 / 0.33) / 90
+    # = 0.523 ohm of neck and 145.28 / 90 = 1.614 ohm of contacts
+    assert route.resistance(SHEET) == pytest.approx(5.594 + 0.523 + 1.614, abs=0.002)
 
 
 def test_case_totals_by_hand():
