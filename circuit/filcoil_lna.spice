@@ -25,8 +25,8 @@
 
 * Coils. xls is the Ls coil alone, as the input pad's three wires bring
 * the other 0.33 nH of the co-design's Ls.
-xlg rfin lg_end vss_input coil l=6.2635n
-xls src_coil vss_input vss_input coil l=0.7412n
+xlg rfin lg_end vss_input coil l=6.0212n
+xls src_coil vss_input vss_input coil l=0.7336n
 xlload vdd tank vss_bias coil l=4.0n
 
 * drawn routes

@@ -13,16 +13,16 @@ xrshift iref ref vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
 * M4: replica of M2, 3 of its fingers
-xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.25 nf=3 ad=1.595 as=1.595 pd=3.91 ps=3.91
+xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.537 as=1.537 pd=3.81 ps=3.81
 
 * M3: reference, 3 of M1's fingers for a ratio of 45
-xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.25 nf=3 ad=1.595 as=1.595 pd=3.91 ps=3.91
+xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.537 as=1.537 pd=3.81 ps=3.81
 
 * M1's source returns through the Ls coil (2.27 ohm), its route and the
 * input pad's three wires (0.17 ohm), and M3's degeneration copies that
 * drop. 45 times it (110 ohm) put M1 at 4.70 mA at tt in the bias bench,
 * so 80 ohm centres M1 on 4.5 mA.
-xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=1.65
+xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=2.0
 
 * sink mirror gate follows M3's gate
 xrsink ref vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.0
@@ -30,11 +30,12 @@ xrsink ref vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 * gate isolation, about 10 kohm
 xrbias ref gate vss sky130_fd_pr__res_high_po w=0.35 l=9.0
 
-* Damp the vcas decoupling with 50 ohm of poly. Undamped, the 2.4 pF and
+* Damp the vcas decoupling with 25 ohm of poly. Undamped, the 2.4 pF and
 * the bond wires between vss_bias and vss_input put an inductance in M2's
 * gate above 4 GHz, and the tank showed negative resistance near 5.8 GHz
-* (K 0.26 at ss_cold with the package).
-xrvdamp vcas vcas_damp sky130_fd_pr__res_generic_po w=2 l=2.07
+* (K 0.26 at ss_cold with the package). More damping costs noise, as the
+* resistor's noise reaches M2's gate: 50 ohm cost 0.2 dB of NF at ss_hot.
+xrvdamp vcas vcas_damp sky130_fd_pr__res_generic_po w=2 l=1.035
 xcvcas1 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvcas2 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvcas3 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24

@@ -36,12 +36,12 @@ xmf vdd_follower fgate fsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29
 xrcas vcas vcas_sink vss sky130_fd_pr__res_high_po w=0.35 l=9.0
 xccas1 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccas2 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=371.25 nf=135 ad=54.23 as=54.23 pd=42.19 ps=42.19
+xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=357.75 nf=135 ad=52.258 as=52.258 pd=42.09 ps=42.09
 
-* sink, 135 x 2.75 um, 45 times M3, degenerated as M1 and M3 are
-xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=371.25 nf=135 ad=54.23 as=54.23 pd=42.19 ps=42.19
+* sink, 135 x 2.65 um, 45 times M3, degenerated as M1 and M3 are
+xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=357.75 nf=135 ad=52.258 as=52.258 pd=42.09 ps=42.09
 
-xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=0.8
+xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=0.9
 
 * output DC block, 4 x 1.8 pF
 xcout1 fsrc out sky130_fd_pr__cap_mim_m3_1 w=30 l=30

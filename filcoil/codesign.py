@@ -29,6 +29,7 @@ class Inputs:
     mirror_reference_a: float = 100e-6
     finger_max_um: float = 5.0
     finger_step_um: float = 0.05
+    fingering_margin_db: float = 0.02
     coil_fom_h: float = 23.8e-9
     coil_zeta_h: float = 4.6e-9
     coil_tempco_per_c: float = 3.9e-3
@@ -40,7 +41,7 @@ class Inputs:
 
     # M2's gate returns through the vcas decoupling, 4 squares of 24 um,
     # behind the poly resistor that damps it against the ground bonds
-    vcas_damp_ohm: float | None = 50.0
+    vcas_damp_ohm: float | None = 25.0
     vcas_cap_f: float = 2.4e-12
 
     # gate poly and contacts, typical values of the kit's
@@ -56,8 +57,12 @@ class Inputs:
     # 0.08 um in: 0.11/0.15 + 0.08/0.33 squares before each contact.
     gate_neck_squares: float = 0.11 / 0.15 + 0.08 / 0.33
 
-    # Estimate until the drawn gate route is computed.
-    gate_strap_ohm: float = 0.5
+    # Metal and vias of the drawn gate route, from python3 -m filcoil.routes
+    # (6.16 ohm in all at tt, 3.61 ohm of it the fingers' poly and contacts)
+    gate_strap_ohm: float = 2.55
+
+    # metal of the drawn source route, from the same run
+    source_route_ohm: float = 0.47
 
     # None takes the gate resistance of the fingering
     rgate_ohm: float | None = None
@@ -69,12 +74,22 @@ class Inputs:
     cin_f: float | None = None
     plate_rf_f: float | None = None
     plate_gate_f: float | None = None
+    cin_coupling_f: float | None = None
 
     rbias_ohm: float = 10e3
-    wire_rf_f: float = 10e-15
-    wire_gate_f: float = 20e-15
-    wire_src_f: float = 10e-15
-    wire_mid_f: float = 10e-15
+
+    # Wiring capacitance of the drawn lna_core, from signoff extract at 135
+    # fingers of 2.75 um, less the plates counted above. vcas counts as
+    # ground. Cin's coupling is extracted beside the MIM model, 68.7 fF a unit.
+    wire_rf_f: float = 0.6e-15
+    wire_gate_f: float = 39.7e-15
+    wire_src_f: float = 12.9e-15
+    wire_mid_f: float = 30.1e-15
+    wire_gate_src_f: float = 29.4e-15
+    wire_gate_mid_f: float = 24.5e-15
+    wire_mid_src_f: float = 98.6e-15
+    wire_mid_out_f: float = 98.6e-15
+    cin_coupling_unit_f: float = 68.7e-15
     lload_h: float = 4.0e-9
     tank_load: bool = True
     ls_loss_in_gate_loop: bool = False
@@ -197,6 +212,8 @@ def layout_inputs(inputs, fingers, finger_um, cin_units):
         values["plate_rf_f"] = cin_units * bottom
     if inputs.plate_gate_f is None:
         values["plate_gate_f"] = cin_units * top
+    if inputs.cin_coupling_f is None:
+        values["cin_coupling_f"] = cin_units * inputs.cin_coupling_unit_f
     return replace(inputs, **values)
 
 
@@ -364,7 +381,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     With lg_h set to None the Lg coil is left out and rfin is the same node as lg_end.
     ls_h is the whole source return, the Ls coil and the ground bond.
     """
-    unresolved = [name for name in ("rgate_ohm", "cin_f", "plate_rf_f", "plate_gate_f")
+    unresolved = [name for name in ("rgate_ohm", "cin_f", "plate_rf_f", "plate_gate_f", "cin_coupling_f")
                   if getattr(inputs, name) is None]
     if unresolved:
         raise ValueError(f"input_network needs {', '.join(unresolved)}, see layout_inputs")
@@ -381,12 +398,14 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     # the Lg branch, where it no longer carries the drain current. That is the
     # hand equations' own assumption, kept only to compare with them.
     coil_h = source_coil(ls_h, inputs)
-    return_losses = [("ls", coil_resistance(coil_h, inputs)), ("bond", inputs.bond_ohm)]
-    moved = return_losses if inputs.ls_loss_in_gate_loop else []
-    kept = [] if moved else return_losses
-    branches = [("src", "ls_return", coil_h, kept[:1], True)]
+    coil_losses = [("ls", coil_resistance(coil_h, inputs)), ("src_route", inputs.source_route_ohm)]
+    bond_losses = [("bond", inputs.bond_ohm)]
+    moved = coil_losses + bond_losses if inputs.ls_loss_in_gate_loop else []
+    if moved:
+        coil_losses, bond_losses = [], []
+    branches = [("src", "ls_return", coil_h, coil_losses, True)]
     if inputs.bond_h > 0 or inputs.bond_ohm > 0:
-        branches.append(("ls_return", "0", inputs.bond_h, kept[1:], False))
+        branches.append(("ls_return", "0", inputs.bond_h, bond_losses, False))
     else:
         network.short("0", "ls_return")
     if lg_h is None:
@@ -417,7 +436,8 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     if math.isinf(inputs.cin_f):
         network.short("rf", "gate")
     else:
-        network.add_admittance("rf", "gate", lambda omega: 1j * omega * inputs.cin_f)
+        coupled = inputs.cin_f + inputs.cin_coupling_f
+        network.add_admittance("rf", "gate", lambda omega: 1j * omega * coupled)
     if math.isfinite(inputs.rbias_ohm):
         network.add_admittance("gate", "0", lambda omega: 1 / inputs.rbias_ohm)
         network.add_noise("rbias", "gate", "0", 4 * BOLTZMANN * bench / inputs.rbias_ohm)
@@ -428,6 +448,12 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
                                    ("gate", inputs.wire_gate_f + inputs.plate_gate_f),
                                    ("src", inputs.wire_src_f), ("mid", inputs.wire_mid_f)):
         network.add_admittance(node_name, "0", lambda omega, c=capacitance: 1j * omega * c)
+    couplings = [("gate", "src", inputs.wire_gate_src_f), ("gate", "mid", inputs.wire_gate_mid_f),
+                 ("mid", "src", inputs.wire_mid_src_f)]
+    if inputs.tank_load:
+        couplings.append(("mid", "out", inputs.wire_mid_out_f))
+    for first, second, capacitance in couplings:
+        network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)
 
     # add M1
     for first, second, capacitance in (("gate", "src", m1.cgs), ("gate", "mid", m1.cgd), ("gate", "0", m1.cgb),
@@ -798,7 +824,12 @@ def design_point(tables=None, progress=None, **overrides):
                      f"Cin {realised.cin_units} units, NF {to_db(realised.noise_factor):.3f} dB")
     if not designs:
         raise MatchError("no characterised fingering gives a match")
-    table, optimum, realised = min(designs, key=lambda design: design[2].noise_factor)
+    # Take the fewest fingers within a small margin of the best, because each
+    # finger adds gate pads, straps and strip coupling that the table lacks.
+    best = min(to_db(design[2].noise_factor) for design in designs)
+    table, optimum, realised = min(
+        (design for design in designs if to_db(design[2].noise_factor) <= best + inputs.fingering_margin_db),
+        key=lambda design: design[0].fingers)
     fingers, width, vgs = table.fingers, realised.width_um, realised.vgs
     finger_um = round(width / fingers, 6)
     cin_units = realised.cin_units
@@ -900,7 +931,7 @@ DESCRIPTIONS = {
     "gamma": "M1 drain noise factor",
     "rgate_ohm": "gate resistance, the rgate default",
     "rgate_poly_ohm": "gate poly and contacts",
-    "rgate_strap_ohm": "gate strap (estimate)",
+    "rgate_strap_ohm": "gate strap, drawn",
     "cin_units": "Cin squares",
     "cin_unit_um": "Cin square side",
     "cin_pf": "Cin",
@@ -945,7 +976,8 @@ def input_rows(inputs, tables):
         ("gate poly", f"{inputs.poly_sheet_ohm:g} ohm/sq, contacted at {inputs.gate_contact_ends} end(s), "
                       f"{inputs.gate_neck_squares:.3f} sq before each contact"),
         ("gate contacts", f"licon {inputs.licon_poly_ohm:g} ohm and mcon {inputs.mcon_ohm:g} ohm a finger"),
-        ("gate strap", f"{inputs.gate_strap_ohm:g} ohm, estimated"),
+        ("gate strap", f"{inputs.gate_strap_ohm:g} ohm, drawn"),
+        ("source route", f"{inputs.source_route_ohm:g} ohm, drawn"),
         ("coupling capacitor Cin", f"cap_mim_m3_1 squares of {inputs.cin_unit_um:g} um, "
                                    f"up to {inputs.cin_units_max} of them"),
         ("bias resistor Rbias", f"{inputs.rbias_ohm / 1e3:g} kohm"),

@@ -7,15 +7,15 @@ set cin_rows 1            ;# units down
 
 # M1 and M2
 set m1_fingers 135        ;# fingers of each device
-set m1_finger_width 2.75  ;# um
+set m1_finger_width 2.65  ;# um
 
 # Mirror devices, same finger as M1
 set m3_fingers 3          ;# M3 and M4 each
 
 # Tank
-set tank_unit 6.5         ;# unit side, um
-set tank_cols 3           ;# units across
-set tank_rows 1           ;# units down
+set tank_unit 6.0         ;# unit side, um
+set tank_cols 2           ;# units across
+set tank_rows 2           ;# units down
 
 # Bias decoupling
 set cvcas_unit 24         ;# vcas, um
@@ -31,13 +31,13 @@ set rdamp_width 10        ;# supply damping, um
 set rdamp_length 1
 
 # Bias resistors
-set rdegen_length 1.65    ;# M3 degeneration, um
+set rdegen_length 2.0     ;# M3 degeneration, um
 set rshift_length 4.0     ;# level shift, um
 set rcas_length 4.0       ;# vcas filter, um
 set rsink_length 4.0      ;# sink mirror gate, um
 set rbias_length 9.0      ;# gate isolation, um
 set rvdamp_width 2        ;# vcas damping, um
-set rvdamp_length 2.07
+set rvdamp_length 1.035
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -327,12 +327,12 @@ wire "" m1 $ring_left [expr {-$w / 2 - 0.76}] [expr {$ring_left + 2.0}] [expr {$
 
 # Cin below, its top plates up to the gate join
 lassign [mim_half_height $cin_unit $cin_rows] cin_half
-set cin_y [expr {$src_bottom - 1.0 - 2.0 - 0.4 - $cin_half}]
-lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 2.0 3.0 centre] \
+set cin_y [expr {$src_bottom - 1.0 - 5.0 - 0.4 - $cin_half}]
+lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 5.0 3.0 centre] \
     cin_left cin_right cin_top rf_top
 set cin_centre [expr {($cin_left + $cin_right) / 2}]
 set gate_bottom [expr {-$w / 2 - 0.14 - $bar}]
-wire gate m4 $join_left [expr {$cin_top + 2.0}] $join_right $gate_bottom
+wire gate m4 [expr {$join_left - 3.0}] [expr {$cin_top + 5.0}] $join_right $gate_bottom
 stack gate $join_left $gate_bottom $join_right [expr {$w / 2 + 0.14 + $bar}]
 
 # Ports, rf at the centre of its bar so that the two halves share the current

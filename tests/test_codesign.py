@@ -79,8 +79,10 @@ def ideal_comparison(table, vgs, inputs, m1_removed, m2_removed):
     return noise_factor(network, inputs.f0_hz), factor_closed
 
 
-LISTED_INPUTS = dict(wire_rf_f=0.0, wire_gate_f=0.0, wire_src_f=0.0, wire_mid_f=0.0, plate_rf_f=0.0,
-                     plate_gate_f=0.0, coil_end_f_per_h=0.0, rbias_ohm=math.inf, cin_f=math.inf, tank_load=False)
+LISTED_INPUTS = dict(wire_rf_f=0.0, wire_gate_f=0.0, wire_src_f=0.0, wire_mid_f=0.0, wire_gate_src_f=0.0,
+                     wire_gate_mid_f=0.0, wire_mid_src_f=0.0, wire_mid_out_f=0.0, plate_rf_f=0.0,
+                     plate_gate_f=0.0, coil_end_f_per_h=0.0, rbias_ohm=math.inf, cin_f=math.inf, tank_load=False,
+                     source_route_ohm=0.0)
 LISTED_M1 = dict(cgd=0.0, gds=0.0, gmb=0.0, cgb=0.0)
 LISTED_M2 = dict(gamma=0.0)
 
@@ -256,7 +258,11 @@ def test_design_point_weighs_every_fingering(point):
     print("fingerings: " + ", ".join(f"{fingers} at {value:.3f} dB" for fingers, value in weighed.items()
                                       if value is not None))
     assert all(value is not None for value in weighed.values()), weighed
-    assert point["nf_db"] == pytest.approx(min(weighed.values()), abs=1e-12)
+    # the fewest fingers within the margin of the best
+    chosen = min(fingers for fingers, value in weighed.items()
+                 if value <= min(weighed.values()) + DEFAULTS.fingering_margin_db)
+    assert point["fingers"] == chosen
+    assert point["nf_db"] == pytest.approx(weighed[chosen], abs=1e-12)
 
 
 def test_resonance_at_f0(stage):
@@ -284,7 +290,8 @@ def test_removing_cgd_raises_resonance(stage):
 
 def test_noiseless_stage_has_unit_noise_factor(stage):
     m1, m2, lg_h, ls_h, inputs = stage
-    inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0, vcas_damp_ohm=0.0)
+    inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0, vcas_damp_ohm=0.0,
+                     source_route_ohm=0.0)
     quiet1, quiet2 = replace(m1, gamma=0.0), replace(m2, gamma=0.0)
     factor = noise_factor(input_network(quiet1, quiet2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
     print(f"noise: F of a stage whose only noise is Rs is {factor:.9f}")
