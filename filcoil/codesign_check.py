@@ -60,9 +60,26 @@ def measure():
     return figures
 
 
-def main():
+def measure_drawn():
+    """Return the predicted noise figure against .noise on the bench's netlist, drawn cells extracted."""
+    folder, header, netlist = schematic.signoff_folder()
+    print("codesign: solving the design point", file=sys.stderr)
+    point = codesign.design_point()
+    print("codesign: running .noise on the extracted core", file=sys.stderr)
+    schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist, drawn=True)
+    simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
+    return {"nf_predicted_db": point["nf_db"], "nf_extracted_db": simulated,
+            "nf_gap_db": rfmeasure.abs_gap_db(point["nf_db"], simulated)}
+
+
+def main(argv=None):
     """Print the predicted and simulated noise figures and their gap."""
-    return report.run("codesign", measure,
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments not in ([], ["--drawn"]):
+        print("codesign: usage: python3 -m filcoil.codesign_check [--drawn]", file=sys.stderr)
+        return 2
+    compute = measure_drawn if arguments else measure
+    return report.run("codesign", compute,
                       (CheckError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError))
 
 

@@ -69,7 +69,7 @@ def absolute_include(match, deck_folder):
     return match.group(0) if path.is_absolute() else f".include {(deck_folder / path).resolve()}"
 
 
-def schematic_deck(deck_text, header_path, leaves, deck_folder=BENCHES):
+def schematic_deck(deck_text, header_path, leaves, deck_folder=BENCHES, wires=True):
     """Return the deck on the leaf schematics, with every wire estimate.
 
     leaves maps each leaf's name to its schematic file. The deck's other
@@ -87,18 +87,29 @@ def schematic_deck(deck_text, header_path, leaves, deck_folder=BENCHES):
     title, body = deck_text.split("\n", 1)
     body = INCLUDE.sub(lambda match: top_level(leaves), body)
     body = OTHER_INCLUDE.sub(lambda match: absolute_include(match, pathlib.Path(deck_folder)), body)
-    body = INSTANCE.sub(lambda match: f"{match.group(1)} {WIRES}", body)
-    cells = "\n".join(f".include {path}" for path in leaves.values())
+    if wires:
+        body = INSTANCE.sub(lambda match: f"{match.group(1)} {WIRES}", body)
+    cells = "\n".join(f".include {path}" for path in dict.fromkeys(leaves.values()))
     return f"{title}\n.include {header_path}\n{cells}\n{body}"
 
 
-def run_deck(deck_path, folder, header_path, netlist_path):
-    """Write the schematic deck into folder, run ngspice there and return its log."""
+def run_deck(deck_path, folder, header_path, netlist_path, drawn=False):
+    """Write the schematic deck into folder, run ngspice there and return its log.
+
+    With drawn set, the deck runs on the bench's netlist as signoff wrote it,
+    drawn leaves extracted, and filcoil_lna keeps its own wire settings.
+    """
     deck_path = pathlib.Path(deck_path)
     folder = pathlib.Path(folder)
-    leaves = leaf_schematics(netlist_path)
-    deck = schematic_deck(deck_path.read_text(), header_path, leaves, deck_path.resolve().parent)
-    run_path = folder / f"{deck_path.stem}_schematic.sp"
+    if drawn:
+        names = subcircuits(pathlib.Path(netlist_path).read_text())
+        if not names:
+            raise SchematicRunError(f"{netlist_path} defines no subcircuit")
+        leaves = {name: pathlib.Path(netlist_path) for name in sorted(names)}
+    else:
+        leaves = leaf_schematics(netlist_path)
+    deck = schematic_deck(deck_path.read_text(), header_path, leaves, deck_path.resolve().parent, wires=not drawn)
+    run_path = folder / f"{deck_path.stem}_{'drawn' if drawn else 'schematic'}.sp"
     run_path.write_text(deck)
 
     # Run batch ngspice and keep its log beside the deck

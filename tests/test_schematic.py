@@ -127,6 +127,21 @@ def test_deck_turns_every_wire_estimate_on(leaves):
             "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1") in deck
 
 
+def test_drawn_deck_keeps_the_level_above_settings(leaves):
+    print("schematic: a drawn deck takes the bench's netlist once and leaves the wire settings alone")
+    netlist = next(iter(leaves.values()))
+    drawn = {name: netlist for name in leaves}
+    deck = schematic.schematic_deck(DECK, "/run/header.spice", drawn, wires=False)
+    assert schematic.WIRES not in deck
+    assert deck.count(f".include {netlist}") == 1
+
+
+def test_codesign_check_refuses_an_unknown_argument(capsys):
+    print("codesign: an unknown argument is refused")
+    assert codesign_check.main(["--extracted"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
 def test_deck_without_the_level_above_fails(leaves):
     print("schematic: a deck that misses filcoil_lna is refused")
     with pytest.raises(schematic.SchematicRunError, match="does not include"):
