@@ -29,5 +29,12 @@ let margins[5] = margin_sink_v
 let margins[6] = margin_sink_cascode_v
 let margin_min_v = vecmin(margins)
 print margin_m1_v margin_m2_v margin_m3_v margin_m4_v margin_follower_v margin_sink_v margin_sink_cascode_v margin_min_v
+
+* M1's bias as the model reads it
+let vgs_m1_v = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs]
+let vth_m1_v = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]
+let vov_m1_v = vgs_m1_v - vth_m1_v
+let vdsat_m1_v = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+print vgs_m1_v vth_m1_v vov_m1_v vdsat_m1_v
 .endc
 .end
