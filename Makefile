@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout check design iip3 crossings characterise plots clean
+.PHONY: venv test layout check design iip3 crossings characterise plots layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -51,7 +51,7 @@ CROSSINGS := ff_hot_low ss_hot_passives_low ff_cold_passives_high
 
 crossings: venv
 	@for corner in $(CROSSINGS); do \
-	  for bench in nf sparam function headroom; do \
+	  for bench in nf sparam sparam_tank function bias headroom; do \
 	    signoff sim crossings/filcoil_lna_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
@@ -64,3 +64,9 @@ clean:
 
 plots: venv
 	python3 -m filcoil.plots
+
+# KLayout's Python module draws the layout pictures
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py

@@ -3,7 +3,7 @@ filcoil-lna datasheet
 
 filcoil-lna amplifies 2.400 to 2.4835 GHz from a 50 ohm antenna port into a mixer's input capacitance. The cascode input stage is matched to 50 ohm by its gate coil, its source coil and its own coil loss, and the tank at its drain is tuned to 2.44 GHz. A source-follower buffer, which you can leave unconnected in a receiver, copies the tank into 50 ohm for measurement.
 
-Every figure on this page comes from the schematic netlists with estimated wire loads, in the runs of ``signoff run signoff/filcoil_lna.toml`` on this revision. No figure is extracted yet, and none comes from the model.
+Every figure on this page comes from the schematic netlists of the first circuit, before the package model and the layout, with estimated wire loads and ideal grounds. They no longer describe this revision: the circuit now has three ground ports (vss_input, vss_buffer, vss_bias), 135 fingers in M1 and a drawn core. The README's results table gives this revision's figures, extracted, and this page is rewritten from the sign-off record together with the model.
 
 Ports
 -----

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These are the design failures met while the first circuit was built, each with its cause and fix. Figures are from the schematic at tt unless a corner is named.
+These are the design failures met while the circuit was built and drawn, each with its cause and fix. Figures are from the schematic at tt unless a corner or the extracted core is named.
 
 Buffer unstable near 2 GHz
 --------------------------
@@ -13,7 +13,9 @@ The fix is in the supply. The decoupling is now 37 pF, half of it in series with
 Mirror ratio lost to the source coil
 ------------------------------------
 
-M1 drew 4.06 mA against 4.5 mA. The Ls coil model's 2.15 ohm carries M1's DC current and drops about 10 mV, which M3 did not see. 97 ohm of res_generic_po under M3 (45 times the coil's resistance) and 2.15 ohm under the buffer sink match that drop, and M1 now draws 4.65 mA at tt. The coil model uses its 2.44 GHz resistance at DC too, so a real spiral's lower DC resistance would leave M1 a few percent high.
+M1 drew 4.06 mA against 4.5 mA in the first circuit. The Ls coil model's resistance carries M1's DC current, and M3 did not see its drop. M3 now has res_generic_po under it, sized from what M1's source returns through: the Ls coil (2.27 ohm at 0.73 nH), the drawn source route (0.47 ohm) and the input pad's three wires (0.17 ohm). 45 times that sum would be 131 ohm, but the bias bench on the extracted core put M1 at 4.49 mA at tt with 96 ohm (2 um of 1 um wide poly), so that is the value taken. The buffer's sink has 1.9 ohm under it, which with its pad's two wires gives 4.55 mA at tt.
+
+The coil model uses its 2.44 GHz resistance at DC too. A real spiral's DC resistance is lower, because skin and proximity effects raise only the RF value, and for a coil of this size it can be about half. M1's source would then drop about 1.1 ohm less than M3's degeneration copies, and at about 6 % a ohm M1 would run some 7 % high: near 4.8 mA at tt and over the 4.95 mA limit at ss_cold (4.70 mA now). The degeneration must then be sized again from the spiral's measured DC resistance.
 
 A plain diode M3 would also miss the ratio, because the output conductance of nfet_01v8 at L = 0.15 um changes the current by about 100 % per volt. lna_bias is therefore a wide-swing mirror: iref drops about 0.45 V across a res_high_po, and M4, a replica of M2, sets M3's drain at the same voltage as M1's. vcas stays between 1.19 and 1.39 V over the corners, inside the 1.7 V supply, which two stacked diodes would not do.
 
@@ -73,7 +75,7 @@ Without `set ngbehavior=hsa`, ngspice bins the kit's multi-finger transistors by
 Buffer sink current over corners
 --------------------------------
 
-The sink mirrors M3 without a cascode, and its drain sits at the follower's source, which follows the supply through the divider. Its current runs from 4.2 mA (ss_cold) to 5.6 mA (ff_cold) against the 10 % budget. No row misses because of it, and power is held at tt only. It stays recorded here until the corners are closed.
+The sink first mirrored M3 without a cascode, and its drain sat at the follower's source, which follows the supply through the divider. Its current ran from 4.2 mA (ss_cold) to 5.6 mA (ff_cold). The sink is now cascoded from vcas through its own RC, as M2 cascodes M1, and the follower's gate is biased at vdd. On the extracted core the bias bench gives 4.28 mA (ff_cold) to 4.81 mA (ss_cold).
 
 IIP3 through the test buffer
 ----------------------------
@@ -97,3 +99,36 @@ The two-tone IIP3 at tt is -13.1 dBm at rfout against the -10 dBm stretch goal, 
      - -7.6 dBm
 
 By the trend of these runs, reaching -10 dBm at rfout would take about twice the buffer's current, some 8 mW more, which the 22 mW power limit at tt does not leave. The power of the variants was not simulated. The circuit keeps the 90-finger sink, and the row stays printed as missed.
+
+Noise after extraction
+----------------------
+
+The first extracted runs gave an NF of 5.55 dB at ss_hot through the buffer, over the 5.5 dB limit, against 4.81 dB on the schematic. Edited copies of the extracted nf run at ss_hot took the parts out one at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Taken out
+     - NF at ss_hot
+   * - nothing
+     - 5.55 dB
+   * - the drawn gate route (6.7 ohm)
+     - 5.21 dB
+   * - every wiring capacitor of lna_core
+     - 4.83 dB
+   * - the gate's wiring capacitors alone (to vss, src, mid and vcas, about 100 fF)
+     - 5.05 dB
+   * - the mid, src and out couplings alone
+     - 5.51 dB
+   * - the vcas damping resistor (then 50 ohm)
+     - 5.34 dB
+
+The gate's wiring capacitance adds to Cgs and Cgd without adding gm. Most of it lies in the generator's own strips beside the gate contacts: moving the mid connection from a metal2 sheet over M1's gate bar to a narrow metal3 bar left gate to mid at 26 fF, so that change was dropped. The co-design now takes the extracted wiring capacitance and the drawn gate and source routes as inputs, and it moved M1 from 135 fingers of 2.75 um to 135 of 2.65 um and Lg from 6.26 to 6.02 nH. The vcas damping went to 25 ohm, which keeps mu at the tank above 1.02, and Cin's gate bar was widened from 2 to 5 um. The extracted NF at ss_hot is now 5.20 dB.
+
+Magic extracts 206 fF between rf and gate beside the three Cin units, about 4.6 % of Cin, which the co-design counts as 68.7 fF a unit.
+
+Tank tuning on the extracted core
+---------------------------------
+
+With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench).
+

@@ -61,14 +61,65 @@ The plan was reviewed before any design work by working concrete cases through i
      - Removing a leaf's wire loads when it is drawn also removes them from the benches that stay on the schematic.
      - medium
      - Wire estimates sit in a sibling subcircuit per leaf, switched by a parameter of filcoil_lna. The schematic-only commands always switch every one on.
-     - sparam_schematic and codesign, before and after the core is drawn (not drawn yet).
+     - sparam_schematic and codesign at tt, run with the layout keys and with ``--schematic``, gave the same figures (K 6.61, S11 -15.76 dB, NF gap 0.121 dB).
    * - R11
      - The drawn core's configuration had no locked limits file.
      - medium
      - signoff/filcoil_lna_core.limits.toml is to be locked before the core is drawn.
-     - The lock check of that configuration (not built yet, listed in signoff/pending).
+     - The lock check of signoff/filcoil_lna_core.toml.
    * - S1
-     - A capacitance-only extraction drops the resistance of M1's gate straps and poly, so the extracted noise row reads low. Another 8 ohm in the gate path raised NF from 3.54 to 3.83 dB at tt and from 4.76 to 5.06 dB at ss_hot in a schematic run. S11 improved rather than worsened, because the real part at the band lies under 50 ohm.
+     - A capacitance-only extraction drops the resistance of M1's gate straps and poly, so the extracted noise row reads low. In a schematic run of the first circuit another 8 ohm in the gate path raised NF from 3.54 to 3.83 dB at tt, and to 5.06 dB at ss_hot, where the nf bench gave 4.71 dB without it (4.76 dB was quoted here before).
      - medium
-     - rgate (2 ohm) stands for the gate path on the schematic. The drawn core's gate, source and RF net resistance is to be computed from its layout and added as noisy series resistors in the extracted benches.
-     - Listed in signoff/pending (gate_resistance) until the core is drawn.
+     - The drawn gate, source, vcas and Rbias routes are computed from the layout script's route record (``python3 -m filcoil.routes``) and stand in filcoil_lna as the kit's noisy resistors, 6.07 ohm on the gate path at tt. The co-design counts the same route.
+     - The nf bench on the extracted core. Taking the gate route out of that run lowers NF from 3.82 to 3.58 dB at tt and from 5.20 to 4.87 dB at ss_hot, so the route is in the figure.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read and run as a designer would before layout. Each fault below was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The benches gave vdd a bond wire but tied every ground to ideal node 0. With a small shared ground inductance K fell far below 1 near 3 GHz.
+     - high
+     - benches/conditions.inc holds the package once for every bench: six 1 nH, 0.5 ohm ground wires on three pads (three on the input pad, whose wires carry both the input and the output loop, one on the bias pad, two on the buffer pad). With the package, M2's gate decoupling rang against the pad wires near 5.8 GHz, so the vcas decoupling is damped by 25 ohm of poly (doc/design_notes.rst, Cascode gate ringing with the package). The co-design counts the input pad's wires in Ls.
+     - stability_k, stability_delta, stability_mu, stability_mu_tank at every corner on the extracted core, and stability_k_schematic and stability_delta_schematic on the schematic.
+   * - F2
+     - The stability rows read through the buffer, so the tank was never judged, and the worst abs(delta) sat at 0.1 GHz where the DC-blocked ports decide it.
+     - high
+     - Own rows on mu (Edwards and Sinsky) at rfout and with port 2 at the tank through a DC block, returned to the mixer's ground.
+     - stability_mu and stability_mu_tank (least 1.028 and 1.029 at ff_cold, extracted).
+   * - F3
+     - Cin's bottom plates put about 55 fF on rf and the buffer's coupling cap put its plate on the tank.
+     - medium
+     - The co-design counts each MIM's plates, fitted to Magic's extraction, and chooses the number of Cin units with them. The buffer's coupling cap has its plate on the follower's gate.
+     - codesign and codesign_fidelity; input_match and noise_figure on the extracted core.
+   * - F4
+     - No row held M1's current, and the mirror copied the coil's resistance with poly of another temperature coefficient.
+     - medium
+     - The bias bench reads M1's current in the Ls coil and the sink's in the buffer. M3's degeneration is sized with the drawn source route and the input pad's wires, and the sink is cascoded from vcas.
+     - bias_m1_current and bias_sink_current at every corner on the extracted core (4.43 to 4.70 mA and 4.28 to 4.81 mA).
+   * - F5
+     - The function bench ramps an ideal iref with vdd, which cannot fail to start.
+     - medium
+     - A startup bench with a pfet_01v8 mirror reference arriving after vdd comes with the model's work.
+     - Not built yet, listed in signoff/pending (startup).
+   * - F6
+     - The kit's generator contacts each gate finger at one end at L = 0.15 um, so M1's poly adds several ohm against the 2 ohm that was assumed.
+     - medium
+     - The co-design counts the poly, neck and contact of each finger and the drawn straps, and weighs five fingerings with them. The extracted benches carry the drawn gate route.
+     - codesign, codesign_fidelity, noise_figure and noise_figure_core on the extracted core; tests/test_codesign.py and tests/test_routes.py work the gate resistance by hand.
+   * - F7
+     - The README gave M1 an overdrive of about 0.12 V and S1 quoted 4.76 dB at ss_hot.
+     - low
+     - Both corrected from named runs: the headroom bench at tt prints M1's vgs 0.803 V against the model's vth 0.735 V (0.067 V, vdsat 0.094 V), and S1 above carries the nf bench's figure.
+     - Reading.
+

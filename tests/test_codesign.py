@@ -301,11 +301,10 @@ def test_noiseless_stage_has_unit_noise_factor(stage):
 # Closed form
 
 
-@pytest.mark.xfail(strict=False, reason="with only the listed parts removed the network finds no match at the "
-                                        "closed form's optimum, as the source return's loss carries the drain "
-                                        "current and lifts Re(Zin) above 50 ohm with the ground bond's 0.5 nH "
-                                        "alone, while the closed form asks for 0.53 nH; before the bond the "
-                                        "network lay 0.33 dB above the closed form")
+@pytest.mark.xfail(strict=False, reason="with only the listed parts removed the match solver stops without "
+                                        "progress at the closed form's optimum, with the input pad's wires in "
+                                        "the source return; the cause has not been traced. Before the ground "
+                                        "bond the network lay 0.33 dB above the closed form")
 def test_closed_form_against_network_with_listed_parts_removed(table, point):
     network, closed = ideal_comparison(table, point["closed_vgs_v"], make_inputs(**LISTED_INPUTS),
                                        LISTED_M1, LISTED_M2)

@@ -15,55 +15,93 @@ The gate coil is sized by co-design with its own loss. Every coil belongs to a f
 
 ## Results
 
-All figures come from the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is extracted, and the Verilog-A model is not built yet. Each figure is the worst over the corners of its row, from `signoff run signoff/filcoil_lna.toml` on the netlists of this commit (the run's table is build/signoff/filcoil_lna/spec/table.md). The datasheet in doc/datasheet.rst gives every corner.
+lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row, from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` on this commit. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout. Its note names lna_buffer as the one cell simulated from SPICE. The Verilog-A model is not built yet. The datasheet in doc/datasheet.rst gives every corner of the first circuit and is rewritten with the model.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 4.71 dB | ss_hot | schematic |
-| Noise figure at 2.44 GHz, typical (stretch) | at most 4.5 dB | 3.54 dB | tt | schematic |
-| Worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -15.3 dB | ff_cold | schematic |
-| S21 at 2.44 GHz through the buffer | at least 10 dB | 16.9 dB | ss_hot | schematic |
-| S21 under mismatch, 30 samples a corner | at least 10 dB | 16.1 dB | ss_hot | schematic |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 4.64 | ff_cold | schematic |
-| Greatest abs(delta), 0.1 to 10 GHz | below 1 | 0.974 | ff_cold | schematic |
-| Transient gain after power-up | at least 10 dB | 16.8 dB (19.6 dB at tt) | ss_hot | schematic |
-| Total power, buffer and reference included | at most 22 mW | 16.9 mW | tt | schematic |
-| Co-design prediction against .noise | within 1.0 dB | 0.22 dB | tt | schematic |
+| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 5.20 dB | ss_hot | extracted |
+| Noise figure at 2.44 GHz, typical (stretch) | at most 4.5 dB | 3.82 dB | tt | extracted |
+| Noise figure at the tank (noise_figure_core) | at most 5.5 dB | 5.06 dB | ss_hot | extracted |
+| Worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -17.5 dB | ff_cold | extracted |
+| S21 at 2.44 GHz through the buffer | at least 10 dB | 15.5 dB | ss_hot | extracted |
+| S21 under mismatch, 30 samples a corner | at least 10 dB | 15.1 dB | ss_hot | extracted |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 3.88 | ss_cold | extracted |
+| Greatest abs(delta), 0.1 to 10 GHz | at most 1 | 0.963 | ff_cold | extracted |
+| Least K and greatest abs(delta), schematic | as above | 5.72, 0.964 | ss_cold, ff_cold | schematic |
+| Least mu at rfout, 0.1 to 10 GHz | at least 1 | 1.028 | ff_cold | extracted |
+| Least mu at the tank, port returned to the mixer's ground | at least 1 | 1.029 | ff_cold | extracted |
+| Transient gain after power-up | at least 10 dB | 15.4 dB (18.4 dB at tt) | ss_hot | extracted |
+| Total power, buffer and reference included | at most 22 mW | 16.5 mW | tt | extracted |
+| M1's current | 4.05 to 4.95 mA | 4.43 to 4.70 mA | ss_hot, ss_cold | extracted |
+| Buffer sink's current | 4.05 to 4.95 mA | 4.28 to 4.81 mA | ff_cold, ss_cold | extracted |
+| Least vds - vdsat | at least 0.1 V | 0.136 V | ss_hot | schematic |
+| S21 peak from 2.44 GHz | at most 20 MHz | 1.1 MHz | tt | extracted |
+| Co-design prediction against .noise | within 1.0 dB | 0.12 dB | tt | schematic |
+| Co-design prediction against .noise | within 1.0 dB | 0.17 dB | tt | extracted |
 | Model S21 against the transistors | within 0.5 dB | not built | | model |
-| IIP3 through the buffer (stretch) | at least -10 dBm | -13.1 dBm, missed | tt | schematic |
-| IIP3 at the tank, the mixer's input | (for information) | -8.1 dBm | tt | schematic |
+| IIP3 through the buffer (stretch) | at least -10 dBm | -12.2 dBm, missed | tt | extracted |
+
+The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (doc/design_notes.rst, Noise after extraction).
 
 ![S-parameters at the four corners](doc/sparam.png)
 
+doc/sparam.png was drawn from a run of the first circuit, on the schematic. `make plots` redraws it from the last sign-off run.
+
+## Layout
+
+`make layout` runs layout/lna_core.tcl in Magic. The script places the kit's generators (nfet_01v8, cap_mim_m3_1, res_high_po_0p35, res_generic_po) at chosen coordinates, wires them by hand, writes build/layout/CELL.gds and a record of the routes whose resistance extraction drops, and prints each cell's area. `python3 -m filcoil.routes` then turns that record into circuit/lna_routes.spice. The GDS is never committed.
+
+| Cell | Area | Contents |
+|---|---|---|
+| lna_core | 5205 um2 | M1 and M2 stacked, 135 fingers of 2.65 um each, in one substrate ring; three 27.2 um Cin units below |
+| lna_bias | 41491 um2 | M3 and M4 in one row with dummies at both ends, poly resistors, damped vcas and supply decoupling |
+| lna_tank_cap | 343 um2 | four 6.0 um MIM units in a 2 x 2 grid |
+
+Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the three cells and holds noise_figure_core.
+
+| Route | Resistance at tt | In series with |
+|---|---|---|
+| gate path: Cin's plates and bars, gate bars, vias, poly fingers and their contacts | 6.07 ohm | lna_core's rf port |
+| M1's source strips and bus | 0.47 ohm | lna_core's src port |
+| M2's gate bars | 1.46 ohm | lna_core's vcas port |
+| Rbias to lna_bias's gate port | 0.50 ohm | lna_bias's gate port |
+
+![lna_core](doc/layout_lna_core.png)
+
+`make layout-plots` redraws doc/layout_*.png with KLayout's Python module ($PYTHON_EXE).
+
 ## Co-design point
 
-`python -m filcoil.codesign` prints the point below. It solves the input network at 27 C from a device table (filcoil/data/nfet_01v8_tt_27c.csv), which `python -m filcoil.characterise` generates with the kit's models.
+`python -m filcoil.codesign` prints the point below. It solves the input network at 27 C from device tables of five fingerings (filcoil/data/), which `python -m filcoil.characterise` generates with the kit's models. It counts the poly and contacts of each finger as the generator draws them, the drawn gate and source routes, Cin's plates, the wiring capacitance extracted from lna_core, the input pad's bond wires in Ls and M2's gate behind its damped decoupling. Among fingerings within 0.02 dB of the best it takes the fewest fingers.
 
 | Quantity | Value |
 |---|---|
-| M1 and M2 | 90 fingers of 4.7 um (423 um), L = 0.15 um |
-| M3 and M4 | 2 fingers of 4.7 um, a ratio of 45 |
-| Gate-source voltage, overdrive | 0.77 V, about 0.12 V |
-| Lg | 6.25 nH, Q 3.82, 25.1 ohm |
-| Ls | 0.705 nH, Q 5.02, 2.15 ohm |
+| M1 and M2 | 135 fingers of 2.65 um (357.75 um), L = 0.15 um |
+| M3 and M4 | 3 fingers of 2.65 um, a ratio of 45 |
+| M1's bias | vgs 0.803 V against the model's vth 0.735 V, so 0.067 V of overdrive, and vdsat 0.094 V (headroom bench at tt, schematic). The tool's own overdrive, 0.133 V, takes the threshold extrapolated from sqrt(id), 0.651 V |
+| Lg | 6.02 nH, Q 3.86, 23.9 ohm |
+| Ls | 1.067 nH in all: a 0.734 nH coil (Q 5.01, 2.24 ohm) and the input pad's wires, 0.333 nH |
+| Cin | three 27.2 um units, 4.49 pF, 47 fF of bottom plate on rf |
+| Gate path resistance | 6.15 ohm |
 | Lload | 4.0 nH, Q 4.30 |
-| Predicted noise figure (input stage, cascode and tank) | 3.32 dB |
+| Predicted noise figure (input stage, cascode and tank) | 3.65 dB |
 
-The closed form of the hand analysis, which counts Cgs alone, would choose 1430 um and Lg = 3.85 nH. On the real network that width has no 50 ohm match at all, because Cgd, Cgb and the coil-end capacitances lower the real part that Ls can make.
+The closed form of the hand analysis, which counts Cgs alone, would choose 1512 um and Lg = 3.76 nH. On the real network that width has no 50 ohm match at all, because Cgd, Cgb and the coil-end capacitances lower the real part that Ls can make.
 
 ## Blocks
 
 | File | Block | Ports |
 |---|---|---|
-| circuit/lna_core.spice | Cin (4 x 1.5 pF MIM), input device M1 and cascode M2 | rf gate src out vcas vss |
-| circuit/lna_bias.spice | wide-swing mirror M3/M4 with its level shift, Rbias, damped supply decoupling | iref gate vcas vsink vdd vss |
+| circuit/lna_core.spice | Cin (3 x 1.5 pF MIM), input device M1 and cascode M2 | rf gate src out vcas vss |
+| circuit/lna_bias.spice | wide-swing mirror M3/M4 with its level shift, Rbias, damped vcas and supply decoupling | iref gate vcas vsink vdd vss |
 | circuit/lna_tank_cap.spice | MIM grid that tunes Lload | top bottom |
-| circuit/lna_buffer.spice | coupling cap, follower with its own divider, mirrored sink, output DC block | in out vsink vdd vss |
+| circuit/lna_buffer.spice | coupling cap, follower biased at vdd, cascoded mirrored sink, output DC block | in out vsink vcas vdd vss |
 | circuit/coil.spice | lumped coil of the family, with aluminium's tc1 and substrate capacitance | a b sub |
 | circuit/wires.spice | wire-load estimate of each leaf, on its port nets | as its leaf |
-| circuit/filcoil_lna.spice | the level above: coils, gate path estimate, leaves and wire estimates | rfin rfout tank iref vdd vss |
+| circuit/lna_routes.spice | the drawn routes as the kit's resistors, generated by `python3 -m filcoil.routes` | a b |
+| circuit/filcoil_lna.spice | the level above: coils, routes, leaves and wire estimates | rfin rfout tank iref vdd vss_input vss_buffer vss_bias |
 
-Port rf of lna_core takes the inner end of Lg, so Cin sits between the coil and M1's gate. The coils stay lumped models outside every block that will be drawn.
+Port rf of lna_core takes the inner end of Lg, so Cin sits between the coil and M1's gate. The coils stay lumped models outside every drawn cell. The wire estimates of the drawn cells are off in filcoil_lna, since their extraction brings the wiring. The schematic-only commands (sparam_schematic, codesign, headroom) switch every estimate on.
 
 ## Set-up and test
 
@@ -80,26 +118,33 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make layout` | draws the three cells and writes their GDS and routes (`make check` runs it first) |
+| `make layout-plots` | redraws the layout pictures |
 | `make design` | prints the co-design point and the nf, sparam and function figures at tt |
 | `make iip3` | runs the two-tone bench on the schematic at tt |
 | `make crossings` | runs the short benches at three crossings of the ranges, outside CI |
-| `make characterise` | regenerates the device table |
+| `make characterise` | regenerates the device tables |
 | `make plots` | redraws doc/sparam.png from the last signoff run |
 
 ## Benches
 
-Every bench feeds the input from 50 ohm, takes iref from a 100 uA source with 1 pF beside it, feeds vdd through a 1 nH, 0.5 ohm bond wire, loads the tank with 150 fF and the buffer with 50 ohm.
+Every bench includes benches/conditions.inc, which holds the bench conditions once. It feeds vdd through a 1 nH, 0.5 ohm bond wire and returns the grounds through three pads of the same wires: three wires on the input pad (M1's source return through Ls and lna_core), one on the bias pad (lna_bias, the tank capacitor and the mixer's 150 fF) and two on the buffer pad. The input comes from a noiseless 50 ohm source, the buffer drives a noiseless 50 ohm load, and iref is a 100 uA source with 1 pF beside it.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| nf | .noise at 2.44 GHz at rfout, with noiseless source and load | nf_db |
-| sparam | two .ac excitations, a log sweep and the band in 0.5 MHz steps | s11_max_db, s21_db, k_min, delta_max |
-| sparam_schematic | the same on the leaf schematics with every wire estimate | k_min, delta_max |
+| nf | .noise at 2.44 GHz at rfout | nf_db |
+| sparam | two .ac excitations, a log sweep and the band in 0.5 MHz steps | s11_max_db, s21_db, k_min, delta_max, mu_min |
+| sparam_tank | the same with port 2 at the tank through a 1 nF block, returned to the bias pad as the mixer is | mu_min |
+| sparam_schematic | sparam on the leaf schematics with every wire estimate | k_min, delta_max |
+| tank_peak | S21 from 2.2 to 2.7 GHz in 1 MHz steps | s21_peak_ghz, peak_offset_mhz |
 | function | supply ramp, then a -30 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
+| bias | operating point, read in the Ls coil and the buffer's sink | id_m1_ma, id_sink_ma |
+| headroom | operating point on the schematic | vds - vdsat of every transistor, M1's vgs, vth and vdsat |
 | codesign | the co-design tool, then .noise on the schematic | nf_gap_db and the netlist's gaps to the tool |
+| codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
-| headroom | operating point | vds - vdsat of every transistor |
+| core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
 
-F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py) is tested on an attenuator, a matched resistor, a bare matched source and damaged inputs.
+F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs.
 
-The buffer's sink current is not held to 10 % at every corner (4.2 to 5.6 mA), and the other open items are listed in signoff/pending. doc/design_review.rst holds the review of the plan, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
+Two faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
