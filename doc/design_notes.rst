@@ -130,5 +130,5 @@ Magic extracts 206 fF between rf and gate beside the three Cin units, about 4.6 
 Tank tuning on the extracted core
 ---------------------------------
 
-With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench).
+With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench). The same deck on the schematic with every wire estimate switched on peaks at 2.513 GHz, so extraction moves the peak 72 MHz down.
 

@@ -105,14 +105,14 @@ Port rf of lna_core takes the inner end of Lg, so Cin sits between the coil and 
 
 ## Set-up and test
 
-You need the machine image's ngspice 45, the kit under $PDK_ROOT (sky130A) and the `signoff` command. Set up with:
+You need the machine image's ngspice 45, Magic, the kit under $PDK_ROOT (sky130A) and the `signoff` command. Set up with:
 
 ```
 apt-get install -y make patch rsync python3-venv
 make venv
 ```
 
-The test command is `make check`. It runs pytest and then `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
+The test command is `make check`. It runs pytest, draws the layout with `make layout`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 Other targets:
 
