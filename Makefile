@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout check design iip3 crossings characterise plots layout-plots clean
+.PHONY: venv test layout model check design iip3 crossings touchstone characterise plots layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -30,7 +30,12 @@ layout:
 	done
 	python3 -m filcoil.routes
 
-check: test layout
+# The model is built first, as every simulation loads it
+model:
+	mkdir -p build/model
+	openvaf model/filcoil_lna.va -o build/model/filcoil_lna.osdi
+
+check: test layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -54,6 +59,14 @@ crossings: venv
 	  for bench in nf sparam sparam_tank function bias headroom; do \
 	    signoff sim crossings/filcoil_lna_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
+	done
+
+CORNERS := tt ss_hot ss_cold ff_cold
+
+touchstone: venv layout model
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
+	  python3 -m filcoil.touchstone $$corner || exit 1; \
 	done
 
 characterise: venv

@@ -110,6 +110,13 @@ def run_deck(deck_path, folder, header_path, netlist_path, drawn=False):
         leaves = leaf_schematics(netlist_path)
     deck = schematic_deck(deck_path.read_text(), header_path, leaves, deck_path.resolve().parent, wires=not drawn)
     run_path = folder / f"{deck_path.stem}_{'drawn' if drawn else 'schematic'}.sp"
+    return run_text(deck, run_path)
+
+
+def run_text(deck, run_path):
+    """Write a deck to run_path, run ngspice in its folder and return the log."""
+    run_path = pathlib.Path(run_path)
+    folder = run_path.parent
     run_path.write_text(deck)
 
     # Run batch ngspice and keep its log beside the deck

@@ -1,0 +1,350 @@
+"""Model parameters from block runs"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from filcoil import rfmeasure, schematic, wrdata
+
+ROOT = schematic.ROOT
+BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+WRAPPER = ROOT / "model" / "filcoil_lna.spice"
+OSDI = ROOT / "build" / "model" / "filcoil_lna.osdi"
+CARD_FILE = "model_parameters.inc"
+CARD_NAME = "filcoil_lna_fit"
+
+CENTER_HZ = rfmeasure.CENTER_HZ
+FIT_START_HZ = 2.3e9
+FIT_STOP_HZ = 2.6e9
+PORT_OHM = 50.0
+NOISE_CASES = 6
+
+INPUT_COLUMNS = ("frequency", "v(p1)", "v(p1)", "i(vprobe1)", "i(vprobe1)", "v(tank)", "v(tank)")
+TANK_COLUMNS = ("frequency", "i(vhold)", "i(vhold)", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
+OUTPUT_COLUMNS = ("frequency", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
+MIXER_LINE = re.compile(r"^cmix\s*=\s*(\S+)\s*$", re.M)
+SOURCE_LINE = re.compile(r"^source_(\d+)\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+class ModelError(RuntimeError):
+    """A block run that is missing or garbled, or a fit that cannot be made."""
+
+
+def complex_column(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+def fit_window(frequency):
+    """Return the rows between FIT_START_HZ and FIT_STOP_HZ, at least five."""
+    rows = (frequency >= FIT_START_HZ - 1.0) & (frequency <= FIT_STOP_HZ + 1.0)
+    if np.count_nonzero(rows) < 5:
+        raise ModelError(f"fewer than five points between {FIT_START_HZ / 1e9} and {FIT_STOP_HZ / 1e9} GHz")
+    if not FIT_START_HZ - 1.0 <= CENTER_HZ <= FIT_STOP_HZ + 1.0:
+        raise ModelError("the fit window does not hold 2.44 GHz")
+    return rows
+
+
+def at_center(frequency, values):
+    """Return values interpolated to 2.44 GHz, real and imaginary parts apart."""
+    if not frequency[0] <= CENTER_HZ <= frequency[-1]:
+        raise ModelError(f"the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not hold 2.44 GHz")
+    return complex(np.interp(CENTER_HZ, frequency, values.real), np.interp(CENTER_HZ, frequency, values.imag))
+
+
+def reactance_fit(frequency, reactance):
+    """Return (a, b) of reactance = a w - b/w, least squares."""
+    ratio = frequency / CENTER_HZ
+    basis = np.stack([ratio, -1 / ratio], axis=1)
+    (a, b), *_ = np.linalg.lstsq(basis, reactance, rcond=None)
+    omega = 2 * math.pi * CENTER_HZ
+    return float(a / omega), float(b * omega)
+
+
+def fit_series_rlc(frequency, impedance):
+    """Return r, l, c of a series network, r at 2.44 GHz, l and c over the fit window."""
+    rows = fit_window(frequency)
+    inductance, elastance = reactance_fit(frequency[rows], impedance.imag[rows])
+    resistance = at_center(frequency, impedance).real
+    if resistance <= 0 or inductance <= 0 or elastance <= 0:
+        raise ModelError(f"the input does not fit a series RLC (r {resistance:.4g}, "
+                         f"l {inductance:.4g}, 1/c {elastance:.4g})")
+    return resistance, inductance, 1 / elastance
+
+
+def fit_parallel_rlc(frequency, admittance):
+    """Return r, l, c of a parallel network, r at 2.44 GHz, l and c over the fit window."""
+    rows = fit_window(frequency)
+    capacitance, reluctance = reactance_fit(frequency[rows], admittance.imag[rows])
+    conductance = at_center(frequency, admittance).real
+    if conductance <= 0 or capacitance <= 0 or reluctance <= 0:
+        raise ModelError(f"the tank does not fit a parallel RLC (g {conductance:.4g}, "
+                         f"c {capacitance:.4g}, 1/l {reluctance:.4g})")
+    return 1 / conductance, 1 / reluctance, capacitance
+
+
+def fit_series_rc(frequency, impedance):
+    """Return r and c of a series RC, both at 2.44 GHz."""
+    z = at_center(frequency, impedance)
+    if z.real <= 0 or z.imag >= 0:
+        raise ModelError(f"the output impedance {z:.4g} ohm at 2.44 GHz is not a series RC")
+    return z.real, -1 / (2 * math.pi * CENTER_HZ * z.imag)
+
+
+def fit_noise(source_impedances, inoise):
+    """Return s_u, s_i, r_cor and x_cor from input noise at several source impedances.
+
+    inoise^2 = s_u + s_i |Zs + Zc|^2 is linear in s_i, 2 s_i r_cor, 2 s_i x_cor
+    and s_i |Zc|^2 + s_u, so four or more source impedances give it by least squares.
+    """
+    zs = np.asarray(source_impedances, dtype=complex)
+    power = np.asarray(inoise, dtype=float) ** 2
+    if len(zs) != len(power) or len(zs) < 4:
+        raise ModelError(f"the noise fit needs four or more source impedances, got {len(zs)}")
+    basis = np.stack([np.abs(zs) ** 2, zs.real, zs.imag, np.ones(len(zs))], axis=1)
+    if np.linalg.matrix_rank(basis) < 4:
+        raise ModelError("the source impedances do not span the noise fit")
+    (s_i, b, c, d), *_ = np.linalg.lstsq(basis, power, rcond=None)
+    if s_i <= 0:
+        raise ModelError(f"the noise fit gives a current noise of {s_i:.4g} A^2/Hz")
+    r_cor, x_cor = b / (2 * s_i), c / (2 * s_i)
+    s_u = d - s_i * (r_cor**2 + x_cor**2)
+    if s_u < 0:
+        raise ModelError(f"the noise fit gives a negative voltage noise ({s_u:.4g} V^2/Hz)")
+    fitted = s_u + s_i * np.abs(zs + complex(r_cor, x_cor)) ** 2
+    residual = float(np.max(np.abs(fitted - power) / power))
+    return {"s_u": float(s_u), "s_i": float(s_i), "r_cor": float(r_cor), "x_cor": float(x_cor),
+            "noise_fit_residual": residual}
+
+
+def read_source_impedances(log):
+    """Return the source impedance at 2.44 GHz of each noise case, from the echo lines."""
+    found = {int(k): (r, l, c) for k, r, l, c in SOURCE_LINE.findall(log)}
+    if sorted(found) != list(range(1, NOISE_CASES + 1)):
+        raise ModelError(f"the block log echoes source cases {sorted(found)}, not 1 to {NOISE_CASES}")
+    omega = 2 * math.pi * CENTER_HZ
+    impedances = []
+    for k in range(1, NOISE_CASES + 1):
+        try:
+            r, l, c = (float(value) for value in found[k])
+        except ValueError:
+            raise ModelError(f"source_{k}: unreadable element values {found[k]}") from None
+        if not (r > 0 and l > 0 and c > 0):
+            raise ModelError(f"source_{k}: element values must be positive")
+        impedances.append(PORT_OHM + r + 1j * (omega * l - 1 / (omega * c)))
+    return impedances
+
+
+def read_mixer(log):
+    """Return the bench's mixer capacitance, from the echo line before it is taken off."""
+    found = MIXER_LINE.findall(log)
+    if len(found) != 1:
+        raise ModelError(f"the block log echoes the mixer capacitance {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelError(f"unreadable mixer capacitance {found[0]}") from None
+    if not 0 < value < 1e-9:
+        raise ModelError(f"mixer capacitance {value:g} F out of range")
+    return value
+
+
+def read_point(path, columns):
+    """Return the one value of a single-point noise file at 2.44 GHz."""
+    data = wrdata.read_table(path, ("frequency",) + columns, ModelError)
+    if len(data) != 1 or abs(data[0, 0] - CENTER_HZ) > 1.0e3:
+        raise ModelError(f"{path}: expected one point at 2.44 GHz")
+    value = data[0, 1]
+    if value < 0:
+        raise ModelError(f"{path}: negative noise {value:g}")
+    return float(value)
+
+
+def read_sweep(path, columns):
+    data = wrdata.read_table(path, columns, ModelError, min_rows=5)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: frequencies do not rise")
+    return data
+
+
+def fit_blocks(folder, log):
+    """Return the model's parameters from the block runs in folder."""
+    folder = pathlib.Path(folder)
+    omega = 2 * math.pi * CENTER_HZ
+
+    # input match, with the tank and the mixer loading M1's drain
+    loaded = read_sweep(folder / "model_input.txt", INPUT_COLUMNS)
+    frequency = loaded[:, 0]
+    r_in, l_in, c_in = fit_series_rlc(frequency, complex_column(loaded, 1) / complex_column(loaded, 3))
+
+    # tank, as the stage and buffer load it, without the mixer
+    tank = read_sweep(folder / "model_tank.txt", TANK_COLUMNS)
+    if not np.allclose(tank[:, 0], frequency):
+        raise ModelError("the input and tank sweeps have different frequency grids")
+    admittance = -complex_column(tank, 1)
+    r_tank, l_tank, c_tank = fit_parallel_rlc(frequency, admittance)
+
+    # Read gm as the tank current per gate voltage with the tank loaded.
+    # Held at AC ground, the tank no longer swings M2's drain and what it
+    # couples into vcas, and the held-tank current read 0.5 dB high at ff_cold.
+    mixer = read_mixer(log)
+    tank_current = at_center(frequency, complex_column(loaded, 5)) * (
+        at_center(frequency, admittance) + 1j * omega * mixer)
+    z_in = complex(r_in, omega * l_in - 1 / (omega * c_in))
+    v_gate = 1 / ((PORT_OHM + z_in) * 1j * omega * c_in)
+    gm = abs(tank_current) / abs(v_gate)
+
+    # buffer output impedance, then its open-circuit gain
+    output = read_sweep(folder / "model_output.txt", OUTPUT_COLUMNS)
+    z_out = complex_column(output, 1) / complex_column(output, 3)
+    r_out, c_out = fit_series_rc(output[:, 0], z_out)
+    z_out_center = complex(r_out, -1 / (omega * c_out))
+    v_loaded = at_center(frequency, complex_column(tank, 3))
+    a_buffer = abs(v_loaded) * abs(PORT_OHM + z_out_center) / PORT_OHM
+
+    # buffer noise as a source behind r_out and c_out
+    onoise = read_point(folder / "model_noise_buffer.txt", ("onoise_spectrum",))
+    s_out = (onoise * abs(PORT_OHM + z_out_center) / PORT_OHM) ** 2
+
+    # input-referred noise of the stage and tank
+    impedances = read_source_impedances(log)
+    inoise = [read_point(folder / f"model_noise_{k}.txt", ("inoise_spectrum",))
+              for k in range(1, NOISE_CASES + 1)]
+    noise = fit_noise(impedances, inoise)
+
+    return {"r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
+            "r_tank": r_tank, "l_tank": l_tank, "c_tank": c_tank,
+            "a_buffer": a_buffer, "r_out": r_out, "c_out": c_out, "s_out": s_out,
+            "f_cor": CENTER_HZ, **noise}
+
+
+MODEL_KEYS = ("r_in", "l_in", "c_in", "gm", "r_tank", "l_tank", "c_tank",
+              "a_buffer", "r_out", "c_out", "s_u", "s_i", "r_cor", "x_cor", "f_cor", "s_out")
+
+
+def model_card(parameters, corner):
+    """Return the .model line that carries the parameters."""
+    values = " ".join(f"{key}={parameters[key]:.8g}" for key in MODEL_KEYS)
+    return (f"* model parameters at {corner}, fitted by filcoil.model from the block runs\n"
+            f".model {CARD_NAME} filcoil_lna {values}\n")
+
+
+def model_deck(deck_text, header_path, card_path, osdi_path, deck_folder):
+    """Return a bench deck with the model in place of the transistors."""
+    if not schematic.INCLUDE.search(deck_text):
+        raise ModelError("deck does not include circuit/filcoil_lna.spice")
+    title, body = deck_text.split("\n", 1)
+    body = schematic.INCLUDE.sub(lambda match: f".include {WRAPPER}\n.include {card_path}", body)
+    body = schematic.OTHER_INCLUDE.sub(
+        lambda match: schematic.absolute_include(match, pathlib.Path(deck_folder)), body)
+
+    # Load the compiled model before the circuit is read
+    if len(re.findall(r"^\.control\s*$", body, re.M)) != 1:
+        raise ModelError("deck must hold exactly one .control section")
+    body = re.sub(r"^\.control\s*$", f".control\npre_osdi {osdi_path}", body, flags=re.M)
+    return f"{title}\n.include {header_path}\n{body}"
+
+
+def run_folder(parent, name):
+    """Return a subfolder of the run folder, made if needed."""
+    folder = pathlib.Path(parent) / name
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+def center_db(network, row, column):
+    """Return |S| in dB at 2.44 GHz from a band sweep."""
+    values = rfmeasure.db20(network.s[:, row, column])
+    return float(np.interp(CENTER_HZ, network.f, values))
+
+
+def in_band(network):
+    frequency = network.f
+    return (frequency >= rfmeasure.BAND_START_HZ - 1.0) & (frequency <= rfmeasure.BAND_STOP_HZ + 1.0)
+
+
+def s11_figures(model, transistors):
+    """Return the worst in-band S11 of each and the largest distance between the two S11."""
+    if not np.allclose(model.f, transistors.f):
+        raise ModelError("the model and transistor sweeps have different frequency grids")
+    band = in_band(model)
+    s11_model = float(np.max(rfmeasure.db20(model.s[band, 0, 0])))
+    s11_transistors = float(np.max(rfmeasure.db20(transistors.s[band, 0, 0])))
+    distance = np.abs(model.s[band, 0, 0] - transistors.s[band, 0, 0])
+    return {"s11_model_db": s11_model, "s11_transistors_db": s11_transistors,
+            "s11_error_db": abs(s11_model - s11_transistors),
+            "s11_distance_max": float(np.max(distance))}
+
+
+def compare(model_folder, transistor_folder):
+    """Return the model's errors against the transistors from the two sets of runs."""
+    _, model_band = rfmeasure.read_networks(model_folder)
+    _, transistor_band = rfmeasure.read_networks(transistor_folder)
+    s21_model = center_db(model_band, 1, 0)
+    s21_transistors = center_db(transistor_band, 1, 0)
+    nf_model = rfmeasure.noise_figure_db(pathlib.Path(model_folder) / rfmeasure.NOISE_FILE)
+    nf_transistors = rfmeasure.noise_figure_db(pathlib.Path(transistor_folder) / rfmeasure.NOISE_FILE)
+    return {"s21_model_db": s21_model, "s21_transistors_db": s21_transistors,
+            "s21_error_db": abs(s21_model - s21_transistors),
+            **s11_figures(model_band, transistor_band),
+            "nf_model_db": nf_model, "nf_transistors_db": nf_transistors,
+            "nf_error_db": abs(nf_model - nf_transistors)}
+
+
+def measure():
+    """Fit the model from block runs, then run it and the transistors on the same benches."""
+    folder, header, netlist = schematic.signoff_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} not found; run make model")
+
+    # block runs on the bench's netlist, drawn cells extracted
+    print(f"model: running the block deck at {corner}", file=sys.stderr)
+    blocks = run_folder(folder, "blocks")
+    log = schematic.run_deck(BLOCKS_DECK, blocks, header, netlist, drawn=True)
+    parameters = fit_blocks(blocks, log)
+    card = folder / CARD_FILE
+    card.write_text(model_card(parameters, corner))
+    print(f"model: wrote {card}", file=sys.stderr)
+
+    # whole circuit and model on the same benches
+    transistors = run_folder(folder, "transistors")
+    model = run_folder(folder, "model")
+    for deck in ("sparam.sp", "nf.sp"):
+        deck_path = schematic.BENCHES / deck
+        print(f"model: running {deck} on the transistors", file=sys.stderr)
+        schematic.run_deck(deck_path, transistors, header, netlist, drawn=True)
+        print(f"model: running {deck} on the model", file=sys.stderr)
+        text = model_deck(deck_path.read_text(), header, card, OSDI, schematic.BENCHES)
+        schematic.run_text(text, model / f"{deck_path.stem}_model.sp")
+
+    figures = compare(model, transistors)
+    figures["noise_fit_residual"] = parameters["noise_fit_residual"]
+    return figures
+
+
+def main(argv=None):
+    """Print the model's errors against the transistors at the bench's corner."""
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments:
+        print("model: usage: python3 -m filcoil.model", file=sys.stderr)
+        return 2
+    try:
+        figures = measure()
+    except (ModelError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: error: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
