@@ -132,3 +132,8 @@ Tank tuning on the extracted core
 
 With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench). The same deck on the schematic with every wire estimate switched on peaks at 2.513 GHz, so extraction moves the peak 72 MHz down.
 
+
+Model fitted from a held tank
+-----------------------------
+
+The model's first fit took every block as a textbook two-port: the input impedance and the short-circuit current into the tank with the tank held at AC ground, the tank's admittance with port 1 terminated, and the buffer driven from an ideal source. Recombined, the blocks missed the whole circuit's S21 by 0.29 dB at tt and 0.54 dB at ff_cold, against the 0.5 dB of the specification's model_agreement. With the tank held, M1's drain no longer swings, so Cgd no longer moves the input impedance (52.1 - 6.7j ohm held, 49.1 + 2.9j ohm loaded at tt), and M2's drain no longer couples into vcas. The model bench now reads the input impedance with the tank and the mixer in place, and gm as the tank current (the tank voltage times the tank's own admittance) per gate voltage with the tank loaded. The model then lies within 0.07 dB of the transistors at the four corners (signoff sim of the model bench, extracted core).

@@ -9,23 +9,23 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     electrical port_in, series, gate, buffer, buffer_r, noise_u, noise_i, noise_out;
     branch (tank, gnd) tank_coil;
 
-    // port_in match
+    // input match, ohm, H, F
     parameter real r_in = 50 from (0:inf);
     parameter real l_in = 7.0e-9 from (0:inf);
     parameter real c_in = 0.6e-12 from (0:inf);
 
-    // stage and tank
+    // stage, S, and tank without the mixer, ohm, H, F
     parameter real gm = 0.1;
     parameter real r_tank = 500 from (0:inf);
     parameter real l_tank = 4.0e-9 from (0:inf);
     parameter real c_tank = 1.0e-12 from (0:inf);
 
-    // test buffer
+    // test buffer, V/V, ohm, F
     parameter real a_buffer = 0.5;
     parameter real r_out = 50 from (0:inf);
     parameter real c_out = 7.0e-12 from (0:inf);
 
-    // port_in-referred noise, en = eu + (r_cor + j x_cor) in, x_cor at f_cor
+    // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
     parameter real s_u = 0 from [0:inf);
     parameter real s_i = 0 from [0:inf);
     parameter real r_cor = 0;
@@ -35,33 +35,34 @@ module filcoil_lna(rfin, rfout, tank, gnd);
 
     analog begin
         // noise carriers, one ohm each
-        I(noise_u, gnd) <+ V(noise_u, gnd);
-        I(noise_u, gnd) <+ white_noise(s_u, "input_voltage");
-        I(noise_i, gnd) <+ V(noise_i, gnd);
-        I(noise_i, gnd) <+ white_noise(s_i, "input_current");
-        I(noise_out, gnd) <+ V(noise_out, gnd);
-        I(noise_out, gnd) <+ white_noise(s_out, "buffer");
+        I(noise_u, gnd) <+ V(noise_u, gnd);                         // v = i x 1 ohm
+        I(noise_u, gnd) <+ white_noise(s_u, "input_voltage");       // eu^2 = s_u
+        I(noise_i, gnd) <+ V(noise_i, gnd);                         // v = i x 1 ohm
+        I(noise_i, gnd) <+ white_noise(s_i, "input_current");       // in^2 = s_i
+        I(noise_out, gnd) <+ V(noise_out, gnd);                     // v = i x 1 ohm
+        I(noise_out, gnd) <+ white_noise(s_out, "buffer");          // eo^2 = s_out
 
-        // en in series with the input, in across the match
+        // input-referred noise
         V(rfin, port_in) <+ V(noise_u, gnd) + r_cor*V(noise_i, gnd)
-                          + x_cor/(`M_TWO_PI*f_cor)*ddt(V(noise_i, gnd));
-        I(port_in, gnd) <+ V(noise_i, gnd);
+            + x_cor/(`M_TWO_PI*f_cor)*ddt(V(noise_i, gnd));         // en = eu + (r_cor + j x_cor) in
+        I(port_in, gnd) <+ V(noise_i, gnd);                         // in across the match
 
-        // Zin = r_in + j w l_in + 1/(j w c_in)
-        I(port_in, series) <+ V(port_in, series)/r_in;
-        V(series, gate) <+ l_in*ddt(I(series, gate));
-        I(gate, gnd) <+ c_in*ddt(V(gate, gnd));
+        // input match
+        I(port_in, series) <+ V(port_in, series)/r_in;              // r_in
+        V(series, gate) <+ l_in*ddt(I(series, gate));               // j w l_in
+        I(gate, gnd) <+ c_in*ddt(V(gate, gnd));                     // 1/(j w c_in)
 
-        // i_tank = gm v_gate
-        I(tank, gnd) <+ gm*V(gate, gnd);
+        // stage
+        I(tank, gnd) <+ gm*V(gate, gnd);                            // i_tank = gm v_gate
 
-        // tank: r_tank, l_tank and c_tank in parallel
-        I(tank, gnd) <+ V(tank, gnd)/r_tank + c_tank*ddt(V(tank, gnd));
-        V(tank_coil) <+ l_tank*ddt(I(tank_coil));
+        // tank
+        I(tank, gnd) <+ V(tank, gnd)/r_tank;                        // 1/r_tank
+        I(tank, gnd) <+ c_tank*ddt(V(tank, gnd));                   // j w c_tank
+        V(tank_coil) <+ l_tank*ddt(I(tank_coil));                   // 1/(j w l_tank)
 
-        // buffer: a_buffer v_tank behind r_out and c_out
-        V(buffer, gnd) <+ a_buffer*V(tank, gnd) + V(noise_out, gnd);
-        I(buffer, buffer_r) <+ V(buffer, buffer_r)/r_out;
-        I(buffer_r, rfout) <+ c_out*ddt(V(buffer_r, rfout));
+        // test buffer
+        V(buffer, gnd) <+ a_buffer*V(tank, gnd) + V(noise_out, gnd); // v_open = a_buffer v_tank + eo
+        I(buffer, buffer_r) <+ V(buffer, buffer_r)/r_out;           // r_out
+        I(buffer_r, rfout) <+ c_out*ddt(V(buffer_r, rfout));        // 1/(j w c_out)
     end
 endmodule

@@ -1,6 +1,7 @@
 """Model fit"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -128,3 +129,53 @@ def test_missing_mixer_echo_fails(tmp_path):
 def test_deck_without_circuit_include_fails(tmp_path):
     with pytest.raises(model.ModelError, match="does not include"):
         model.model_deck("title\n.control\n.endc\n.end\n", tmp_path / "h", tmp_path / "c", tmp_path / "o", tmp_path)
+
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    """Run the compiled model at 2.44 GHz and compare with its equations worked in numpy."""
+    import subprocess
+
+    osdi = tmp_path / "filcoil_lna.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "filcoil_lna.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    known = dict(KNOWN, f_cor=2.44e9)
+    values = " ".join(f"{key}={known[key]:g}" for key in model.MODEL_KEYS)
+    deck = f"""model equations
+.model lna filcoil_lna {values}
+vport1 emf1 0 dc 0 ac 1
+rport1 emf1 p1 50 noisy=0
+rport2 p2 0 50 noisy=0
+cmix tank 0 {MIXER}
+nlna p1 p2 tank 0 lna
+.control
+pre_osdi {osdi}
+ac lin 1 2.44g 2.44g
+print v(p1) v(p2)
+noise v(p2) vport1 lin 1 2.44g 2.44g
+print inoise_spectrum
+.endc
+.end
+"""
+    (tmp_path / "equations.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "equations.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+
+    # the same network by hand
+    omega = 2 * math.pi * 2.44e9
+    z_in = known["r_in"] + 1j * omega * known["l_in"] + 1 / (1j * omega * known["c_in"])
+    i_in = 1 / (50 + z_in)
+    y_tank = (1 / known["r_tank"] + 1j * omega * (known["c_tank"] + MIXER) + 1 / (1j * omega * known["l_tank"]))
+    z_out = known["r_out"] + 1 / (1j * omega * known["c_out"])
+    v_out = known["gm"] * i_in / (1j * omega * known["c_in"]) / y_tank * known["a_buffer"] * 50 / (50 + z_out)
+    inoise = known["s_u"] + known["s_i"] * abs(50 + complex(known["r_cor"], known["x_cor"])) ** 2
+    inoise += known["s_out"] * (50 / abs(50 + z_out)) ** 2 / abs(v_out) ** 2
+
+    def printed(name):
+        match = re.search(rf"^{re.escape(name)} = (\S+),\s*(\S+)$", log, re.M)
+        assert match, f"no {name} in the log"
+        return complex(float(match.group(1)), float(match.group(2)))
+
+    assert abs(printed("v(p1)") - z_in * i_in) < 1e-6
+    assert abs(abs(printed("v(p2)")) / abs(v_out) - 1) < 1e-6
+    found = re.search(r"inoise_spectrum\s*=\s*(\S+)", log)
+    assert found, "no inoise_spectrum in the log"
+    assert float(found.group(1)) == pytest.approx(math.sqrt(inoise), rel=1e-5)
