@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout model check design iip3 crossings touchstone characterise plots layout-plots clean
+.PHONY: venv test layout model check design iip3 crossings touchstone extracted characterise plots layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -62,6 +62,11 @@ crossings: venv
 	done
 
 CORNERS := tt ss_hot ss_cold ff_cold
+
+# signoff extracts the drawn cells for any bench; the bias bench is the shortest
+extracted: venv layout model
+	signoff sim signoff/filcoil_lna.toml bias --corner tt --samples 0
+	@ls build/signoff/filcoil_lna.sim.bias/netlists/*.spice
 
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \
