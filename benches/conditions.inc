@@ -8,12 +8,15 @@ rwire wire board 0.5
 
 * Supply and reference. Both hold their full value unless a deck sets
 * power_up = 1, which starts them at zero and ramps them over supply_ramp.
+* A deck that brings its own reference sets ideal_reference = 0, which
+* leaves iref to that reference.
 .param power_up = 0
 .param supply_ramp = 100n
 .param reference_current = 100u
+.param ideal_reference = 1
 .csparam reference_current = {reference_current}
 vsupply vdd_pad 0 pwl(0 {vdd*(1 - power_up)} {supply_ramp} {vdd})
-iref vdd_pad iref pwl(0 {reference_current*(1 - power_up)} {supply_ramp} {reference_current})
+iref vdd_pad iref pwl(0 {ideal_reference*reference_current*(1 - power_up)} {supply_ramp} {ideal_reference*reference_current})
 cref iref 0 1p
 
 * supply pad, one wire

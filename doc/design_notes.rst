@@ -132,3 +132,47 @@ Tank tuning on the extracted core
 
 With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench). The same deck on the schematic with every wire estimate switched on peaks at 2.513 GHz, so extraction moves the peak 72 MHz down.
 
+Start-up from a reference mirror
+--------------------------------
+
+The other benches feed iref from an ideal 100 uA source that ramps with vdd. Such a source cannot fail to start, and it pulls the iref pin above vdd during a slow ramp. In a copy of the startup deck that kept the ideal source, a 10 us ramp at ss_hot took the pin 0.49 V above the chip's vdd, 1.8 us into the ramp. The startup bench switches the ideal source off (ideal_reference = 0 in the bench conditions) and feeds iref from a pfet_01v8 mirror at vdd instead. The mirror has 10 fingers of 5 um at L = 1 um on its input and 40 on its output, and 25 uA flows into its input. That input current starts when the supply ramp ends and is full 100 ns later, as a receiver's own reference would only start once vdd is up. The bench takes M1's settled current from an operating point at full supply, ramps the supply over 100 ns and then over 10 us, and reads M1's current in the Ls coil 700 ns after each ramp ends. The row startup holds the larger of the two errors to 1 % at every corner.
+
+These figures are from ``signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0`` on the extracted core (lna_buffer is a schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref pin to vdd
+     - Mirror output
+     - M1 settled
+     - Error, 100 ns ramp
+     - Error, 10 us ramp
+   * - tt
+     - 0.50 V
+     - 98.0 uA
+     - 4.408 mA
+     - 0.19 %
+     - 0.19 %
+   * - ss_hot
+     - 0.33 V
+     - 97.1 uA
+     - 4.305 mA
+     - 0.88 %
+     - 0.88 %
+   * - ss_cold
+     - 0.30 V
+     - 96.5 uA
+     - 4.535 mA
+     - 0.72 %
+     - 0.71 %
+   * - ff_cold
+     - 0.66 V
+     - 98.4 uA
+     - 4.570 mA
+     - 0.02 %
+     - 0.02 %
+
+The mirror's output keeps 0.19 V of vsd above vdsat at ss_hot and ss_cold, where the iref pin leaves it least room. Its vsd sits 0.5 to 0.9 V below the input's, so it delivers 96.5 to 98.4 uA, and M1 settles 1.6 to 3.5 % below its current with the ideal source (4.494 mA at tt, 4.428 mA at ss_hot, 4.699 mA at ss_cold and 4.643 mA at ff_cold, from ``signoff sim signoff/filcoil_lna.toml bias`` at each corner).
+
+The wait is set by the bias network, not by the supply. Because the reference arrives after vdd, both ramps give the same error within 0.004 %. At ss_hot M1 is still 67 % low 300 ns after the ramp, while 100 uA charges the iref, vcas and vsink decoupling and M1's gate. From there it settles with a time constant of about 90 ns, close to that of rbias and M1's gate (81 ns). The margin is least at ss_hot, 0.88 % against 1 %. The row was met at all four corners on the first run, so no change to the circuit was needed. Time steps of 0.2 ns and 2 ns in place of the deck's 1 ns and 10 ns moved the error at ss_hot by less than 0.003 %.

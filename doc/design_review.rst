@@ -110,8 +110,8 @@ The first circuit was then read and run as a designer would before layout. Each 
    * - F5
      - The function bench ramps an ideal iref with vdd, which cannot fail to start.
      - medium
-     - A startup bench with a pfet_01v8 mirror reference arriving after vdd comes with the model's work.
-     - Not built yet, listed in signoff/pending (startup).
+     - The startup bench switches the ideal source off and feeds iref from a pfet_01v8 mirror at vdd (40 fingers of 5 um at L = 1 um, a ratio of 4), whose input current starts when the supply ramp ends and is full 100 ns later. It ramps the supply over 100 ns and over 10 us and reads M1's current 700 ns after each ramp ends (Design notes, Start-up from a reference mirror).
+     - The own row startup (within 1 % of the settled current, every corner, extracted core): 0.88 % at ss_hot (``signoff sim signoff/filcoil_lna.toml startup --corner ss_hot``), 0.72 % at ss_cold, 0.19 % at tt and 0.02 % at ff_cold. The mirror's output keeps 0.19 V of vsd above vdsat at ss_hot and ss_cold.
    * - F6
      - The kit's generator contacts each gate finger at one end at L = 0.15 um, so M1's poly adds several ohm against the 2 ohm that was assumed.
      - medium

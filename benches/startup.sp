@@ -1,0 +1,76 @@
+filcoil-lna start-up from a reference mirror
+.include ../circuit/filcoil_lna.spice
+.include conditions.inc
+
+* Feed iref from a pfet_01v8 mirror at vdd, with the ideal source off.
+.param ideal_reference = 0
+.param input_current = {reference_current/4}
+
+* M1's gate charges through rbias with a time constant of 81 ns at ss_hot,
+* once the reference has slewed the bias capacitance. M1 is read 700 ns
+* after each ramp ends, 600 ns after the reference is full, as the function
+* bench waits 600 ns before its tone.
+.param t_read = {supply_ramp + 700n}
+.csparam t_read = {t_read}
+.csparam t_stop = {t_read + 20n}
+
+* port 1 at rest
+vin emf1 0 dc 0
+
+* Mirror input, 10 fingers of 5 um at L = 1 um. A ratio of 4 lets the
+* reference spend 25 uA.
+xref_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=50 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
+
+* Mirror output, 40 fingers. Its vdsat is 0.14 V at ss_hot and 0.11 V at
+* ss_cold, where the iref pin leaves it 0.30 V, so it stays saturated at
+* the slowest corners. L = 1 um keeps the copy within 4 % of 100 uA
+* although its vsd sits 0.5 to 0.9 V below the input's.
+xref_out iref mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=200 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+
+* The mirror's input current starts when the supply ramp ends and is full
+* 100 ns later, because the receiver's reference runs from the same vdd and
+* needs time of its own to start.
+.param reference_start = {supply_ramp}
+.param reference_full = {supply_ramp + 100n}
+ireference mirror 0 pwl(0 {input_current*(1 - power_up)} {reference_start} {input_current*(1 - power_up)} {reference_full} {input_current})
+
+xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
+
+.control
+set num_threads=1
+
+* settled point at full supply, with the reference on
+save @r.xlna.xls.rs[i] vdd iref
+op
+let id_m1_settled_ma = @r.xlna.xls.rs[i]*1e3
+let iref_ua = @m.xref_out.msky130_fd_pr__pfet_01v8[id]*1e6
+let iref_headroom_v = v(vdd) - v(iref)
+let reference_margin_v = @m.xref_out.msky130_fd_pr__pfet_01v8[vds] - @m.xref_out.msky130_fd_pr__pfet_01v8[vdsat]
+print id_m1_settled_ma iref_ua iref_headroom_v reference_margin_v
+
+* Ramp the supply over 100 ns. The reset drops the save list, so it is
+* given again.
+alterparam power_up = 1
+reset
+save @r.xlna.xls.rs[i]
+tran 1n $&t_stop
+meas tran id_ramp_100ns find @r.xlna.xls.rs[i] at=$&t_read
+let id_m1_ramp_100ns_ma = id_ramp_100ns*1e3
+let error_ramp_100ns_pct = 100*abs(id_m1_ramp_100ns_ma - op1.id_m1_settled_ma)/op1.id_m1_settled_ma
+print id_m1_ramp_100ns_ma error_ramp_100ns_pct
+
+* ramp over 10 us
+alterparam supply_ramp = 10u
+reset
+save @r.xlna.xls.rs[i]
+tran 10n $&t_stop
+meas tran id_ramp_10us find @r.xlna.xls.rs[i] at=$&t_read
+let id_m1_ramp_10us_ma = id_ramp_10us*1e3
+let error_ramp_10us_pct = 100*abs(id_m1_ramp_10us_ma - op1.id_m1_settled_ma)/op1.id_m1_settled_ma
+print id_m1_ramp_10us_ma error_ramp_10us_pct
+
+* worse of the two ramps
+let id_m1_error_pct = max(tran1.error_ramp_100ns_pct, error_ramp_10us_pct)
+print id_m1_error_pct
+.endc
+.end

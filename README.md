@@ -31,6 +31,7 @@ lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their 
 | Least mu at rfout, 0.1 to 10 GHz | at least 1 | 1.028 | ff_cold | extracted |
 | Least mu at the tank, port returned to the mixer's ground | at least 1 | 1.029 | ff_cold | extracted |
 | Transient gain after power-up | at least 10 dB | 15.4 dB (18.4 dB at tt) | ss_hot | extracted |
+| M1's current 700 ns after power-up from a pfet mirror reference (startup) | within 1 % of settled | 0.88 % | ss_hot | extracted |
 | Total power, buffer and reference included | at most 22 mW | 16.5 mW | tt | extracted |
 | M1's current | 4.05 to 4.95 mA | 4.43 to 4.70 mA | ss_hot, ss_cold | extracted |
 | Buffer sink's current | 4.05 to 4.95 mA | 4.28 to 4.81 mA | ff_cold, ss_cold | extracted |
@@ -40,6 +41,8 @@ lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their 
 | Co-design prediction against .noise | within 1.0 dB | 0.17 dB | tt | extracted |
 | Model S21 against the transistors | within 0.5 dB | not built | | model |
 | IIP3 through the buffer (stretch) | at least -10 dBm | -12.2 dBm, missed | tt | extracted |
+
+The startup row's figure comes from `signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0` at each of the four corners, not yet from a whole sign-off run.
 
 The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (doc/design_notes.rst, Noise after extraction).
 
@@ -128,7 +131,7 @@ Other targets:
 
 ## Benches
 
-Every bench includes benches/conditions.inc, which holds the bench conditions once. It feeds vdd through a 1 nH, 0.5 ohm bond wire and returns the grounds through three pads of the same wires: three wires on the input pad (M1's source return through Ls and lna_core), one on the bias pad (lna_bias, the tank capacitor and the mixer's 150 fF) and two on the buffer pad. The input comes from a noiseless 50 ohm source, the buffer drives a noiseless 50 ohm load, and iref is a 100 uA source with 1 pF beside it.
+Every bench includes benches/conditions.inc, which holds the bench conditions once. It feeds vdd through a 1 nH, 0.5 ohm bond wire and returns the grounds through three pads of the same wires: three wires on the input pad (M1's source return through Ls and lna_core), one on the bias pad (lna_bias, the tank capacitor and the mixer's 150 fF) and two on the buffer pad. The input comes from a noiseless 50 ohm source, the buffer drives a noiseless 50 ohm load, and iref is a 100 uA source with 1 pF beside it. The startup bench switches that source off (ideal_reference = 0) and feeds iref from a pfet_01v8 mirror at vdd.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -139,6 +142,7 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | tank_peak | S21 from 2.2 to 2.7 GHz in 1 MHz steps | s21_peak_ghz, peak_offset_mhz |
 | function | supply ramp, then a -30 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
 | bias | operating point, read in the Ls coil and the buffer's sink | id_m1_ma, id_sink_ma |
+| startup | operating point, then supply ramps of 100 ns and 10 us, with iref from a pfet_01v8 mirror whose input current arrives once vdd is up | M1's current 700 ns after each ramp and settled, id_m1_error_pct |
 | headroom | operating point on the schematic | vds - vdsat of every transistor, M1's vgs, vth and vdsat |
 | codesign | the co-design tool, then .noise on the schematic | nf_gap_db and the netlist's gaps to the tool |
 | codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
