@@ -90,7 +90,7 @@ The first circuit was then read and run as a designer would before layout. Each 
    * - F1
      - The benches gave vdd a bond wire but tied every ground to ideal node 0. With a small shared ground inductance K fell far below 1 near 3 GHz.
      - high
-     - benches/conditions.inc holds the package once for every bench: six 1 nH, 0.5 ohm ground wires on three pads (three on the input pad, whose wires carry both the input and the output loop, one on the bias pad, two on the buffer pad). With the package, M2's gate decoupling rang against the pad wires near 5.8 GHz, so the vcas decoupling is damped by 25 ohm of poly (doc/design_notes.rst, Cascode gate ringing with the package). The co-design counts the input pad's wires in Ls.
+     - benches/conditions.inc holds the package once for every bench: six 1 nH, 0.5 ohm ground wires on three pads (three on the input pad, whose wires carry both the input and the output loop, one on the bias pad, two on the buffer pad). With the package, M2's gate decoupling rang against the pad wires near 5.8 GHz, so the vcas decoupling is damped by 25 ohm of poly (Design notes, "Cascode gate ringing with the package"). The co-design counts the input pad's wires in Ls.
      - stability_k, stability_delta, stability_mu, stability_mu_tank at every corner on the extracted core, and stability_k_schematic and stability_delta_schematic on the schematic.
    * - F2
      - The stability rows read through the buffer, so the tank was never judged, and the worst abs(delta) sat at 0.1 GHz where the DC-blocked ports decide it.

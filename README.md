@@ -44,7 +44,7 @@ lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their 
 
 The startup row's figure comes from `signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0` at each of the four corners, not yet from a whole sign-off run.
 
-The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (doc/design_notes.rst, Noise after extraction).
+The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (Design notes, "Noise after extraction").
 
 ![S-parameters at the four corners](doc/sparam.png)
 
