@@ -13,5 +13,11 @@ set wr_singlescale
 set wr_vecnames
 noise v(p2) vin lin 1 2.44g 2.44g
 wrdata noise.txt inoise_spectrum onoise_spectrum
+
+* Sweep 2.3 to 2.6 GHz in 0.5 MHz steps for the datasheet. A one-point
+* noise run makes no integrated plot, so this spectrum lands in noise2.
+noise v(p2) vin lin 601 2.3g 2.6g
+setplot noise2
+wrdata noise_band.txt inoise_spectrum onoise_spectrum
 .endc
 .end

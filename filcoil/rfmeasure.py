@@ -49,6 +49,7 @@ SWEEP_FILES = {
     "band": ("sparam_drive1_band.txt", "sparam_drive2_band.txt"),
 }
 NOISE_FILE = "noise.txt"
+NOISE_BAND_FILE = "noise_band.txt"
 
 
 class MeasureError(Exception):
@@ -238,11 +239,26 @@ def noise_figure_db(path):
     return float(10 * math.log10(factor))
 
 
+def noise_figure_curve(path):
+    """Return the frequencies and noise figures in dB of every point in an ngspice noise file."""
+    data = read_wrdata(path, NOISE_COLUMNS)
+    inoise = data[:, 1]
+    if np.any(inoise < 0):
+        row = int(np.argmax(inoise < 0))
+        raise MeasureError(f"{path}: negative inoise_spectrum {inoise[row]:g} V/sqrt(Hz) at {data[row, 0]:.6g} Hz")
+    factor = 1 + inoise**2 / (4 * constants.k * T0 * Z0)
+    return data[:, 0], 10 * np.log10(factor)
+
+
+def s21_curve(path):
+    """Return the frequencies and S21 in dB of a sweep of v(p2) driven by 1 V EMF into 50 ohm."""
+    data = read_wrdata(path, PEAK_COLUMNS)
+    return data[:, 0], db20(2 * (data[:, 1] + 1j * data[:, 2]))
+
+
 def peak_figures(path):
     """Return the frequency of the largest S21 and its distance from 2.44 GHz."""
-    data = read_wrdata(path, PEAK_COLUMNS)
-    frequency = data[:, 0]
-    s21_db = db20(2 * (data[:, 1] + 1j * data[:, 2]))
+    frequency, s21_db = s21_curve(path)
     top = int(np.argmax(s21_db))
     if top in (0, len(frequency) - 1):
         raise MeasureError(f"{path}: S21 peaks at the sweep's edge ({frequency[top] / 1e9:.4f} GHz)")
