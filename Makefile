@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout check design iip3 crossings characterise plots layout-plots clean
+.PHONY: venv test layout check design iip3 crossings sweep characterise plots layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -55,6 +55,22 @@ crossings: venv
 	    signoff sim crossings/filcoil_lna_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# Signoff's status is not used here because a sim judges the typical-only
+# rows at every corner. filcoil.sweep fails on any run that left no data.
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+SWEEP_BENCHES := nf sparam sparam_tank tank_peak
+
+sweep: venv
+	rm -rf build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+	  for bench in $(SWEEP_BENCHES); do \
+	    signoff sim signoff/filcoil_lna.toml $$bench --corner $$corner --samples 0; \
+	    mkdir -p build/sweep/spec/$$bench; \
+	    cp -r build/signoff/filcoil_lna.sim.$$bench/spec/$$bench/$$corner build/sweep/spec/$$bench/ || exit 1; \
+	  done; \
+	done
+	python3 -m filcoil.sweep build/sweep
 
 characterise: venv
 	python3 -m filcoil.characterise
