@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout check design iip3 crossings sweep characterise plots layout-plots clean
+.PHONY: venv test layout check design iip3 crossings sweep characterise plots results layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -80,6 +80,9 @@ clean:
 
 plots: venv
 	python3 -m filcoil.plots
+
+results: venv
+	python3 -m filcoil.results
 
 # KLayout's Python module draws the layout pictures
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -1,0 +1,2 @@
+mini gain bench
+.end

@@ -1,0 +1,5 @@
+* run at tt_sample_2
+.include cells.spice
+.subckt lna_buffer in out vsink vcas vdd vss
+.ends lna_buffer
+.end
