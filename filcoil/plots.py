@@ -59,7 +59,7 @@ def dress(axis, ylabel, limit=None, band=True, log=False):
 
 def footnote(figure, *lines):
     """Write what made the plot under it."""
-    text = "\n".join(textwrap.fill(line, 170) for line in (*lines, GENERATOR))
+    text = "\n".join(textwrap.fill(line, 150) for line in (*lines, GENERATOR))
     rows = text.count("\n") + 1
     figure.text(0.01, 0.01, text, fontsize=6.5, va="bottom")
     figure.tight_layout(rect=(0, 0.035 * rows + 0.01, 1, 1))
@@ -128,7 +128,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m filcoil.plots", description="Draw the datasheet plots.")
     parser.add_argument("--run", action="append", type=Path,
                         help=f"signoff build folder holding spec/BENCH/CORNER (default {FULL_RUN}); repeat for more")
-    parser.add_argument("--label", help="what made the runs, for the footnotes")
+    parser.add_argument("--label", help="what made the runs, for the footnotes, where {bench} stands for the bench")
     parser.add_argument("--output", type=Path, default=OUTPUT, help="folder for the PNG files")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append", help="draw this file alone")
     arguments = parser.parse_args(argv)

@@ -51,8 +51,10 @@ class Runs:
         return folder
 
     def source(self, bench):
-        """Return the command that made the runs of bench."""
-        return self.label or describe_root(self.root(bench))
+        """Return the command that made the runs of bench, with {bench} in a label filled in."""
+        if self.label:
+            return self.label.replace("{bench}", bench)
+        return describe_root(self.root(bench))
 
     def netlists(self, bench, corners=CORNERS):
         """Return the extracted and the schematic cells that a deck bench simulated at every corner."""

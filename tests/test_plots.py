@@ -65,7 +65,7 @@ def test_describe_names_run_and_netlists(tmp_path):
                                    "(lna_core extracted; lna_buffer schematic)")
     (root / "report.json").write_text("{}")
     assert runs.describe("sparam").startswith("sparam bench of signoff run signoff/filcoil_lna.toml (")
-    assert Runs([root], "a label").source("nf") == "a label"
+    assert Runs([root], "signoff sim {bench} at tt").source("nf") == "signoff sim nf at tt"
 
 
 def test_cli_draws_every_plot(tmp_path):
