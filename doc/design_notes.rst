@@ -132,3 +132,92 @@ Tank tuning on the extracted core
 
 With four 6.5 um units the schematic with wire estimates peaked at 2.424 GHz, and the extracted core at 2.344 GHz, because the drawn tank node carries more than the estimate. On the extracted core three such units peaked at 2.484 GHz and four at 2.385 GHz, so the units were made 6.0 um: four of them peak at 2.441 GHz at tt (tank_peak bench). The same deck on the schematic with every wire estimate switched on peaks at 2.513 GHz, so extraction moves the peak 72 MHz down.
 
+
+Gain and noise across 2.3 to 2.6 GHz
+------------------------------------
+
+`make sweep` runs the nf, sparam, sparam_tank and tank_peak benches one corner at a time (`signoff sim signoff/filcoil_lna.toml BENCH --corner CORNER --samples 0`), on the extracted core with lna_buffer from its schematic, and then prints this table with `python3 -m filcoil.sweep`. S21 comes from the tank_peak bench's 1 MHz sweep, and the noise figure from the nf bench's 0.5 MHz sweep, against a 290 K source. The run at commit a29a6a0 gave:
+
+.. list-table:: S21 (dB), tank_peak bench, extracted
+   :header-rows: 1
+
+   * - Corner
+     - 2.30 GHz
+     - 2.40 GHz
+     - 2.44 GHz
+     - 2.4835 GHz
+     - 2.60 GHz
+     - Least in band
+   * - tt
+     - 17.77
+     - 18.44
+     - 18.51
+     - 18.44
+     - 17.50
+     - 18.44
+   * - ss_hot
+     - 15.68
+     - 15.68
+     - 15.50
+     - 15.19
+     - 13.95
+     - 15.19
+   * - ss_cold
+     - 21.59
+     - 22.19
+     - 22.04
+     - 21.63
+     - 19.70
+     - 21.63
+   * - ff_cold
+     - 19.75
+     - 21.20
+     - 21.67
+     - 22.05
+     - 22.06
+     - 21.20
+
+.. list-table:: Noise figure (dB), nf bench, extracted
+   :header-rows: 1
+
+   * - Corner
+     - 2.30 GHz
+     - 2.40 GHz
+     - 2.44 GHz
+     - 2.4835 GHz
+     - 2.60 GHz
+     - Most in band
+   * - tt
+     - 3.70
+     - 3.78
+     - 3.82
+     - 3.87
+     - 4.03
+     - 3.87
+   * - ss_hot
+     - 5.02
+     - 5.14
+     - 5.19
+     - 5.26
+     - 5.49
+     - 5.26
+   * - ss_cold
+     - 2.50
+     - 2.56
+     - 2.60
+     - 2.64
+     - 2.78
+     - 2.64
+   * - ff_cold
+     - 2.34
+     - 2.38
+     - 2.41
+     - 2.44
+     - 2.56
+     - 2.44
+
+The worst corner in the band is ss_hot at 2.4835 GHz, with 15.19 dB of gain and 5.26 dB of noise figure, so both the 10 dB and the 5.5 dB limits hold across 2.400 to 2.4835 GHz and not only at 2.44 GHz, where the rows judge them. The sparam bench read the same S21 at 2.44 GHz as the tank_peak bench at every corner. The noise figure rises with frequency at every corner, and at ss_hot it reaches 5.49 dB at 2.60 GHz, outside the band. The tank moves with the corners: its peak lies at 2.351 GHz at ss_hot, 2.395 GHz at ss_cold and 2.543 GHz at ff_cold against 2.441 GHz at tt, so the gain falls by 0.49 dB across the band at ss_hot and rises by 0.85 dB at ff_cold.
+
+Each `signoff sim` at ss_hot, ss_cold and ff_cold exits with status 1, because a sim at one corner judges the rows that sign-off holds at tt alone: noise_figure_stretch read 5.19 dB at ss_hot, and tank_tuning 89, 45 and 103 MHz. `make sweep` therefore does not stop on that status, and the script fails instead on any run that left no data or garbled data.
+
+The first band sweep in the nf deck wrote no file: ngspice stopped with "no such vector inoise_spectrum", because a noise run over more than one point leaves its integrated-noise plot current, while the one-point run before it makes none. The deck now selects the spectrum plot, noise2, before wrdata. nf_db at 2.44 GHz is unchanged (3.816259 dB at tt), since the one-point run and noise.txt come first.

@@ -45,7 +45,11 @@ The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gi
 
 ![S-parameters at the four corners](doc/sparam.png)
 
-doc/sparam.png was drawn from a run of the first circuit, on the schematic. `make plots` redraws it from the last sign-off run.
+![Noise figure from 2.3 to 2.6 GHz](doc/noise_figure.png)
+
+![mu at rfout and at the tank](doc/stability_mu.png)
+
+These plots were drawn from single-bench runs of the extracted core (`make sweep`), not from a sign-off run, and each names its runs under it. `make plots` redraws them from the last `signoff run signoff/filcoil_lna.toml`, and `python3 -m filcoil.plots --run FOLDER` from any other folder of bench runs. `make results` writes doc/results.md, every row at every corner with its verdict and netlist, from the last runs of both configurations, and refuses a run whose inputs have changed since. doc/design_notes.rst (Gain and noise across 2.3 to 2.6 GHz) gives the gain and noise figure across the band at every corner.
 
 ## Layout
 
@@ -124,7 +128,9 @@ Other targets:
 | `make iip3` | runs the two-tone bench on the schematic at tt |
 | `make crossings` | runs the short benches at three crossings of the ranges, outside CI |
 | `make characterise` | regenerates the device tables |
-| `make plots` | redraws doc/sparam.png from the last signoff run |
+| `make sweep` | runs the nf, sparam, sparam_tank and tank_peak benches at the four corners one at a time and prints gain and noise figure from 2.3 to 2.6 GHz, outside CI |
+| `make plots` | redraws doc/sparam.png, doc/noise_figure.png and doc/stability_mu.png from the last signoff run |
+| `make results` | writes the sign-off record, doc/results.md, from the last signoff runs |
 
 ## Benches
 
@@ -132,7 +138,7 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| nf | .noise at 2.44 GHz at rfout | nf_db |
+| nf | .noise at 2.44 GHz at rfout, then from 2.3 to 2.6 GHz in 0.5 MHz steps for the plots | nf_db, at 2.44 GHz |
 | sparam | two .ac excitations, a log sweep and the band in 0.5 MHz steps | s11_max_db, s21_db, k_min, delta_max, mu_min |
 | sparam_tank | the same with port 2 at the tank through a 1 nF block, returned to the bias pad as the mixer is | mu_min |
 | sparam_schematic | sparam on the leaf schematics with every wire estimate | k_min, delta_max |
@@ -145,6 +151,6 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
 
-F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs.
+F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
 
 Two faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
