@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout model check design iip3 crossings touchstone extracted characterise plots layout-plots clean
+.PHONY: venv test layout model check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -74,6 +74,21 @@ touchstone: venv layout model
 	  python3 -m filcoil.touchstone $$corner || exit 1; \
 	done
 
+# Signoff's status is not used here because a sim judges the typical-only
+# rows at every corner. filcoil.sweep fails on any run that left no data.
+SWEEP_BENCHES := nf sparam sparam_tank tank_peak
+
+sweep: venv
+	rm -rf build/sweep
+	@for corner in $(CORNERS); do \
+	  for bench in $(SWEEP_BENCHES); do \
+	    signoff sim signoff/filcoil_lna.toml $$bench --corner $$corner --samples 0; \
+	    mkdir -p build/sweep/spec/$$bench; \
+	    cp -r build/signoff/filcoil_lna.sim.$$bench/spec/$$bench/$$corner build/sweep/spec/$$bench/ || exit 1; \
+	  done; \
+	done
+	python3 -m filcoil.sweep build/sweep
+
 characterise: venv
 	python3 -m filcoil.characterise
 
@@ -82,6 +97,9 @@ clean:
 
 plots: venv
 	python3 -m filcoil.plots
+
+results: venv
+	python3 -m filcoil.results
 
 # KLayout's Python module draws the layout pictures
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
