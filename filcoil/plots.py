@@ -114,13 +114,32 @@ def plot_mu(runs):
     return figure
 
 
-# Each entry draws one file in doc/ from the runs that --run names. A plot of
-# the model goes here too: its function reads runs.folder("model", corner)
-# once the model's run folder is passed with --run.
+def plot_model(runs):
+    """S21 and S11 of the Verilog-A model against the transistors at the four corners, from the model runs."""
+    figure, (gain_axis, match_axis) = new_figure(2)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for color, corner in zip(colors, CORNERS):
+        folder = runs.folder("model", corner)
+        for view, style in (("transistors", "-"), ("model", ":")):
+            frequency, s = sparam_curves(folder / view)
+            shown = (frequency > 1.5e9) & (frequency < 3.5e9)
+            label = corner if view == "transistors" else None
+            gain_axis.plot(frequency[shown] / 1e9, rfmeasure.db20(s[shown, 1, 0]), style, color=color, label=label)
+            match_axis.plot(frequency[shown] / 1e9, rfmeasure.db20(s[shown, 0, 0]), style, color=color)
+    dress(gain_axis, "S21 (dB)", limit=10)
+    dress(match_axis, "S11 (dB)", limit=-10)
+    gain_axis.legend(fontsize=8)
+    figure.suptitle("Verilog-A model (dotted) against the extracted transistors (solid)", fontsize=10)
+    footnote(figure, runs.describe("model"))
+    return figure
+
+
+# Each entry draws one file in doc/ from the runs that --run names
 PLOTS = {
     "sparam.png": plot_sparam,
     "noise_figure.png": plot_noise_figure,
     "stability_mu.png": plot_mu,
+    "model.png": plot_model,
 }
 
 
