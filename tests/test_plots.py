@@ -15,11 +15,20 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "plots"
 
 
-def copy_run(root, benches=("sparam", "sparam_tank", "nf")):
-    """Copy the one-corner case of each bench to every corner under root/spec."""
+def copy_run(root, benches=("sparam", "sparam_tank", "nf", "model")):
+    """Copy the one-corner case of each bench to every corner under root/spec.
+
+    The model bench's run holds the sparam case twice, as the transistors and as the model.
+    """
     for bench in benches:
         for corner in CORNERS:
-            shutil.copytree(CASES / bench, root / "spec" / bench / corner)
+            folder = root / "spec" / bench / corner
+            if bench == "model":
+                for view in ("transistors", "model"):
+                    shutil.copytree(CASES / "sparam", folder / view)
+                shutil.copy(CASES / "sparam" / "cells.spice", folder)
+            else:
+                shutil.copytree(CASES / bench, folder)
     return root
 
 
