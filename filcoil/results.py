@@ -22,7 +22,11 @@ RUN_DECK = "run.sp"
 
 # These commands swap the leaf schematics, each with its wire estimate, for the
 # netlist that signoff hands them, so their cells.spice does not say what ran.
-SCHEMATIC_BENCHES = ("sparam_schematic", "codesign", "headroom")
+SCHEMATIC_BENCHES = ("sparam_schematic", "nf_schematic", "bias_schematic", "codesign", "headroom")
+
+# The model bench fits the Verilog-A model from block runs on its netlist and
+# judges the model, so its figures are the model's.
+MODEL_BENCHES = ("model",)
 
 # Magic stamps each GDS with the time it was written, so a later make layout
 # changes the hash of an unchanged layout. These inputs are listed, not compared.
@@ -174,10 +178,14 @@ def bench_netlist(folder, bench, leaves):
         raise ResultsError(f"{folder / 'spec' / bench}: runs simulated different cells")
     extracted, schematic = found.pop()
     if not extracted:
-        return "schematic"
-    if schematic:
-        return f"extracted ({', '.join(schematic)} schematic)"
-    return "extracted"
+        netlist = "schematic"
+    elif schematic:
+        netlist = f"extracted ({', '.join(schematic)} schematic)"
+    else:
+        netlist = "extracted"
+    if bench in MODEL_BENCHES:
+        return f"model, fitted on the {netlist} netlist"
+    return netlist
 
 
 # Checkout

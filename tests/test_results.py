@@ -147,3 +147,18 @@ def test_outside_git_fails(project):
     print("results: a project that is no git checkout")
     shutil.rmtree(project / ".git")
     assert_fails(project, "git rev-parse HEAD")
+
+
+def test_model_bench_is_labelled_model(tmp_path):
+    print("results: the model bench's rows are the model's")
+    from filcoil import results
+
+    cells = REPO / "tests" / "cases" / "plots" / "sparam" / "cells.spice"
+    for bench in ("model", "nf"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        shutil.copy(cells, folder)
+    leaves = ["lna_core", "lna_buffer"]
+    assert results.bench_netlist(tmp_path, "nf", leaves) == "extracted (lna_buffer schematic)"
+    assert results.bench_netlist(tmp_path, "model", leaves) == "model, fitted on the extracted (lna_buffer schematic) netlist"
+    assert results.bench_netlist(tmp_path, "nf_schematic", leaves) == "schematic"
