@@ -15,11 +15,11 @@ The gate coil is sized by co-design with its own loss. Every coil belongs to a f
 
 ## Results
 
-lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row, from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` on this commit. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout. Its note names lna_buffer as the one cell simulated from SPICE. The Verilog-A model is not built yet. The datasheet in doc/datasheet.rst gives every corner of the first circuit and is rewritten with the model.
+lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row. They come from the sign-off record, [Sign-off results](doc/results.md), which `make results` writes from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` and which names the commit they ran on. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout, and its note names lna_buffer as the one cell simulated from SPICE. The [datasheet](doc/datasheet.rst) gives every row at every corner, schematic, extracted and model side by side.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 5.20 dB | ss_hot | extracted |
+| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 5.19 dB | ss_hot | extracted |
 | Noise figure at 2.44 GHz, typical (stretch) | at most 4.5 dB | 3.82 dB | tt | extracted |
 | Noise figure at the tank (noise_figure_core) | at most 5.5 dB | 5.06 dB | ss_hot | extracted |
 | Worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -17.5 dB | ff_cold | extracted |
@@ -31,7 +31,7 @@ lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their 
 | Least mu at rfout, 0.1 to 10 GHz | at least 1 | 1.028 | ff_cold | extracted |
 | Least mu at the tank, port returned to the mixer's ground | at least 1 | 1.029 | ff_cold | extracted |
 | Transient gain after power-up | at least 10 dB | 15.4 dB (18.4 dB at tt) | ss_hot | extracted |
-| M1's current 700 ns after power-up from a pfet mirror reference (startup) | within 1 % of settled | 0.88 % | ss_hot | extracted |
+| M1's current 700 ns after power-up from a pfet mirror reference | within 1 % of settled | 0.88 % | ss_hot | extracted |
 | Total power, buffer and reference included | at most 22 mW | 16.5 mW | tt | extracted |
 | M1's current | 4.05 to 4.95 mA | 4.43 to 4.70 mA | ss_hot, ss_cold | extracted |
 | Buffer sink's current | 4.05 to 4.95 mA | 4.28 to 4.81 mA | ff_cold, ss_cold | extracted |
@@ -39,20 +39,29 @@ lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their 
 | S21 peak from 2.44 GHz | at most 20 MHz | 1.1 MHz | tt | extracted |
 | Co-design prediction against .noise | within 1.0 dB | 0.12 dB | tt | schematic |
 | Co-design prediction against .noise | within 1.0 dB | 0.17 dB | tt | extracted |
-| Model S21 against the transistors | within 0.5 dB | not built | | model |
+| Model S21 against the transistors | within 0.5 dB | 0.063 dB | ss_hot | model against extracted |
 | IIP3 through the buffer (stretch) | at least -10 dBm | -12.2 dBm, missed | tt | extracted |
-
-The startup row's figure comes from `signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0` at each of the four corners, not yet from a whole sign-off run.
 
 The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (Design notes, "Noise after extraction").
 
 ![S-parameters at the four corners](doc/sparam.png)
 
-![Noise figure from 2.3 to 2.6 GHz](doc/noise_figure.png)
+`make plots` draws doc/sparam.png, doc/noise_figure.png, doc/stability_mu.png and doc/model.png from the last `signoff run signoff/filcoil_lna.toml`, and `python3 -m filcoil.plots --run FOLDER` from any other folder of bench runs. Each plot names its run under it. `make results` refuses a run whose inputs have changed since.
 
-![mu at rfout and at the tank](doc/stability_mu.png)
+## Views
 
-These plots were drawn from single-bench runs of the extracted core (`make sweep`), not from a sign-off run, and each names its runs under it. `make plots` redraws them from the last `signoff run signoff/filcoil_lna.toml`, and `python3 -m filcoil.plots --run FOLDER` from any other folder of bench runs. `make results` writes doc/results.md, every row at every corner with its verdict and netlist, from the last runs of both configurations, and refuses a run whose inputs have changed since. doc/design_notes.rst (Gain and noise across 2.3 to 2.6 GHz) gives the gain and noise figure across the band at every corner.
+| View | Where | Made by |
+|---|---|---|
+| Schematic | circuit/*.spice, hand-written but for circuit/lna_routes.spice | |
+| Layout script | layout/lna_core.tcl | |
+| Layout (GDS) | build/layout/lna_core.gds, lna_bias.gds, lna_tank_cap.gds | `make layout` |
+| Extracted netlists | build/signoff/filcoil_lna.sim.bias/netlists/ | `make extracted` |
+| Verilog-A model | model/filcoil_lna.va, and model/filcoil_lna.spice in the top level's pinout | |
+| Compiled model | build/model/filcoil_lna.osdi | `make model` |
+| Model parameters | model_parameters.inc in each corner's model run folder | the model bench |
+| Touchstone | build/touchstone/filcoil_lna_CORNER_extracted.s2p and _model.s2p, 0.1 to 10 GHz | `make touchstone` |
+
+The model's parameters are fitted at each corner from block runs on the extracted netlists, so a model is only as current as the run that fitted it. The datasheet's section "The model" gives what it carries and how far it lies from the transistors.
 
 ## Layout
 
@@ -112,27 +121,30 @@ Port rf of lna_core takes the inner end of Lg, so Cin sits between the coil and 
 
 ## Set-up and test
 
-You need the machine image's ngspice 45, Magic, the kit under $PDK_ROOT (sky130A) and the `signoff` command. Set up with:
+You need the machine image's ngspice 45, Magic, OpenVAF, the kit under $PDK_ROOT (sky130A) and the `signoff` command. Set up with:
 
 ```
 apt-get install -y make patch rsync python3-venv
 make venv
 ```
 
-The test command is `make check`. It runs pytest, draws the layout with `make layout`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
+The test command is `make check`. It runs pytest, draws the layout with `make layout`, compiles the model with `make model`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the three cells and writes their GDS and routes (`make check` runs it first) |
+| `make model` | compiles the Verilog-A model, which every simulation loads (`make check` runs it first) |
+| `make extracted` | extracts the drawn cells through signoff's shortest bench at tt and lists the netlists |
+| `make touchstone` | runs the model bench at the four corners and writes the transistors' and the model's Touchstone files, outside CI |
 | `make layout-plots` | redraws the layout pictures |
 | `make design` | prints the co-design point and the nf, sparam and function figures at tt |
 | `make iip3` | runs the two-tone bench on the schematic at tt |
 | `make crossings` | runs the short benches at three crossings of the ranges, outside CI |
 | `make characterise` | regenerates the device tables |
 | `make sweep` | runs the nf, sparam, sparam_tank and tank_peak benches at the four corners one at a time and prints gain and noise figure from 2.3 to 2.6 GHz, outside CI |
-| `make plots` | redraws doc/sparam.png, doc/noise_figure.png and doc/stability_mu.png from the last signoff run |
+| `make plots` | redraws doc/sparam.png, doc/noise_figure.png, doc/stability_mu.png and doc/model.png from the last signoff run |
 | `make results` | writes the sign-off record, doc/results.md, from the last signoff runs |
 
 ## Benches
@@ -144,7 +156,8 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | nf | .noise at 2.44 GHz at rfout, then from 2.3 to 2.6 GHz in 0.5 MHz steps for the plots | nf_db, at 2.44 GHz |
 | sparam | two .ac excitations, a log sweep and the band in 0.5 MHz steps | s11_max_db, s21_db, k_min, delta_max, mu_min |
 | sparam_tank | the same with port 2 at the tank through a 1 nF block, returned to the bias pad as the mixer is | mu_min |
-| sparam_schematic | sparam on the leaf schematics with every wire estimate | k_min, delta_max |
+| sparam_schematic | sparam on the leaf schematics with every wire estimate | s11_max_db, s21_db, k_min, delta_max, mu_min |
+| nf_schematic, bias_schematic | nf and bias on the leaf schematics with every wire estimate | nf_db; id_m1_ma, id_sink_ma |
 | tank_peak | S21 from 2.2 to 2.7 GHz in 1 MHz steps | s21_peak_ghz, peak_offset_mhz |
 | function | supply ramp, then a -30 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
 | bias | operating point, read in the Ls coil and the buffer's sink | id_m1_ma, id_sink_ma |
@@ -154,7 +167,8 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
+| model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam and nf on the model and on the transistors | s21_error_db, s11_error_db, nf_error_db, the model's s21, s11 and nf |
 
-F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
+F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, and on missing and garbled runs, and the compiled model against its own equations. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
 
-Two faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
+Three faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail), the load coil netlisted as 0.4 nH in place of 4.0 nH (the model's own gain row, model_gain, must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
