@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
