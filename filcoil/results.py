@@ -4,12 +4,12 @@ import argparse
 import csv
 import hashlib
 import json
-import math
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from filcoil import wrdata
 from filcoil.runs import CELLS_FILE, REPORT_FILE, SUBCKT, RunError, read_cells
 
 CONFIGS = ("signoff/filcoil_lna.toml", "signoff/filcoil_lna_core.toml")
@@ -117,12 +117,7 @@ def read_values(path, corners):
         corner = where.split(" sample ")[0]
         if corner not in corners:
             raise ResultsError(f"{path}: line {number}: '{where}' is no corner of the configuration")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ResultsError(f"{path}: line {number}: '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise ResultsError(f"{path}: line {number}: '{text}' is not finite")
+        value = wrdata.parse_number(path, number, text, ResultsError)
         values.setdefault(row, {}).setdefault(corner, []).append(value)
     return values
 

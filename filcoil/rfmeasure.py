@@ -118,6 +118,14 @@ def read_networks(directory, columns=AC_COLUMNS):
     return tuple(networks)
 
 
+def merged_sweeps(directory, columns=AC_COLUMNS):
+    """Return frequency and S-parameters of a run folder, log and band sweeps merged in order."""
+    log, band = read_networks(directory, columns)
+    frequency = np.concatenate([log.f, band.f])
+    order = np.argsort(frequency, kind="stable")
+    return frequency[order], np.concatenate([log.s, band.s])[order]
+
+
 def check_log_grid(network):
     frequency = network.f
     if frequency[0] > LOG_START_HZ * (1 + RELATIVE_SLOP):

@@ -16,10 +16,7 @@ USAGE = "usage: python3 -m filcoil.touchstone CORNER [RUN_FOLDER]"
 
 def merged(folder):
     """Return the log and band sweeps of a run folder as one Network."""
-    log, band = rfmeasure.read_networks(folder)
-    frequency = np.concatenate([log.f, band.f])
-    order = np.argsort(frequency, kind="stable")
-    frequency, s = frequency[order], np.concatenate([log.s, band.s])[order]
+    frequency, s = rfmeasure.merged_sweeps(folder)
     keep = np.concatenate([[True], np.diff(frequency) > 0])
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency[keep], unit="Hz"), s=s[keep], z0=rfmeasure.Z0)
     return network
