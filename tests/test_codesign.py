@@ -380,3 +380,20 @@ def test_deck_point_matches_table(table, point):
         stored = table.columns[name][row]
         print(f"table: {name} {rerun[name]:.6g} against {stored:.6g}")
         assert rerun[name] == pytest.approx(stored, rel=0.01), f"{name} differs from the table at {vgs:.3f} V"
+
+
+def test_corner_deck_sets_process_and_temperature():
+    print("table: the ss_hot deck takes the kit's ss section at 85 C")
+    text = characterise.corner_deck(characterise.DECK_PATH.read_text(), "ss_hot")
+    assert "\n.temp 85\n" in text
+    assert any(line.startswith(".lib ") and line.endswith(" ss") for line in text.splitlines())
+    assert characterise.table_path(135, 2.65, "ss_hot").name == "nfet_01v8_ss_85c_nf135_wf2p65.csv"
+
+
+def test_corner_deck_refuses_a_deck_without_temperature():
+    print("table: a deck with no .temp line fails")
+    text = characterise.DECK_PATH.read_text().replace(".temp 27\n", "")
+    with pytest.raises(characterise.CharacterisationError, match="temp"):
+        characterise.corner_deck(text, "ss_hot")
+    with pytest.raises(characterise.CharacterisationError, match="nokit"):
+        characterise.corner_of("nokit")
