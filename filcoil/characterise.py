@@ -27,8 +27,7 @@ STRIP_LENGTH_UM = 0.29
 FINGERINGS = ((90, 4.05), (135, 2.65), (180, 2.1), (225, 1.65), (270, 1.4))
 
 # Corners of the tables: the kit's process section and the temperature.
-# The co-design is solved at ss_hot, where the noise figure is worst, and
-# checked at tt.
+# ss_hot is the corner of the worst noise figure.
 CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 85)}
 
 COLUMNS = ("vgs", "id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb", "gamma", "ft")

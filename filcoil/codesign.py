@@ -11,10 +11,10 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar, root
 
-from filcoil.characterise import FINGERINGS, CharacterisationError, load_table, table_fingering, table_path
+from filcoil.characterise import (CELSIUS_ZERO_K, FINGERINGS, CharacterisationError, load_table, table_fingering,
+                                  table_path)
 
 BOLTZMANN = 1.380649e-23
-CELSIUS_ZERO_K = 273.15
 COIL_REFERENCE_C = 27.0
 MIRROR_RATIO = 45
 GATE_LENGTH_UM = 0.15
