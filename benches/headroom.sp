@@ -14,8 +14,8 @@ op
 * saturation margin of each device, vds - vdsat
 let margin_m1_v = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m2_v = @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_m3_v = @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_m4_v = @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m3_v = @m.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m4_v = @m.xlna.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_follower_v = @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmf.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_sink_v = @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_sink_cascode_v = @m.xlna.xbuffer.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xbuffer.xmc.msky130_fd_pr__nfet_01v8[vdsat]

@@ -13,7 +13,9 @@
 * their extraction brings the wiring capacitance. The schematic-only runs
 * switch every estimate on. Extraction is capacitance only, so the routes'
 * resistance, computed from the drawing, stands in series with lna_core's
-* rf, src and vcas ports and lna_bias's gate port in either view.
+* rf, src and vcas ports and lna_bias's gate port in either view. The same
+* holds for lna_core's bulk ring (vss) and its shield under Cin, each of
+* which reaches vss_input through its own computed path.
 *
 * Grounds leave by three pads. vss_input takes M1's source return through
 * Ls and lna_core's ground, and nothing else, because its bond wires sit in
@@ -34,14 +36,16 @@ xroute_gate lg_end rf lna_route_gate
 xroute_src src_coil src lna_route_src
 xroute_vcas vcas vcas_core lna_route_vcas
 xroute_bias gate_bias gate lna_route_bias
+xroute_body body vss_input lna_route_body
+xroute_shield shield vss_input lna_route_shield
 
-xcore rf gate src tank vcas_core vss_input lna_core
-xbias iref gate_bias vcas vsink vdd vss_bias lna_bias
+xcore rf gate src tank vcas_core ref body shield lna_core
+xbias iref gate_bias vcas vsink ref vdd vss_bias lna_bias
 xtank tank vss_bias lna_tank_cap
 xbuffer tank rfout vsink vcas vdd vss_buffer lna_buffer
 
-xcore_wires rf gate src tank vcas_core vss_input lna_core_wires scale={core_wires}
-xbias_wires iref gate_bias vcas vsink vdd vss_bias lna_bias_wires scale={bias_wires}
+xcore_wires rf gate src tank vcas_core ref body lna_core_wires scale={core_wires}
+xbias_wires iref gate_bias vcas vsink ref vdd vss_bias lna_bias_wires scale={bias_wires}
 xtank_wires tank vss_bias lna_tank_cap_wires scale={tank_wires}
 xbuffer_wires tank rfout vsink vcas vdd vss_buffer lna_buffer_wires scale={buffer_wires}
 .ends filcoil_lna

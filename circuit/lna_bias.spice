@@ -1,28 +1,17 @@
 * lna_bias
 
-* Wide-swing cascode mirror. iref drops about 0.45 V across rshift, so
-* M3's drain sits at vcas minus M4's gate-source voltage, as M1's drain
-* does under M2. The mirror ratio then holds despite the short-channel
-* output conductance (about 100 % per volt at L = 0.15 um).
-.subckt lna_bias iref gate vcas vsink vdd vss
+* Resistors of the wide-swing cascode mirror, whose devices M3 and M4 sit
+* in lna_core beside M1. iref drops about 0.45 V across rshift, so M3's
+* drain sits at vcas minus M4's gate-source voltage, as M1's drain does
+* under M2. The mirror ratio then holds despite the short-channel output
+* conductance (about 100 % per volt at L = 0.15 um).
+.subckt lna_bias iref gate vcas vsink ref vdd vss
 
 * level shift, about 4.5 kohm
 xrshift iref ref vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
 * vcas filter, carries no DC
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=4.0
-
-* M4: replica of M2, 3 of its fingers
-xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.537 as=1.537 pd=3.81 ps=3.81
-
-* M3: reference, 3 of M1's fingers for a ratio of 45
-xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.537 as=1.537 pd=3.81 ps=3.81
-
-* M1's source returns through the Ls coil (2.27 ohm), its route and the
-* input pad's three wires (0.17 ohm), and M3's degeneration copies that
-* drop. 45 times it (110 ohm) put M1 at 4.70 mA at tt in the bias bench,
-* so 80 ohm centres M1 on 4.5 mA.
-xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=2.0
 
 * sink mirror gate follows M3's gate
 xrsink ref vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.0

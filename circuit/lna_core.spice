@@ -1,8 +1,11 @@
 * lna_core
 
-* Input DC block, input device and cascode. The gate coil Lg sits outside,
-* between the pad and port rf, so Cin follows it and ends at M1's gate.
-.subckt lna_core rf gate src out vcas vss
+* Input DC block, input device and cascode, with the bias mirror's M3 and
+* M4 on the same diffusion rows. The gate coil Lg sits outside, between
+* the pad and port rf, so Cin follows it and ends at M1's gate. vss is the
+* devices' bulk, the ring and the tap row; shield is the tapped poly shield
+* under Cin, which extraction keeps apart on its own substrate island.
+.subckt lna_core rf gate src out vcas ref vss shield
 
 * Cin: 3 x 1.5 pF, bottom plate (c1) on the coil side
 xcin1 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
@@ -14,4 +17,23 @@ xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=357.75 nf=135 ad=52.258 as
 
 * M2: same fingers as M1, sharing its drain diffusion
 xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=357.75 nf=135 ad=52.258 as=52.258 pd=42.09 ps=42.09
+
+* M3: reference, 3 of M1's fingers at the end of M1's row for a ratio of 45
+xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.161 as=1.161 pd=0.935 ps=0.935
+
+* M4: replica of M2 above M3, so that M3's drain sits where M1's does
+xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.161 as=1.161 pd=0.935 ps=0.935
+
+* Off dummy fingers that part M1 from M3 and M2 from M4 on their diffusion
+xmpart tail vss mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=5.3 nf=2 ad=0.774 as=0.774 pd=0.624 ps=0.624
+
+* Off dummy fingers at the rows' ends, both sides on their neighbour's net
+xmend1 src vss src vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend2 out vss out vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend3 m3_source vss m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend4 ref vss ref vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+
+* M3's degeneration copies the drop in M1's source route and Ls coil,
+* 45 times over. Both sources return to vss_input.
+xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=1.85
 .ends lna_core

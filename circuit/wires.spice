@@ -4,19 +4,21 @@
 * instantiates a leaf's estimate while the leaf is a schematic, and the
 * schematic-only benches always do. scale = 0 removes it.
 
-.subckt lna_core_wires rf gate src out vcas vss scale=1
+.subckt lna_core_wires rf gate src out vcas ref vss scale=1
 crf rf vss {scale*10f}
 cgate gate vss {scale*20f}
 csrc src vss {scale*10f}
 cout out vss {scale*20f}
 cvcas vcas vss {scale*5f}
+cref ref vss {scale*5f}
 .ends lna_core_wires
 
-.subckt lna_bias_wires iref gate vcas vsink vdd vss scale=1
+.subckt lna_bias_wires iref gate vcas vsink ref vdd vss scale=1
 ciref iref vss {scale*5f}
 cgate gate vss {scale*10f}
 cvcas vcas vss {scale*10f}
 cvsink vsink vss {scale*10f}
+cref ref vss {scale*5f}
 .ends lna_bias_wires
 
 .subckt lna_tank_cap_wires top bottom scale=1

@@ -12,7 +12,7 @@ NETLIST_VALUES = {
     "ls_nh": ("filcoil_lna.spice", r"^xls\s.*\bcoil\s+l=([0-9.]+)n", "ls_coil_nh"),
     "width_um": ("lna_core.spice", r"^xm1\s.*\bw=([0-9.]+)"),
     "fingers": ("lna_core.spice", r"^xm1\s.*\bnf=([0-9]+)"),
-    "ref_fingers": ("lna_bias.spice", r"^xm3\s.*\bnf=([0-9]+)"),
+    "ref_fingers": ("lna_core.spice", r"^xm3\s.*\bnf=([0-9]+)"),
 }
 
 

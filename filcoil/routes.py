@@ -36,6 +36,7 @@ VIAS = {
     "via2": ("mrcvia2", "rcvia2"),
     "via3": ("mrcvia3", "rcvia3"),
     "via4": ("mrcvia4", "rcvia4"),
+    "tapcon": ("mrcp", "rcp"),
 }
 VIA_NAMES = {"via": "via1"}
 
@@ -45,12 +46,16 @@ ROUTES = {
     ("lna_core", "gate"): "gate",
     ("lna_core", "src"): "src",
     ("lna_core", "vcas"): "vcas",
+    ("lna_core", "vss"): "body",
+    ("lna_core", "shield"): "shield",
     ("lna_bias", "gate"): "bias",
 }
 ABOUT = {
     "gate": "M1's gate path, from the coil end through Cin to the poly fingers",
     "src": "M1's source strips to port src",
     "vcas": "M2's gate bars to port vcas",
+    "body": "the bulk ring and tap row to port vss, the substrate under them not counted",
+    "shield": "the poly shield under Cin to port shield",
     "bias": "Rbias to port gate of lna_bias",
 }
 
@@ -67,16 +72,24 @@ class Route:
     name: str
     squares: dict = field(default_factory=dict)
     cuts: list = field(default_factory=list)
+    ends: dict = field(default_factory=lambda: {"near": {}, "far": {}})
 
-    def add_squares(self, layer, squares):
-        self.squares[layer] = self.squares.get(layer, 0.0) + squares
+    def add_squares(self, layers, squares):
+        """Add squares of one layer, or of a stack of layers drawn one over another."""
+        layers = (layers,) if isinstance(layers, str) else tuple(layers)
+        self.squares[layers] = self.squares.get(layers, 0.0) + squares
 
     def add_cuts(self, via, count):
         self.cuts.append((via, count))
 
+    def add_end(self, end, part, value):
+        """Add squares of poly or cuts at the fingers' near or far ends."""
+        self.ends[end][part] = self.ends[end].get(part, 0.0) + value
+
     def resistance(self, sheet):
         """Return the route's resistance with the given sheet and cut values."""
-        total = sum(sheet[LAYERS[layer][1]] * squares for layer, squares in self.squares.items())
+        total = sum(squares / sum(1 / sheet[LAYERS[layer][1]] for layer in layers)
+                    for layers, squares in self.squares.items())
         for via, count in self.cuts:
             total += sheet[VIAS[via][1]] / count
         return total
@@ -111,6 +124,46 @@ def parse_number(path, number, text):
     return value
 
 
+def parse_layers(path, number, text):
+    """Return the layer, or the layers of a stack such as m1|m3, of a record field."""
+    layers = []
+    for name in text.lower().split("|"):
+        layer = LAYER_NAMES.get(name, name)
+        if layer not in LAYERS:
+            raise RouteError(f"{path}: line {number}: unknown layer '{text}'")
+        layers.append(layer)
+    return tuple(layers)
+
+
+def parse_via(path, number, text):
+    """Return the via of a record field."""
+    via = VIA_NAMES.get(text.lower(), text.lower())
+    if via not in VIAS:
+        raise RouteError(f"{path}: line {number}: unknown via '{text}'")
+    return via
+
+
+def read_end(path, number, fields, route):
+    """Read a line on the gate fingers' near or far ends into its route."""
+    end = fields[2]
+    if len(fields) == 6:
+        layers = parse_layers(path, number, fields[3])
+        if layers != ("poly",):
+            raise RouteError(f"{path}: line {number}: a finger end is poly, not '{fields[3]}'")
+        length, width = (parse_number(path, number, text) for text in fields[4:6])
+        if route:
+            route.add_end(end, "poly", length / width)
+    elif len(fields) == 5:
+        via = parse_via(path, number, fields[3])
+        if via not in ("licon", "mcon"):
+            raise RouteError(f"{path}: line {number}: a finger end has licon or mcon, not '{fields[3]}'")
+        count = parse_number(path, number, fields[4])
+        if route:
+            route.add_end(end, via, count)
+    else:
+        raise RouteError(f"{path}: line {number}: cannot read '{' '.join(fields)}'")
+
+
 def read_routes(path):
     """Return the routes of a route record, by route name."""
     path = Path(path)
@@ -125,11 +178,13 @@ def read_routes(path):
         cell, net = fields[0:2] if len(fields) >= 2 else (None, None)
         route = ROUTES.get((cell, net))
 
+        # finger ends: cell net near|far poly length width, or cell net near|far via count
+        if len(fields) >= 3 and fields[2] in ("near", "far"):
+            read_end(path, number, fields, routes.get(route))
+
         # segments: cell net layer length width [parallel copies [spread]]
-        if len(fields) in (5, 6, 7) and not fields[2].isdigit() and fields[2].lower() not in VIAS:
-            layer = LAYER_NAMES.get(fields[2].lower(), fields[2].lower())
-            if layer not in LAYERS:
-                raise RouteError(f"{path}: line {number}: unknown layer '{fields[2]}'")
+        elif len(fields) in (5, 6, 7) and not fields[2].isdigit() and fields[2].lower() not in VIAS:
+            layers = parse_layers(path, number, fields[2])
             length, width = (parse_number(path, number, text) for text in fields[3:5])
             copies = parse_number(path, number, fields[5]) if len(fields) >= 6 else 1.0
             share = 1.0
@@ -140,13 +195,11 @@ def read_routes(path):
                 # its length drops a third of what its whole length would.
                 share = 1 / 3
             if route:
-                routes[route].add_squares(layer, share * length / width / copies)
+                routes[route].add_squares(layers, share * length / width / copies)
 
         # cuts: cell net via count
         elif len(fields) == 4:
-            via = VIA_NAMES.get(fields[2].lower(), fields[2].lower())
-            if via not in VIAS:
-                raise RouteError(f"{path}: line {number}: unknown via '{fields[2]}'")
+            via = parse_via(path, number, fields[2])
             count = parse_number(path, number, fields[3])
             if route:
                 routes[route].add_cuts(via, count)
@@ -177,11 +230,45 @@ def gate_fingers(path=CORE_PATH):
 NECK_SQUARES = 0.11 / 0.15 + 0.08 / 0.33
 
 
-def add_fingers(route, fingers, finger_um, length_um):
-    """Add the gate fingers, each contacted at one end by one poly contact, in parallel."""
-    # A finger fed from one end carries its current a third of its width on average.
-    route.add_squares("poly", (finger_um / (3 * length_um) + NECK_SQUARES) / fingers)
-    route.add_cuts("licon", fingers)
+def add_fingers(route, fingers, finger_um, length_um, sheet):
+    """Add the gate fingers in parallel, contacted at the generator's pad and, where
+    the record has a far end, at a poly bar beyond the other end too.
+
+    Each finger's near end is the generator's neck and poly contact, and its
+    mcon where the record counts them. The far end's contacts are shared by all
+    the fingers. A finger fed from both ends through Ra and Rb takes a share
+    a = (Rb + R/2)/(Ra + Rb + R) of its current from the near end, and its
+    resistance is a^2 Ra + (1 - a)^2 Rb + R (a^2 - a + 1/3), R/3 + Ra from one
+    end. The shares are taken at the given sheet values, so each material
+    keeps its own kit resistor and follows its own corner.
+    """
+    if fingers < 1:
+        raise RouteError(f"{fingers} gate fingers")
+    near, far = route.ends["near"], route.ends["far"]
+    channel = finger_um / length_um
+    near_parts = {"poly": NECK_SQUARES, "licon": 1.0,
+                  "mcon": fingers / near["mcon"] if near.get("mcon") else 0.0}
+    if far:
+        missing = [part for part in ("poly", "licon", "mcon") if not far.get(part)]
+        if missing:
+            raise RouteError(f"route {route.name}: far end lacks {', '.join(missing)}")
+        far_parts = {"poly": far["poly"], "licon": fingers / far["licon"], "mcon": fingers / far["mcon"]}
+        values = {"poly": sheet[LAYERS["poly"][1]], "licon": sheet[VIAS["licon"][1]],
+                  "mcon": sheet[VIAS["mcon"][1]]}
+        near_ohm = sum(values[part] * weight for part, weight in near_parts.items())
+        far_ohm = sum(values[part] * weight for part, weight in far_parts.items())
+        poly_ohm = values["poly"] * channel
+        share = (far_ohm + poly_ohm / 2) / (near_ohm + far_ohm + poly_ohm)
+        weights = {part: share ** 2 * near_parts[part] + (1 - share) ** 2 * far_parts[part]
+                   for part in near_parts}
+        weights["poly"] += channel * (share ** 2 - share + 1 / 3)
+    else:
+        weights = dict(near_parts)
+        weights["poly"] += channel / 3
+    route.add_squares("poly", weights["poly"] / fingers)
+    for via in ("licon", "mcon"):
+        if weights[via]:
+            route.add_cuts(via, fingers / weights[via])
 
 
 def spice_text(routes, source):
@@ -197,15 +284,18 @@ def spice_text(routes, source):
         lines.append(f"* {ABOUT[name]}")
         lines.append(f".subckt lna_route_{name} a b")
         node = "a"
-        pieces = [("layer", layer, value) for layer, value in sorted(route.squares.items())]
+        pieces = [("layer", layers, value) for layers, value in sorted(route.squares.items())]
         pieces += [("via", via, count) for via, count in route.cuts]
         for index, (kind, part, value) in enumerate(pieces):
             end = "b" if index == len(pieces) - 1 else f"n{index + 1}"
             if kind == "layer":
-                model = LAYERS[part][0]
-                length = value * MODEL_WIDTH_UM
-                prefix = "x" if part == "poly" else "r"
-                lines.append(f"{prefix}{part} {node} {end} {model} w={MODEL_WIDTH_UM:g} l={length:.6g}")
+                # a stack is one resistor a layer between the same nodes
+                for layer in part:
+                    model = LAYERS[layer][0]
+                    length = value * MODEL_WIDTH_UM
+                    prefix = "x" if layer == "poly" else "r"
+                    element = layer if len(part) == 1 else f"{layer}s{index + 1}"
+                    lines.append(f"{prefix}{element} {node} {end} {model} w={MODEL_WIDTH_UM:g} l={length:.6g}")
             else:
                 lines.append(f"r{part}{index + 1} {node} {end} {VIAS[part][0]} m={value:.6g}")
             node = end
@@ -222,7 +312,7 @@ def main(argv=None):
     try:
         sheet = kit_values()
         routes = read_routes(arguments.routes)
-        add_fingers(routes["gate"], *gate_fingers())
+        add_fingers(routes["gate"], *gate_fingers(), sheet)
     except (RouteError, OSError) as error:
         print(f"routes: error: {error}", file=sys.stderr)
         return 1

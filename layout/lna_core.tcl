@@ -12,6 +12,15 @@ set m1_finger_width 2.65  ;# um
 # Mirror devices, same finger as M1
 set m3_fingers 3          ;# M3 and M4 each
 
+# Substrate ring and the tap row between the device rows
+set ring_width 1.2        ;# um
+set tap_height 1.2        ;# um
+set ring_port_width 3.0   ;# right side, under the vss port, um
+
+# Patterned shield under Cin, poly strips across a tapped spine
+set shield_strip 1.0      ;# um
+set shield_gap 0.5        ;# um
+
 # Tank
 set tank_unit 6.0         ;# unit side, um
 set tank_cols 2           ;# units across
@@ -31,7 +40,7 @@ set rdamp_width 10        ;# supply damping, um
 set rdamp_length 1
 
 # Bias resistors
-set rdegen_length 2.0     ;# M3 degeneration, um
+set rdegen_length 1.85    ;# M3 degeneration, um
 set rshift_length 4.0     ;# level shift, um
 set rcas_length 4.0       ;# vcas filter, um
 set rsink_length 4.0      ;# sink mirror gate, um
@@ -50,8 +59,10 @@ proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
-# Set the box in um
+# Set the box in um, corners in any order
 proc setbox {x1 y1 x2 y2} {
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    lassign [lsort -real [list $y1 $y2]] y1 y2
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
 }
 
@@ -77,6 +88,12 @@ proc record {net layer length width {copies 1} {spread 0}} {
     }
 }
 
+# Record a segment of every gate finger's far end, the same on each finger
+proc record_far {net layer length width} {
+    global routes cell
+    puts $routes [format "%s %s far %s %.3f %.3f" $cell $net $layer $length $width]
+}
+
 # Paint a wire and record it, once for all its parallel copies
 proc wire {net layer x1 y1 x2 y2 {copies 1} {spread 0}} {
     rect $layer $x1 $y1 $x2 $y2
@@ -88,12 +105,13 @@ proc wire {net layer x1 y1 x2 y2 {copies 1} {spread 0}} {
 # Cut pitch of each via as Magic writes it: border, size, space
 array set cut {
     licon {0 0.17 0.17}
+    tapcon {0 0.17 0.17}
     mcon {0 0.17 0.19}
     via1 {0.055 0.15 0.17}
     via2 {0.04 0.2 0.2}
     via3 {0.06 0.2 0.2}
 }
-array set contact_type {licon psc mcon viali via1 via1 via2 via2 via3 via3}
+array set contact_type {licon pc tapcon psc mcon viali via1 via1 via2 via2 via3 via3}
 
 # Count the cuts Magic writes in a via area
 proc cuts {type x1 y1 x2 y2} {
@@ -133,14 +151,16 @@ proc stack {net x1 y1 x2 y2 {bottom m1} {top m4}} {
     }
 }
 
-# Substrate tie from tap up to a metal
+# Substrate tie from tap up to a metal, giving its tap and mcon cut counts
 proc tie {x1 y1 x2 y2 {top m4}} {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
-    via "" licon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
+    via "" tapcon {*}$inner
     rect m1 $x1 $y1 $x2 $y2
-    via "" mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    via "" mcon {*}$inner
     stack "" $x1 $y1 $x2 $y2 m1 $top
+    return [list [cuts tapcon {*}$inner] [cuts mcon {*}$inner]]
 }
 
 # Small metal1 to metal3 via on a gate bar
@@ -210,8 +230,10 @@ proc mim_half_width {side cols} {
     return [expr {$cols * ($side + 3.06) / 2 - 0.6}]
 }
 
-# Join a MIM array's top plates above it and bottom plates below it
-proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_feed end}} {
+# Join a MIM array's top plates above it and bottom plates below it. The
+# generator brings each bottom plate to a 0.48 um metal4 strip, which strap
+# widens towards the next column.
+proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_feed end} {top_feed end} {strap 0.48}} {
     if {$bottom_bar == 0} {set bottom_bar $bar}
     lassign [mim_array $side $cols $rows $x $y] units half
     set h [expr {$side / 2.0}]
@@ -227,11 +249,13 @@ proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_
         }
         if {$cy == [lindex $units 1]} {
             set bottom_leg [list [expr {$cx + $h + 1.16}] [expr {$cy - $h - 0.14}] \
-                [expr {$cx + $h + 1.64}] [expr {$bottom_y - $bottom_bar}]]
+                [expr {$cx + $h + 1.16 + $strap}] [expr {$bottom_y - $bottom_bar}]]
             rect m4 {*}$bottom_leg
         }
+        rect m4 [expr {$cx + $h + 1.16}] [expr {$cy - $h - 0.14}] [expr {$cx + $h + 1.16 + $strap}] \
+            [expr {$cy + $h + 0.14}]
         set left [expr {min($left, $cx - $h + 0.195)}]
-        set right [expr {max($right, $cx + $h + 1.64)}]
+        set right [expr {max($right, $cx + $h + 1.16 + $strap)}]
     }
 
     # Record the legs and each column's bottom-plate strap
@@ -239,10 +263,15 @@ proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_
     record $top_net m4 [expr {$y2 - $y1}] [expr {$x2 - $x1}] $cols
     lassign $bottom_leg x1 y1 x2 y2
     record $bottom_net m4 [expr {$y1 - $y2}] [expr {$x2 - $x1}] $cols
-    record $bottom_net m4 [expr {$rows * ($side + 1.6) - 1.32}] 0.48 $cols 1
+    record $bottom_net m4 [expr {$rows * ($side + 1.6) - 1.32}] $strap $cols 1
 
-    # Record the bars, the bottom one from its feed
-    wire $top_net m4 $left $top_y $right [expr {$top_y + $bar}] 1 1
+    # Record the bars, each from its feed
+    rect m4 $left $top_y $right [expr {$top_y + $bar}]
+    if {$top_feed eq "ends"} {
+        record $top_net m4 [expr {($right - $left) / 2}] $bar 2 1
+    } else {
+        record $top_net m4 [expr {$right - $left}] $bar 1 1
+    }
     rect m4 $left $bottom_y $right [expr {$bottom_y - $bottom_bar}]
     if {$bottom_feed eq "centre"} {
         record $bottom_net m4 [expr {($right - $left) / 2}] $bottom_bar 2 1
@@ -250,6 +279,20 @@ proc mim_bars {side cols rows x y top_net bottom_net bar {bottom_bar 0} {bottom_
         record $bottom_net m4 [expr {$right - $left}] $bottom_bar 1 1
     }
     return [list $left $right $top_y $bottom_y]
+}
+
+# Place a resistor above the rail and give its bottom and top contact spans
+proc resistor {device length x rail} {
+    set y [expr {$rail + $length / 2 + 2.2}]
+    place $device $x $y
+    return [list [expr {$y - $length / 2 - 1.5}] [expr {$y - $length / 2 - 0.6}] \
+        [expr {$y + $length / 2 + 0.6}] [expr {$y + $length / 2 + 1.5}]]
+}
+
+# Place a high-resistance poly resistor
+proc high_po {length x rail} {
+    resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        l $length guard 0] $length $x $rail
 }
 
 # lna_tank_cap
@@ -264,205 +307,409 @@ finish
 start lna_core
 set pitch 0.48
 set n $m1_fingers
+set nd $m3_fingers
 set w $m1_finger_width
-set half [expr {$n * $pitch / 2}]
-set stack_gap 3.0
-set dy [expr {$w + $stack_gap}]
-set bar [expr {$stack_gap / 2 - 0.24}]
-set device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w $w l 0.15 nf $n guard 1 viagr 100]
-place $device 0 0
-place $device 0 $dy
 
-# Gate bars over the pad rows, joined on the left
-set join_right [expr {-$half - 1.0}]
-set join_left [expr {$join_right - 2.0}]
-set bar_right [expr {$half - 0.05}]
-foreach {net center} [list gate 0 vcas $dy] {
-    set top [expr {$center + $w / 2 + 0.14}]
-    set bottom [expr {$center - $w / 2 - 0.14}]
-    # Each bar feeds half the fingers, so the pair is recorded as two copies.
-    rect m1 $join_left $top $bar_right [expr {$top + $bar}]
-    wire $net m1 $join_left [expr {$bottom - $bar}] $bar_right $bottom 2 1
-    wire $net m1 $join_left [expr {$bottom - $bar}] $join_right [expr {$top + $bar}]
+# One diffusion a row: dummy, M1 (M2 above), dummy, M3 (M4 above), dummy
+set fingers [expr {$n + $nd + 3}]
+set separator [expr {$n + 1}]
+
+# The gap between the rows holds each row's pads, poly bar and gate bar,
+# 1.6 um from the diffusion to the tap row, and the tap row itself
+set stack_gap [expr {3.2 + $tap_height}]
+set dy [expr {$w + $stack_gap}]
+
+# Distances from a row's centre line
+set pad_near [expr {$w / 2 + 0.19}]    ;# generator's gate pad contact
+set pad_far [expr {$w / 2 + 0.36}]
+set outer_near [expr {$w / 2 + 0.67}]  ;# poly bar at the far finger ends
+set outer_far [expr {$w / 2 + 1.0}]
+set bar_near [expr {$w / 2 + 0.14}]    ;# metal1 gate bar
+set bar_far [expr {$w / 2 + 1.0}]
+set tap_near [expr {$w / 2 + 1.6}]     ;# ring and tap row
+set extension_width 0.19
+
+# Give a strip's x, a finger's x and a span out from a row's centre line
+proc column {k} {
+    global pitch fingers
+    return [expr {($k - $fingers / 2.0) * $pitch}]
 }
 
-# Source, mid and drain strips to metal2, mid as one sheet between the devices
-set src_top [expr {-$w / 2 - $bar - 0.34}]
-set src_bottom [expr {$src_top - 6.0}]
-set out_bottom [expr {$dy + $w / 2 + $bar + 0.34}]
-set out_top [expr {$out_bottom + 2.0}]
-set src_strips 0
-for {set k 0} {$k <= $n} {incr k} {
-    set x [expr {($k - $n / 2.0) * $pitch}]
-    set x1 [expr {$x - 0.13}]
-    set x2 [expr {$x + 0.13}]
-    if {$k % 2 == 0} {
-        via "" via1 $x1 [expr {-$w / 2 + 0.03}] $x2 [expr {$w / 2 - 0.03}]
-        rect m2 $x1 $src_top $x2 [expr {$w / 2}]
-        incr src_strips
-        via "" via1 $x1 [expr {$dy - $w / 2 + 0.03}] $x2 [expr {$dy + $w / 2 - 0.03}]
-        wire "" m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
-    } else {
-        via "" via1 $x1 [expr {-$w / 2 + 0.03}] $x2 [expr {$w / 2 - 0.03}]
-        via "" via1 $x1 [expr {$dy - $w / 2 + 0.03}] $x2 [expr {$dy + $w / 2 - 0.03}]
-        wire "" m2 $x1 [expr {-$w / 2}] $x2 [expr {$dy + $w / 2}]
+proc finger_x {f} {
+    return [expr {[column $f] + 0.24}]
+}
+
+proc span {centre side near far} {
+    return [list [expr {$centre + $side * $near}] [expr {$centre + $side * $far}]]
+}
+
+# Give a strip's net, row 1 for M1 and M3, row 2 for M2 and M4. The end
+# strips take their neighbour's net, so the end dummies are shorted.
+proc strip_net {row k} {
+    global n fingers
+    set k [expr {min(max($k, 1), $fingers - 1)}]
+    if {$k <= $n + 1} {
+        if {($k - 1) % 2} {return mid}
+        return [expr {$row == 1 ? "src" : "out"}]
+    }
+    if {($k - $n - 2) % 2 == 0} {return tail}
+    return [expr {$row == 1 ? "m3_source" : "ref"}]
+}
+
+# Strips that cross the gap between the rows
+proc spanning {k} {
+    return [expr {[strip_net 1 $k] in {mid tail}}]
+}
+
+# Give a finger's gate net
+proc finger_net {row f} {
+    global n fingers separator
+    if {$f == 0 || $f == $separator || $f == $fingers - 1} {return vss}
+    if {$row == 2} {return vcas}
+    if {$f <= $n} {return gate}
+    return ref
+}
+
+# The generator contacts even fingers at the bottom and odd ones at the top
+proc pad_side {f} {
+    return [expr {$f % 2 ? 1 : -1}]
+}
+
+set device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $w l 0.15 nf $fingers guard 0 viagate 0]
+
+# Bar segments of each row: net, left and right
+set bar_left [expr {[column 0] - 0.2}]
+set gate_end [column [expr {$n + 1}]]
+set ref_start [expr {[column [expr {$n + 2}]] - 0.2}]
+set row_end [expr {[column [expr {$fingers - 1}]] + 0.05}]
+set segments(1) [list gate $bar_left $gate_end ref $ref_start $row_end]
+set segments(2) [list vcas $bar_left $row_end]
+
+# Metal3 stubs where the feeds land on the bars. Metal3 along the whole bar
+# would sandwich the crossing strips and add about 30 fF to the gate.
+set strap_gate_end [expr {$gate_end - 0.05}]
+set stub 4.0
+set straps(gate) [list $bar_left [expr {$bar_left + $stub}] [expr {$strap_gate_end - $stub}] $strap_gate_end]
+set straps(vcas) [list $bar_left [expr {$bar_left + $stub}]]
+set straps(ref) [list $ref_start $row_end]
+
+set far_licons 0
+set far_mcons 0
+set near_mcons 0
+array set stitches {gate,via1 0 gate,via2 0 vcas,via1 0 vcas,via2 0 ref,via1 0 ref,via2 0}
+foreach row {1 2} centre [list 0 $dy] {
+    place $device 0 $centre
+
+    # Strips to metal2
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [column $k]
+        via "" via1 [expr {$x - 0.13}] [expr {$centre - $w / 2 + 0.03}] \
+            [expr {$x + 0.13}] [expr {$centre + $w / 2 - 0.03}]
+    }
+
+    # Gate pads: contacts on the devices, li to the taps on the dummies
+    for {set f 0} {$f < $fingers} {incr f} {
+        set x [finger_x $f]
+        set side [pad_side $f]
+        if {[finger_net $row $f] eq "vss"} {
+            lassign [span $centre $side $pad_near $tap_near] y1 y2
+            rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            continue
+        }
+        lassign [span $centre $side $pad_near $pad_far] y1 y2
+        via "" mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        if {$row == 1 && $f <= $n} {incr near_mcons}
+
+        # M1 and M2 fingers also reach a poly bar at their other end
+        if {$f >= 1 && $f <= $n} {
+            lassign [span $centre [expr {-$side}] [expr {$w / 2 + 0.1}] [expr {$outer_near + 0.1}]] y1 y2
+            rect poly [expr {$x - $extension_width / 2}] $y1 [expr {$x + $extension_width / 2}] $y2
+        }
+    }
+
+    # Far-end poly bars with their contacts, one a side
+    foreach side {-1 1} {
+        set first [expr {$side == 1 ? 2 : 1}]
+        set last [expr {($n - $first) % 2 ? $n - 1 : $n}]
+        set x1 [expr {[finger_x $first] - $extension_width / 2}]
+        set x2 [expr {[finger_x $last] + $extension_width / 2}]
+        lassign [span $centre $side $outer_near $outer_far] y1 y2
+        rect poly $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+        lassign [span $centre $side [expr {$outer_near + 0.08}] [expr {$outer_far - 0.08}]] y1 y2
+        via "" licon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
+        via "" mcon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
+        if {$row == 1} {
+            incr far_licons [cuts licon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2]
+            incr far_mcons [cuts mcon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2]
+        }
+    }
+
+    # Metal1 bars, metal3 stubs over them, stitched where no strip crosses
+    foreach side {-1 1} {
+        lassign [span $centre $side $bar_near $bar_far] y1 y2
+        set middle [expr {($y1 + $y2) / 2}]
+        set crossing [expr {($row == 1) == ($side == 1)}]
+        foreach {net left right} $segments($row) {
+            rect m1 $left $y1 $right $y2
+            foreach {x1 x2} $straps($net) {
+                rect m3 $x1 $y1 $x2 $y2
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    set x [column $k]
+                    if {[spanning $k] == $crossing || $x - 0.2 < $x1 || $x + 0.2 > $x2} {
+                        continue
+                    }
+                    set cut1 [list [expr {$x - 0.13}] [expr {$middle - 0.29}] [expr {$x + 0.13}] [expr {$middle + 0.29}]]
+                    set cut2 [list [expr {$x - 0.14}] [expr {$middle - 0.34}] [expr {$x + 0.14}] [expr {$middle + 0.34}]]
+                    via "" via1 {*}$cut1
+                    rect m2 [expr {$x - 0.15}] [expr {$middle - 0.39}] [expr {$x + 0.15}] [expr {$middle + 0.39}]
+                    via "" via2 {*}$cut2
+                    incr stitches($net,via1) [cuts via1 {*}$cut1]
+                    incr stitches($net,via2) [cuts via2 {*}$cut2]
+                }
+            }
+        }
     }
 }
 
-# Record the source strips as parallel copies
+# Strips: down to the source sheets, up to the drain sheets, across the gap
+set src_top [expr {-$tap_near - $ring_width - 0.3}]
+set src_bottom [expr {$src_top - 6.0}]
+set out_bottom [expr {$dy + $tap_near + $ring_width + 0.3}]
+set out_top [expr {$out_bottom + 2.0}]
+set gap_bottom [expr {$dy / 2 - 0.25}]
+set gap_top [expr {$dy / 2 + 0.25}]
+foreach net {src m3_source mid tail out ref} {
+    set strip_reach($net) {}
+}
+for {set k 0} {$k <= $fingers} {incr k} {
+    set x [column $k]
+    set x1 [expr {$x - 0.13}]
+    set x2 [expr {$x + 0.13}]
+    if {[spanning $k]} {
+        rect m2 $x1 [expr {-$w / 2}] $x2 [expr {$dy + $w / 2}]
+        lappend strip_reach([strip_net 1 $k]) $x
+    } else {
+        rect m2 $x1 $src_top $x2 [expr {$w / 2}]
+        rect m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
+        lappend strip_reach([strip_net 1 $k]) $x
+        lappend strip_reach([strip_net 2 $k]) $x
+    }
+}
+
+# Join each end strip to its neighbour, as both carry the same net and
+# their gap would be too narrow beside the wide source sheet
+foreach {k1 k2} [list 0 1 [expr {$fingers - 1}] $fingers] {
+    set x1 [column $k1]
+    set x2 [column $k2]
+    if {[spanning $k1]} {
+        rect m2 $x1 [expr {-$w / 2}] $x2 [expr {$dy + $w / 2}]
+    } else {
+        rect m2 $x1 $src_top $x2 [expr {$w / 2}]
+        rect m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
+    }
+}
+
+# Give the left and right edges of a net's strips
+proc reach_of {net} {
+    global strip_reach
+    set xs [lsort -real $strip_reach($net)]
+    return [list [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}]]
+}
+
+# Record the source strips as parallel copies, the sheet fed from its port
+set src_strips [llength $strip_reach(src)]
 set src_cuts [cuts via1 0 [expr {-$w / 2 + 0.03}] 0.26 [expr {$w / 2 - 0.03}]]
 puts $routes "$cell src via1 [expr {$src_strips * $src_cuts}]"
 record src m2 [expr {$w / 2 - $src_top}] 0.26 $src_strips 1
+lassign [reach_of src] src_left src_right
+wire src m2 $src_left $src_bottom $src_right $src_top 1 1
+lassign [reach_of m3_source] m3s_left m3s_right
+rect m2 [lindex [reach_of mid] 0] $gap_bottom [lindex [reach_of mid] 1] $gap_top
+rect m2 [lindex [reach_of tail] 0] $gap_bottom [lindex [reach_of tail] 1] $gap_top
+lassign [reach_of out] out_left out_right
+rect m2 $out_left $out_bottom $out_right $out_top
+lassign [reach_of ref] ref_left ref_right
 
-set strip_left [expr {-$half - 0.13}]
-set strip_right [expr {$half + 0.13}]
-wire src m2 $strip_left $src_bottom $strip_right $src_top 1 1
-wire "" m2 $strip_left $out_bottom $strip_right $out_top
-wire "" m2 $strip_left [expr {$w / 2 + 0.14}] $strip_right [expr {$dy - $w / 2 - 0.14}]
+# Ring with metal1 on every side, and the tap row between the rows
+set ring_left [expr {[column 0] - 0.445}]
+set ring_right [expr {[column $fingers] + 0.445}]
+set ring_bottom [expr {-$tap_near}]
+set ring_top [expr {$dy + $tap_near}]
+set ring_outer_left [expr {$ring_left - $ring_width}]
+set ring_outer_right [expr {$ring_right + $ring_port_width}]
+set ring_outer_bottom [expr {$ring_bottom - $ring_width}]
+set ring_outer_top [expr {$ring_top + $ring_width}]
+set tap_cuts 0
+set tap_mcons 0
+foreach box [list \
+    [list $ring_outer_left $ring_outer_bottom $ring_left $ring_outer_top] \
+    [list $ring_right $ring_outer_bottom $ring_outer_right $ring_outer_top] \
+    [list $ring_left $ring_outer_bottom $ring_right $ring_bottom] \
+    [list $ring_left $ring_top $ring_right $ring_outer_top] \
+    [list $ring_left $tap_near $ring_right [expr {$dy - $tap_near}]]] {
+    lassign [tie {*}$box m1] tapped mcons
+    incr tap_cuts $tapped
+    incr tap_mcons $mcons
+}
+stack "" $ring_right $ring_outer_bottom $ring_outer_right $ring_outer_top m1 m2
 
-# Guard rings' metal joined on the right
-set ring_left [expr {$half + 0.455}]
-wire "" m1 $ring_left [expr {-$w / 2 - 0.76}] [expr {$ring_left + 2.0}] [expr {$dy + $w / 2 + 0.76}]
+# Record the body path: from the port along the right side, the top and
+# bottom sides and the tap row hand the bulk current out along their length
+record vss m1 [expr {$ring_right - $ring_outer_left}] [expr {min($ring_width, $tap_height)}] 3 1
+puts $routes "$cell vss mcon $tap_mcons"
+puts $routes "$cell vss tapcon $tap_cuts"
 
-# Cin below, its top plates up to the gate join
+# Cin below, its top plates fed from both ends of its bar
 lassign [mim_half_height $cin_unit $cin_rows] cin_half
 set cin_y [expr {$src_bottom - 1.0 - 5.0 - 0.4 - $cin_half}]
-lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 5.0 3.0 centre] \
+lassign [mim_bars $cin_unit $cin_cols $cin_rows 0 $cin_y gate rf 5.0 3.0 centre ends 1.4] \
     cin_left cin_right cin_top rf_top
 set cin_centre [expr {($cin_left + $cin_right) / 2}]
-set gate_bottom [expr {-$w / 2 - 0.14 - $bar}]
-wire gate m4 [expr {$join_left - 3.0}] [expr {$cin_top + 5.0}] $join_right $gate_bottom
-stack gate $join_left $gate_bottom $join_right [expr {$w / 2 + 0.14 + $bar}]
+
+# Gate feed: a column outside the ring on the left, another over M1's right end
+set column_right [expr {$ring_outer_left - 0.5}]
+set column_left [expr {$column_right - 3.0}]
+set feed_right $strap_gate_end
+set feed_left [expr {$feed_right - 3.0}]
+set cin_bar_top [expr {$cin_top + 5.0}]
+rect m4 $column_left $cin_bar_top $column_right $bar_far
+rect m4 $feed_left $cin_bar_top $feed_right $bar_far
+via "" via3 $column_left [expr {-$bar_far}] $column_right $bar_far
+set feed_cuts [cuts via3 $column_left [expr {-$bar_far}] $column_right $bar_far]
+rect m3 $column_left [expr {-$bar_far}] $bar_left $bar_far
+foreach side {-1 1} {
+    lassign [span 0 $side $bar_near $bar_far] y1 y2
+    via "" via3 $feed_left $y1 $feed_right $y2
+    incr feed_cuts [cuts via3 $feed_left $y1 $feed_right $y2]
+}
+
+# Record the gate feed and straps. The two feeds work in parallel, and each
+# strap is fed from both ends, so each half counts as a spread copy.
+record gate m4 [expr {-$cin_bar_top}] 3.0 2
+puts $routes "$cell gate via3 $feed_cuts"
+record gate m3 [expr {$bar_left - $column_left}] [expr {2 * $bar_far}]
+record gate m1 [expr {($strap_gate_end - $bar_left) / 2}] [expr {$bar_far - $bar_near}] 4 1
+puts $routes "$cell gate via1 $stitches(gate,via1)"
+puts $routes "$cell gate via2 $stitches(gate,via2)"
+
+# Record the fingers' contacts: the generator's pad at one end, the poly bar at the other
+puts $routes "$cell gate near mcon $near_mcons"
+record_far gate poly 0.1 0.15
+record_far gate poly [expr {$outer_near + 0.08 - $w / 2 - 0.1}] $extension_width
+puts $routes "$cell gate far licon $far_licons"
+puts $routes "$cell gate far mcon $far_mcons"
+
+# vcas column on the left, above the gate column
+rect m3 $column_left [expr {$dy - $bar_far}] $bar_left [expr {$dy + $bar_far}]
+record vcas m1 [expr {$row_end - $bar_left}] [expr {$bar_far - $bar_near}] 2 1
+record vcas m3 [expr {$bar_left - $column_left}] [expr {2 * $bar_far}]
+puts $routes "$cell vcas via1 $stitches(vcas,via1)"
+puts $routes "$cell vcas via2 $stitches(vcas,via2)"
+
+# ref column on the right, from M3's straps up to M4's drain bar
+set ref_column_left [expr {$ring_outer_right + 0.5}]
+set ref_column_right [expr {$ref_column_left + 2.0}]
+foreach side {-1 1} {
+    lassign [span 0 $side $bar_near $bar_far] y1 y2
+    rect m3 $row_end $y1 $ref_column_right $y2
+}
+rect m3 $ref_column_left [expr {-$bar_far}] $ref_column_right [expr {$out_bottom + 1.0}]
+rect m2 $ref_left $out_bottom $ref_column_right [expr {$out_bottom + 1.0}]
+via "" via2 [expr {$ref_column_left + 0.1}] [expr {$out_bottom + 0.1}] \
+    [expr {$ref_column_right - 0.1}] [expr {$out_bottom + 0.9}]
+
+# M3's degeneration right of the ring, from M3's source bar to the ring
+set degen_x [expr {$ref_column_right + 2.0}]
+set degen_y [expr {$src_top - 0.5 + $rdegen_length / 2 + 1.05}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+    w 1 l $rdegen_length guard 0] $degen_x $degen_y
+set y1 [expr {$degen_y - $rdegen_length / 2 - 1.5}]
+set y2 [expr {$degen_y - $rdegen_length / 2 - 0.6}]
+rect m2 $m3s_left [expr {$src_top - 1.0}] [expr {$degen_x + 0.4}] $src_top
+rect m1 [expr {$degen_x - 0.4}] $y1 [expr {$degen_x + 0.4}] $y2
+via "" via1 [expr {$degen_x - 0.3}] [expr {$y1 + 0.1}] [expr {$degen_x + 0.3}] [expr {$y2 - 0.1}]
+set y3 [expr {$degen_y + $rdegen_length / 2 + 0.6}]
+set y4 [expr {$degen_y + $rdegen_length / 2 + 1.5}]
+rect m1 $ring_right $y3 [expr {$degen_x + 0.4}] $y4
+
+# Shield under Cin: poly strips out from a tapped spine along its middle,
+# joined at the spine only so that no loop forms
+set shield_half [mim_half_height $cin_unit $cin_rows]
+set shield_left [expr {$cin_left - 0.5}]
+set shield_right [expr {$cin_right + 0.5}]
+set spine_half 0.3
+set root [expr {$spine_half + 0.25}]
+tie $shield_left [expr {$cin_y - $spine_half}] $shield_right [expr {$cin_y + $spine_half}] m1
+rect li $shield_left [expr {$cin_y - $root - 0.33}] $shield_right [expr {$cin_y + $root + 0.33}]
+set strip_pitch [expr {$shield_strip + $shield_gap}]
+set strips [expr {int(floor(($shield_right - $shield_left + $shield_gap) / $strip_pitch))}]
+set strip_left [expr {($shield_left + $shield_right - $strips * $strip_pitch + $shield_gap) / 2}]
+set root_cuts 0
+for {set i 0} {$i < $strips} {incr i} {
+    set x1 [expr {$strip_left + $i * $strip_pitch}]
+    set x2 [expr {$x1 + $shield_strip}]
+    foreach side {-1 1} {
+        lassign [span $cin_y $side $root $shield_half] y1 y2
+        rect poly $x1 $y1 $x2 $y2
+        lassign [span $cin_y $side [expr {$root + 0.08}] [expr {$root + 0.25}]] y1 y2
+        via "" licon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
+        incr root_cuts [cuts licon [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2]
+    }
+}
+rect isosub [expr {$shield_left - 0.5}] [expr {$cin_y - $shield_half - 0.5}] \
+    [expr {$shield_right + 0.5}] [expr {$cin_y + $shield_half + 0.5}]
+set shield_pin_x [expr {$shield_right + 3.0}]
+rect m1 $shield_right [expr {$cin_y - $spine_half}] $shield_pin_x [expr {$cin_y + $spine_half}]
+
+# Record the shield: its spine from the port, the contacts, the strips
+record shield m1 [expr {$shield_pin_x - $shield_right}] [expr {2 * $spine_half}]
+record shield m1 [expr {$shield_right - $shield_left}] [expr {2 * $spine_half}] 1 1
+puts $routes "$cell shield mcon [cuts mcon [expr {$shield_left + 0.12}] [expr {$cin_y - $spine_half + 0.12}] \
+    [expr {$shield_right - 0.12}] [expr {$cin_y + $spine_half - 0.12}]]"
+record shield li [expr {$root - $spine_half + 0.165}] [expr {$shield_right - $shield_left}]
+puts $routes "$cell shield licon $root_cuts"
+record shield poly [expr {$shield_half - $root}] $shield_strip [expr {2 * $strips}] 1
 
 # Ports, rf at the centre of its bar so that the two halves share the current
 pin rf m4 [expr {$cin_centre - 1.5}] [expr {$rf_top - 3.0}] [expr {$cin_centre + 1.5}] $rf_top 1
-pin gate m4 $join_left $gate_bottom $join_right [expr {$gate_bottom + 2.0}] 2
-pin src m2 [expr {$strip_right - 2.0}] $src_bottom $strip_right $src_top 3
-pin out m2 [expr {$strip_right - 2.0}] $out_bottom $strip_right $out_top 4
-pin vcas m1 $join_left [expr {$dy - 1.0}] $join_right [expr {$dy + 1.0}] 5
-pin vss m1 $ring_left -1.0 [expr {$ring_left + 2.0}] 1.0 6
+pin gate m4 $column_left [expr {-$bar_far - 2.0}] $column_right [expr {-$bar_far}] 2
+pin src m2 [expr {$src_right - 2.0}] $src_bottom $src_right $src_top 3
+pin out m2 [expr {$out_right - 2.0}] $out_bottom $out_right $out_top 4
+pin vcas m3 $column_left [expr {$dy - 1.0}] $column_right [expr {$dy + 1.0}] 5
+pin ref m3 $ref_column_left [expr {$dy - 1.0}] $ref_column_right [expr {$dy + 1.0}] 6
+pin vss m2 $ring_right $ring_outer_bottom $ring_outer_right $ring_outer_top 7
+pin shield m1 [expr {$shield_pin_x - 1.0}] [expr {$cin_y - $spine_half}] $shield_pin_x \
+    [expr {$cin_y + $spine_half}] 8
 finish
 
 # lna_bias
 start lna_bias
-set w $m1_finger_width
-set nd $m3_fingers
 
-# Give a device's half diffusion width and a strip's centre
-proc half_diff {fingers} {
-    return [expr {$fingers * 0.48 / 2 + 0.145}]
-}
-
-proc strip {center fingers k} {
-    return [expr {$center + ($k - $fingers / 2.0) * 0.48}]
-}
-
-# Mirror row: dummy, M3, M4, dummy
-set gap 1.0
-set xd0 0
-set x3 [expr {$xd0 + [half_diff 1] + $gap + [half_diff $nd]}]
-set x4 [expr {$x3 + 2 * [half_diff $nd] + $gap}]
-set xd1 [expr {$x4 + [half_diff $nd] + $gap + [half_diff 1]}]
-set row_right [expr {$xd1 + [half_diff 1]}]
-foreach {x fingers} [list $xd0 1 $x3 $nd $x4 $nd $xd1 1] {
-    place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-        w $w l 0.15 nf $fingers guard 0] $x 0
-}
-
-# Ties above and below the row
-set xdeg [expr {$xd0 - [half_diff 1] - 2.5}]
-set tie_left [expr {$xdeg - 2.6}]
-set top_tie [expr {$w / 2 + 2.5}]
-set bottom_tie [expr {-$w / 2 - 3.0}]
-tie $tie_left $top_tie [expr {$row_right + 12}] [expr {$top_tie + 0.5}] m1
-tie $tie_left $bottom_tie [expr {$row_right + 12}] [expr {$bottom_tie + 0.5}] m1
-
-# Dummies shorted to the ties
-foreach x [list $xd0 $xd1] {
-    rect m1 [expr {$x - 0.355}] [expr {$w / 2 - 0.3}] [expr {$x + 0.355}] [expr {$top_tie + 0.1}]
-    rect m1 [expr {$x - 0.355}] [expr {$bottom_tie + 0.4}] [expr {$x + 0.355}] [expr {-$w / 2 + 0.3}]
-}
-
-# M3 sources and M4 drains up, the tail between them down, gates to metal3
-set pad_y [expr {$w / 2 + 0.44}]
-set bus_near [expr {$w / 2 + 1.04}]
-set bus_far [expr {$w / 2 + 2.04}]
-foreach {xc up up_net} [list $x3 0 m3_source $x4 1 ""] {
-    set left [strip $xc $nd 0]
-    set right [strip $xc $nd $nd]
-    rect m1 [expr {$left - 0.2}] [expr {$w / 2 + 0.14}] [expr {$right + 0.2}] [expr {$w / 2 + 0.74}]
-    rect m1 [expr {$left - 0.2}] [expr {-$w / 2 - 0.74}] [expr {$right + 0.2}] [expr {-$w / 2 - 0.14}]
-    set up_strips 0
-    for {set k 0} {$k <= $nd} {incr k} {
-        set x [strip $xc $nd $k]
-        via "" via1 [expr {$x - 0.13}] [expr {-$w / 2 + 0.03}] [expr {$x + 0.13}] [expr {$w / 2 - 0.03}]
-        if {$k % 2 == $up} {
-            rect m2 [expr {$x - 0.13}] [expr {-$w / 2}] [expr {$x + 0.13}] $bus_near
-            incr up_strips
-        } else {
-            rect m2 [expr {$x - 0.13}] [expr {-$bus_near}] [expr {$x + 0.13}] [expr {$w / 2}]
-        }
-    }
-
-    # Record the strips up to the bus as parallel copies
-    if {$up_net ne ""} {
-        set strip_cuts [cuts via1 0 [expr {-$w / 2 + 0.03}] 0.26 [expr {$w / 2 - 0.03}]]
-        puts $routes "$cell $up_net via1 [expr {$up_strips * $strip_cuts}]"
-        record $up_net m2 [expr {$bus_near + $w / 2}] 0.26 $up_strips
-    }
-    wire $up_net m2 [expr {$left - 0.13}] $bus_near [expr {$right + 0.13}] $bus_far
-    set xt [strip $xc $nd [expr {1 - $up}]]
-    set xb [strip $xc $nd $up]
-    gate_tap "" $xt $pad_y
-    gate_tap "" $xb [expr {-$pad_y}]
-    set gate_left($xc) [expr {min($xt, $xb) - 0.2}]
-    set gate_right($xc) [expr {max($xt, $xb) + 0.2}]
-}
-rect m2 [expr {[strip $x3 $nd 0] - 0.13}] [expr {-$bus_far}] [expr {[strip $x4 $nd $nd] + 0.13}] [expr {-$bus_near}]
-
-# Resistor row above, ref ends down on one metal3 rail
-set rail [expr {$w / 2 + 3.5}]
-# Place a resistor above the rail and give its bottom and top contact spans
-proc resistor {device length x rail} {
-    set y [expr {$rail + $length / 2 + 2.2}]
-    place $device $x $y
-    return [list [expr {$y - $length / 2 - 1.5}] [expr {$y - $length / 2 - 0.6}] \
-        [expr {$y + $length / 2 + 0.6}] [expr {$y + $length / 2 + 1.5}]]
-}
-# Place a high-resistance poly resistor
-proc high_po {length x rail} {
-    resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l $length guard 0] $length $x $rail
-}
-set xsink $x3
-set xbias [expr {$x3 + 3}]
-set xshift [expr {$x3 + 6}]
-set xcas [expr {$x3 + 9}]
+# Resistor row above two substrate ties, ref ends down on one metal3 rail
+set xsink 0
+set xbias 3
+set xshift 6
+set xcas 9
+set tie_left -5.0
+set tie_right [expr {$xcas + 8}]
+set bottom_tie 0
+set top_tie 1.5
+set rail [expr {$top_tie + 1.0}]
+tie $tie_left $top_tie $tie_right [expr {$top_tie + 0.5}] m1
+tie $tie_left $bottom_tie $tie_right [expr {$bottom_tie + 0.5}] m1
 set sink_ends [high_po $rsink_length $xsink $rail]
 set bias_ends [high_po $rbias_length $xbias $rail]
 set shift_ends [high_po $rshift_length $xshift $rail]
 set cas_ends [high_po $rcas_length $xcas $rail]
-set degen_ends [resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
-    w 1 l $rdegen_length guard 0] $rdegen_length $xdeg $rail]
 
 foreach {x ends} [list $xsink $sink_ends $xbias $bias_ends $xshift $shift_ends] {
     lassign $ends y1 y2
     stack "" [expr {$x - 0.35}] $y1 [expr {$x + 0.35}] $y2 m1 m3
 }
 rect m3 [expr {$xsink - 0.35}] [lindex $sink_ends 0] [expr {$xshift + 0.35}] [lindex $sink_ends 1]
-rect m3 $gate_left($x3) [expr {-$pad_y - 0.2}] $gate_right($x3) [lindex $sink_ends 1]
-rect m2 [expr {min($x4, $xbias) - 0.35}] $bus_near [expr {max($x4, $xbias) + 0.35}] [lindex $sink_ends 1]
-via "" via2 [expr {$x4 - 0.25}] [expr {[lindex $sink_ends 0] + 0.1}] [expr {$x4 + 0.25}] [expr {[lindex $sink_ends 1] - 0.1}]
-
-# M3's source through its degeneration to the top tie
-lassign $degen_ends y1 y2 y3 y4
-wire m3_source m2 [expr {$xdeg - 0.35}] $bus_near [expr {[strip $x3 $nd 0] - 0.13}] $bus_far
-wire m3_source m2 [expr {$xdeg - 0.35}] $bus_far [expr {$xdeg + 0.35}] $y2
-rect m1 [expr {$xdeg - 0.4}] $y1 [expr {$xdeg + 0.4}] $y2
-via m3_source via1 [expr {$xdeg - 0.3}] [expr {$y1 + 0.1}] [expr {$xdeg + 0.3}] [expr {$y2 - 0.1}]
-wire vss m1 [expr {$xdeg - 2.3}] $y3 [expr {$xdeg + 0.4}] $y4
-wire vss m1 [expr {$xdeg - 2.3}] $top_tie [expr {$xdeg - 1.3}] $y3
+set ref_pin [list [expr {$xsink - 0.35}] [lindex $sink_ends 0] [expr {$xsink + 0.35}] [lindex $sink_ends 1]]
 
 # Gate, iref and vsink ends
 lassign $bias_ends y1 y2 y3 y4
@@ -477,12 +724,11 @@ stack "" [expr {$xsink - 0.35}] $y3 [expr {$xsink + 0.35}] $y4 m1 m3
 set vsink_x [expr {$tie_left - 4}]
 rect m3 [expr {$vsink_x - 1}] $y3 [expr {$xsink + 0.35}] $y4
 
-# vcas from M4's gate and rcas down to its decoupling
+# vcas from rcas down to its decoupling
 lassign $cas_ends y1 y2
 stack "" [expr {$xcas - 0.35}] $y1 [expr {$xcas + 0.35}] $y2 m1 m3
 set vcas_y [expr {$bottom_tie - 0.6}]
 rect m3 [expr {$xcas - 0.35}] [expr {$vcas_y - 1}] [expr {$xcas + 0.35}] $y2
-rect m3 $gate_left($x4) [expr {$vcas_y - 1}] $gate_right($x4) $pad_y
 
 # Decoupling arrays: vsink and vcas, then the damped and plain supply halves
 set caps_top [expr {$vcas_y - 5 - $rvdamp_length}]
@@ -502,7 +748,7 @@ lassign [mim_bars $cvcas_unit $cvcas_cols $cvcas_rows $x_vcas $y "" "" 1.5] l2 r
 rect m4 [expr {$vsink_x - 1}] [expr {$t1 + 1.5}] [expr {$vsink_x + 1}] $y4
 rect m3 [expr {$vsink_x - 1}] [expr {$t1 + 4}] [expr {$vsink_x + 1}] $y4
 via "" via3 [expr {$vsink_x - 0.9}] [expr {$t1 + 4.1}] [expr {$vsink_x + 0.9}] [expr {$t1 + 5}]
-rect m3 [expr {$gate_left($x4)}] [expr {$vcas_y - 1}] [expr {$l2 + 2}] $vcas_y
+rect m3 [expr {$xcas - 0.35}] [expr {$vcas_y - 1}] [expr {$l2 + 2}] $vcas_y
 
 # Damp the vcas array through a resistor under the vcas rail
 set x_vdamp [expr {$l2 + 1}]
@@ -537,8 +783,8 @@ rect m4 $spine [expr {$b4 - 3.0}] [expr {$spine + 2}] [expr {$top_tie + 0.5}]
 foreach y [list $top_tie $bottom_tie] {
     stack "" $spine [expr {$y - 0.25}] [expr {$spine + 2}] [expr {$y + 0.75}] m1 m4
 }
-rect m1 [expr {$row_right + 12}] $top_tie $spine [expr {$top_tie + 0.5}]
-rect m1 [expr {$row_right + 12}] $bottom_tie $spine [expr {$bottom_tie + 0.5}]
+rect m1 $tie_right $top_tie $spine [expr {$top_tie + 0.5}]
+rect m1 $tie_right $bottom_tie $spine [expr {$bottom_tie + 0.5}]
 
 # Damping resistor between the damped half's plates and the ground spine
 set x_damp [expr {$spine - 2 - $rdamp_width / 2}]
@@ -559,8 +805,9 @@ pin iref m1 $xshift $iref_y $xcas [expr {$iref_y + 1}] 1
 pin gate m1 {*}$gate_pin 2
 pin vcas m3 [expr {$l2 - 2}] [expr {$vcas_y - 1}] $l2 $vcas_y 3
 pin vsink m3 [expr {$vsink_x - 1}] [expr {$t1 + 5}] [expr {$vsink_x + 1}] [expr {$t1 + 7}] 4
-pin vdd m4 $vdd_left [expr {$t4 + 2}] [expr {$vdd_left + 2}] [expr {$t4 + 4}] 5
-pin vss m1 $tie_left $top_tie [expr {$tie_left + 1}] [expr {$top_tie + 0.5}] 6
+pin ref m3 {*}$ref_pin 5
+pin vdd m4 $vdd_left [expr {$t4 + 2}] [expr {$vdd_left + 2}] [expr {$t4 + 4}] 6
+pin vss m1 $tie_left $top_tie [expr {$tie_left + 1}] [expr {$top_tie + 0.5}] 7
 finish
 
 close $routes
