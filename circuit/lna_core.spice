@@ -27,11 +27,11 @@ xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.95 nf=3 ad=1.161 as=1.1
 * Off dummy fingers that part M1 from M3 and M2 from M4 on their diffusion
 xmpart tail vss mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=5.3 nf=2 ad=0.774 as=0.774 pd=0.624 ps=0.624
 
-* Off dummy fingers at the rows' ends, both sides on their neighbour's net
-xmend1 src vss src vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
-xmend2 out vss out vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
-xmend3 m3_source vss m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
-xmend4 ref vss ref vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+* Off dummy fingers at the rows' ends, their outer side on the ring
+xmend1 src vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend2 out vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend3 m3_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
+xmend4 ref vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
 
 * M3's degeneration copies the drop in M1's source route and Ls coil,
 * 45 times over. Both sources return to vss_input.

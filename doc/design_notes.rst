@@ -13,11 +13,11 @@ The fix is in the supply. The decoupling is now 37 pF, half of it in series with
 Mirror ratio lost to the source coil
 ------------------------------------
 
-M1 drew 4.06 mA against 4.5 mA in the first circuit. The Ls coil model's resistance carries M1's DC current, and M3 did not see its drop. M3 now has res_generic_po under it, sized from what M1's source returns through: the Ls coil (2.27 ohm at 0.73 nH), the drawn source route (0.47 ohm) and the input pad's three wires (0.17 ohm). 45 times that sum would be 131 ohm, but the bias bench on the extracted core put M1 at 4.49 mA at tt with 96 ohm (2 um of 1 um wide poly), so that is the value taken. The buffer's sink has 1.9 ohm under it, which with its pad's two wires gives 4.55 mA at tt.
+M1 drew 4.06 mA against 4.5 mA in the first circuit. The Ls coil model's resistance carries M1's DC current, and M3 did not see its drop. M3 now has res_generic_po under it, sized from what M1's source returns through: the Ls coil (2.27 ohm at 0.73 nH), the drawn source route (0.47 ohm) and the input pad's three wires (0.17 ohm). 45 times that sum would be 131 ohm, but the bias bench on the extracted core put M1 at 4.49 mA at tt with 96 ohm (2 um of 1 um wide poly), so that is the value taken. Since M3 moved beside M1 (see "Substrate ring, Cin's shield and the mirror beside M1"), its source returns through the ring to vss_input as M1's does, so the input pad's wires no longer count in the copy, and 89 ohm (1.85 um) puts M1 at 4.49 mA at tt. The buffer's sink has 1.9 ohm under it, which with its pad's two wires gives 4.55 mA at tt.
 
-The coil model uses its 2.44 GHz resistance at DC too. A real spiral's DC resistance is lower, because skin and proximity effects raise only the RF value, and for a coil of this size it can be about half. M1's source would then drop about 1.1 ohm less than M3's degeneration copies, and at about 6 % a ohm M1 would run some 7 % high: near 4.8 mA at tt and over the 4.95 mA limit at ss_cold (4.70 mA now). The degeneration must then be sized again from the spiral's measured DC resistance.
+The coil model uses its 2.44 GHz resistance at DC too. A real spiral's DC resistance is lower, because skin and proximity effects raise only the RF value, and for a coil of this size it can be about half. M1's source would then drop about 1.1 ohm less than M3's degeneration copies, and at about 6 % a ohm M1 would run some 7 % high: near 4.8 mA at tt and over the 4.95 mA limit at ss_cold (4.69 mA now). The degeneration must then be sized again from the spiral's measured DC resistance.
 
-A plain diode M3 would also miss the ratio, because the output conductance of nfet_01v8 at L = 0.15 um changes the current by about 100 % per volt. lna_bias is therefore a wide-swing mirror: iref drops about 0.45 V across a res_high_po, and M4, a replica of M2, sets M3's drain at the same voltage as M1's. vcas stays between 1.19 and 1.39 V over the corners, inside the 1.7 V supply, which two stacked diodes would not do.
+A plain diode M3 would also miss the ratio, because the output conductance of nfet_01v8 at L = 0.15 um changes the current by about 100 % per volt. The mirror is therefore a wide-swing one: iref drops about 0.45 V across a res_high_po, and M4, a replica of M2, sets M3's drain at the same voltage as M1's. vcas stays between 1.19 and 1.39 V over the corners, inside the 1.7 V supply, which two stacked diodes would not do.
 
 Input network without its load
 ------------------------------
@@ -75,7 +75,7 @@ Without `set ngbehavior=hsa`, ngspice bins the kit's multi-finger transistors by
 Buffer sink current over corners
 --------------------------------
 
-The sink first mirrored M3 without a cascode, and its drain sat at the follower's source, which follows the supply through the divider. Its current ran from 4.2 mA (ss_cold) to 5.6 mA (ff_cold). The sink is now cascoded from vcas through its own RC, as M2 cascodes M1, and the follower's gate is biased at vdd. On the extracted core the bias bench gives 4.28 mA (ff_cold) to 4.81 mA (ss_cold).
+The sink first mirrored M3 without a cascode, and its drain sat at the follower's source, which follows the supply through the divider. Its current ran from 4.2 mA (ss_cold) to 5.6 mA (ff_cold). The sink is now cascoded from vcas through its own RC, as M2 cascodes M1, and the follower's gate is biased at vdd. On the extracted core the bias bench gives 4.28 mA (ff_cold) to 4.80 mA (ss_cold), at the commit that added "Substrate ring, Cin's shield and the mirror beside M1".
 
 IIP3 through the test buffer
 ----------------------------
@@ -137,7 +137,7 @@ Start-up from a reference mirror
 
 The other benches feed iref from an ideal 100 uA source that ramps with vdd. Such a source cannot fail to start, and it pulls the iref pin above vdd during a slow ramp. In a copy of the startup deck that kept the ideal source, a 10 us ramp at ss_hot took the pin 0.49 V above the chip's vdd, 1.8 us into the ramp. The startup bench switches the ideal source off (ideal_reference = 0 in the bench conditions) and feeds iref from a pfet_01v8 mirror at vdd instead. The mirror has 10 fingers of 5 um at L = 1 um on its input and 40 on its output, and 25 uA flows into its input. That input current starts when the supply ramp ends and is full 100 ns later, as a receiver's own reference would only start once vdd is up. The bench takes M1's settled current from an operating point at full supply, ramps the supply over 100 ns and then over 10 us, and reads M1's current in the Ls coil 700 ns after each ramp ends. The row startup holds the larger of the two errors to 1 % at every corner.
 
-These figures are from ``signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0`` on the extracted core (lna_buffer is a schematic):
+These figures are from ``signoff sim signoff/filcoil_lna.toml startup --corner C --samples 0`` on the extracted core at the commit that added "Substrate ring, Cin's shield and the mirror beside M1" (lna_buffer is a schematic):
 
 .. list-table::
    :header-rows: 1
@@ -151,31 +151,31 @@ These figures are from ``signoff sim signoff/filcoil_lna.toml startup --corner C
    * - tt
      - 0.50 V
      - 98.0 uA
-     - 4.408 mA
-     - 0.19 %
-     - 0.19 %
+     - 4.405 mA
+     - 0.20 %
+     - 0.20 %
    * - ss_hot
      - 0.33 V
      - 97.1 uA
-     - 4.305 mA
-     - 0.88 %
-     - 0.88 %
+     - 4.294 mA
+     - 0.91 %
+     - 0.91 %
    * - ss_cold
      - 0.30 V
      - 96.5 uA
-     - 4.535 mA
-     - 0.72 %
-     - 0.71 %
+     - 4.527 mA
+     - 0.75 %
+     - 0.74 %
    * - ff_cold
      - 0.66 V
      - 98.4 uA
-     - 4.570 mA
+     - 4.575 mA
      - 0.02 %
      - 0.02 %
 
-The mirror's output keeps 0.19 V of vsd above vdsat at ss_hot and ss_cold, where the iref pin leaves it least room. Its vsd sits 0.5 to 0.9 V below the input's, so it delivers 96.5 to 98.4 uA, and M1 settles 1.6 to 3.5 % below its current with the ideal source (4.494 mA at tt, 4.428 mA at ss_hot, 4.699 mA at ss_cold and 4.643 mA at ff_cold, from ``signoff sim signoff/filcoil_lna.toml bias`` at each corner).
+The mirror's output keeps 0.19 V of vsd above vdsat at ss_hot and ss_cold, where the iref pin leaves it least room. Its vsd sits 0.5 to 0.9 V below the input's, so it delivers 96.5 to 98.4 uA, and M1 settles 1.6 to 3.5 % below its current with the ideal source (4.491 mA at tt, 4.417 mA at ss_hot, 4.690 mA at ss_cold and 4.649 mA at ff_cold, from ``signoff sim signoff/filcoil_lna.toml bias`` at each corner, same commit).
 
-The wait is set by the bias network, not by the supply. Because the reference arrives after vdd, both ramps give the same error within 0.004 %. At ss_hot M1 is still 67 % low 300 ns after the ramp, while 100 uA charges the iref, vcas and vsink decoupling and M1's gate. From there it settles with a time constant of about 90 ns, close to that of rbias and M1's gate (81 ns). The margin is least at ss_hot, 0.88 % against 1 %. The row was met at all four corners on the first run, so no change to the circuit was needed. Time steps of 0.2 ns and 2 ns in place of the deck's 1 ns and 10 ns moved the error at ss_hot by less than 0.003 %.
+The wait is set by the bias network, not by the supply. Because the reference arrives after vdd, both ramps give the same error within 0.004 %. At ss_hot M1 is still 67 % low 300 ns after the ramp, while 100 uA charges the iref, vcas and vsink decoupling and M1's gate. From there it settles with a time constant of about 90 ns, close to that of rbias and M1's gate (81 ns). The margin is least at ss_hot, 0.91 % against 1 % (0.88 % before M3 and M4 moved into lna_core). The row was met at all four corners on the first run, so no change to the circuit was needed. Time steps of 0.2 ns and 2 ns in place of the deck's 1 ns and 10 ns moved the error at ss_hot by less than 0.003 %.
 
 Model fitted from a held tank
 -----------------------------
@@ -271,3 +271,100 @@ The worst corner in the band is ss_hot at 2.4835 GHz, with 15.19 dB of gain and 
 Each `signoff sim` at ss_hot, ss_cold and ff_cold exits with status 1, because a sim at one corner judges the rows that sign-off holds at tt alone: noise_figure_stretch read 5.19 dB at ss_hot, and tank_tuning 89, 45 and 103 MHz. `make sweep` therefore does not stop on that status, and the script fails instead on any run that left no data or garbled data.
 
 The first band sweep in the nf deck wrote no file: ngspice stopped with "no such vector inoise_spectrum", because a noise run over more than one point leaves its integrated-noise plot current, while the one-point run before it makes none. The deck now selects the spectrum plot, noise2, before wrdata. nf_db at 2.44 GHz is unchanged (3.816259 dB at tt), since the one-point run and noise.txt come first.
+
+Substrate ring, Cin's shield and the mirror beside M1
+-----------------------------------------------------
+
+M1 and M2 share their two diffusion rows with the mirror. Each row is one nfet_01v8 of 141 fingers at M1's pitch: an end dummy, the 135 fingers of M1 (M2 in the upper row), a dummy, the 3 fingers of M3 (M4 above it), and another end dummy. The dummies between M1 and M3, and between M2 and M4, are off devices from mid to tail, two nodes that the wide-swing mirror holds at the same voltage. The rows' outer strips go to the ring, so each end dummy is an off device from its neighbour's net to vss. Every dummy gate reaches the taps in li. One ring of 1.2 um of tap, with metal1 on every side, surrounds both rows, a tap row of the same width runs between them, and metal2 doubles the ring's right side, where port vss sits. M3's degeneration sits outside the ring and returns to it, so M3's source returns to vss_input as M1's does.
+
+Cin lies on a patterned shield: poly strips 1 um wide at a 1.5 um pitch run out from a tapped spine along the middle of the array, joined at the spine only so that no loop forms. An 81/53 region (isosub) keeps the shield's substrate apart from the ring's in extraction, so lna_core has a port for each, and filcoil_lna places the computed body and shield routes between them and vss_input.
+
+M1's and M2's fingers are contacted at both ends. Beside the generator's pad at one end, a 0.19 um poly extension passes between the neighbours' pads at the other end to a poly bar with a licon every 0.34 um. The metal1 gate bars are fed at both ends from Cin's top-plate bar, by a metal4 column outside the ring on the left and another over M1's right end.
+
+The first drawing of this layout raised the noise figure. It had metal3 along every gate bar, stitched to the bar wherever no strip crossed, and gave 3.97 dB at tt and 5.43 dB at ss_hot against 3.82 and 5.19 dB before. The extracted gate wiring capacitance had risen from 101 to 149 fF. The metal2 strips that cross the bars lay between the metal1 bar and its metal3 strap, which took gate to mid up by 14 fF and gate to src by 9 fF. Metal3 is now kept to 4 um stubs where the feeds land. The steps were judged with the nf bench on layouts drawn from the script as it stood, each row adding to the one above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - NF at tt
+     - NF at ss_hot
+   * - metal3 along every bar, taps 1.2 um from the diffusion
+     - 3.97 dB
+     - 5.43 dB
+   * - taps 1.6 um from the diffusion (gate 10 fF lower)
+     - 3.95 dB
+     - 5.39 dB
+   * - metal3 stubs only (gate 30 fF lower), one via1 and one via2 a stitch
+     - 3.86 dB
+     - 5.31 dB
+   * - two of each a stitch (gate path 3.03 ohm)
+     - 3.84 dB
+     - 5.28 dB
+   * - ring and tap row 1.2 um wide in place of 0.8 um, metal2 on the port side, a narrower mid sheet (body route 1.07 in place of 2.64 ohm)
+     - 3.81 dB
+     - 5.22 dB
+   * - wider bottom-plate straps and right feed, a metal3 sheet at the left feed (gate path 2.52 ohm)
+     - 3.80 dB
+     - 5.20 dB
+   * - M3's degeneration re-centred, 89 in place of 96 ohm (commit 3e329b2)
+     - 3.81 dB
+     - 5.21 dB
+   * - the rows' outer strips on the ring in place of their neighbour's net
+     - 3.78 dB
+     - 5.15 dB
+
+Three more variants were dropped. Fingers contacted at one end only, on the layout of the fourth row, gave a gate path of 5.26 ohm and 22 fF less on the gate, and 0.012 dB more at tt and 0.022 dB more at ss_hot. Metal3 over the ring's top and bottom sides, on the layout of commit 3e329b2, halved the body route to 0.60 ohm but put the src and out strips under metal3, and gave 3.81 and 5.22 dB. The shield's spine without its strips, on the layout of the second row, took 8 fF off rf and gave 3.92 and 5.35 dB, so the strips cost about 0.03 dB at tt and 0.04 dB at ss_hot. Strips of 0.5 um, or a 1.5 um gap between strips, moved rf by less than 1 fF, so the denser shield was kept.
+
+The end dummies first had both sides on their neighbour's net, to keep them out of the schematic's way. Magic then gave each such dummy the whole diffusion of its net a second time (as = 60.3 um2 and ps = 411 um on the dummies at src and at out, beside the fingers' own 0.437 um2 each), so the extracted src and out nodes carried twice their junction area. The tank_peak bench found the S21 peak at 2.357 GHz at tt, 83 MHz low against the 20 MHz of the tuning row, and the noise figure carried the extra junction at src. With the outer strips on the ring, each dummy's area is its own and the peak is at 2.425 GHz.
+
+The body route matters more than its size suggests: shorting the 2.64 ohm route in a copy of the generated routes lowered the noise figure by 0.04 dB at tt and 0.07 dB at ss_hot. The ring is the bulk of both M1 and M2, and every wiring capacitance to the substrate in lna_core returns through it.
+
+With both bars of M1 tied through every finger's poly, a bar left unstrapped changes only the gate path's resistance, which neither LVS nor the capacitance extraction sees. The planted layout fault therefore leaves M3's upper gate bar, whose fingers are contacted at one end, clear of the ref column.
+
+Before and after, on the extracted core with ``signoff sim signoff/filcoil_lna.toml BENCH --corner C --samples 0`` (lna_buffer is a schematic) and ``signoff sim signoff/filcoil_lna_core.toml core_nf``, at commit ea9e808 and at the commit that added this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Noise figure at tt (nf)
+     - 3.82 dB
+     - 3.78 dB
+   * - Noise figure at ss_hot (nf)
+     - 5.19 dB
+     - 5.15 dB
+   * - Noise figure at the tank at tt and ss_hot (core_nf)
+     - 3.76 and 5.06 dB
+     - 3.72 and 5.01 dB
+   * - S21 peak at tt (tank_peak)
+     - 2.441 GHz
+     - 2.425 GHz
+   * - M1's current, four corners (bias)
+     - 4.43 to 4.70 mA
+     - 4.42 to 4.69 mA
+   * - Sink current, four corners (bias)
+     - 4.28 to 4.81 mA
+     - 4.28 to 4.80 mA
+   * - Gate path at tt (route record)
+     - 6.07 ohm
+     - 2.52 ohm
+   * - vcas route at tt
+     - 1.46 ohm
+     - 2.18 ohm
+   * - Body route at tt
+     - none
+     - 1.07 ohm
+   * - Shield route at tt
+     - no shield
+     - 9.26 ohm
+   * - Gate wiring capacitance, less Cin's coupling
+     - 101 fF
+     - 108 fF
+   * - rf to ground
+     - 48 fF
+     - 66 fF
+
+The two noise figures are not alike in what they leave out. Before, the li ring's 325 ohm between vss and the devices' bulk stood outside the extraction and outside the figure. Now the drawn body path is counted, but neither figure counts the substrate between the taps and the channel, and no resistance extraction was run on the new layout. The vcas route rose because M2's bars are fed from the left only, through the same metal3 stubs.

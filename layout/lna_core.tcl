@@ -344,10 +344,11 @@ proc span {centre side near far} {
 }
 
 # Give a strip's net, row 1 for M1 and M3, row 2 for M2 and M4. The end
-# strips take their neighbour's net, so the end dummies are shorted.
+# strips go to the ring. An end dummy with both sides on one net would take
+# that net's whole diffusion area a second time in Magic's extraction.
 proc strip_net {row k} {
     global n fingers
-    set k [expr {min(max($k, 1), $fingers - 1)}]
+    if {$k == 0 || $k == $fingers} {return vss}
     if {$k <= $n + 1} {
         if {($k - 1) % 2} {return mid}
         return [expr {$row == 1 ? "src" : "out"}]
@@ -402,7 +403,7 @@ foreach row {1 2} centre [list 0 $dy] {
     place $device 0 $centre
 
     # Strips to metal2
-    for {set k 0} {$k <= $fingers} {incr k} {
+    for {set k 1} {$k < $fingers} {incr k} {
         set x [column $k]
         via "" via1 [expr {$x - 0.13}] [expr {$centre - $w / 2 + 0.03}] \
             [expr {$x + 0.13}] [expr {$centre + $w / 2 - 0.03}]
@@ -483,7 +484,7 @@ set gap_top [expr {$dy / 2 + 0.25}]
 foreach net {src m3_source mid tail out ref} {
     set strip_reach($net) {}
 }
-for {set k 0} {$k <= $fingers} {incr k} {
+for {set k 1} {$k < $fingers} {incr k} {
     set x [column $k]
     set x1 [expr {$x - 0.13}]
     set x2 [expr {$x + 0.13}]
@@ -495,19 +496,6 @@ for {set k 0} {$k <= $fingers} {incr k} {
         rect m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
         lappend strip_reach([strip_net 1 $k]) $x
         lappend strip_reach([strip_net 2 $k]) $x
-    }
-}
-
-# Join each end strip to its neighbour, as both carry the same net and
-# their gap would be too narrow beside the wide source sheet
-foreach {k1 k2} [list 0 1 [expr {$fingers - 1}] $fingers] {
-    set x1 [column $k1]
-    set x2 [column $k2]
-    if {[spanning $k1]} {
-        rect m2 $x1 [expr {-$w / 2}] $x2 [expr {$dy + $w / 2}]
-    } else {
-        rect m2 $x1 $src_top $x2 [expr {$w / 2}]
-        rect m2 $x1 [expr {$dy - $w / 2}] $x2 $out_bottom
     }
 }
 
@@ -554,6 +542,12 @@ foreach box [list \
     incr tap_mcons $mcons
 }
 stack "" $ring_right $ring_outer_bottom $ring_outer_right $ring_outer_top m1 m2
+
+# End strips to the ring's sides in metal1
+foreach centre [list 0 $dy] {
+    rect m1 $ring_left [expr {$centre - $w / 2}] [column 0] [expr {$centre + $w / 2}]
+    rect m1 [column $fingers] [expr {$centre - $w / 2}] $ring_right [expr {$centre + $w / 2}]
+}
 
 # Record the body path: from the port along the right side, the top and
 # bottom sides and the tap row hand the bulk current out along their length
