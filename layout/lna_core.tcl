@@ -543,10 +543,11 @@ foreach box [list \
 }
 stack "" $ring_right $ring_outer_bottom $ring_outer_right $ring_outer_top m1 m2
 
-# End strips to the ring's sides in metal1
+# End strips to the ring's sides by short metal1 links, which stay narrow
+# beside the next strip at any finger width
 foreach centre [list 0 $dy] {
-    rect m1 $ring_left [expr {$centre - $w / 2}] [column 0] [expr {$centre + $w / 2}]
-    rect m1 [column $fingers] [expr {$centre - $w / 2}] $ring_right [expr {$centre + $w / 2}]
+    rect m1 $ring_left [expr {$centre - 0.3}] [column 0] [expr {$centre + 0.3}]
+    rect m1 [column $fingers] [expr {$centre - 0.3}] $ring_right [expr {$centre + 0.3}]
 }
 
 # Record the body path: from the port along the right side, the top and
