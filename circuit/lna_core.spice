@@ -34,6 +34,8 @@ xmend3 m3_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387
 xmend4 ref vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.65 nf=1 ad=0.387 as=0.387 pd=0.312 ps=0.312
 
 * M3's degeneration copies the drop in M1's source route and Ls coil,
-* 45 times over. Both sources return to vss_input.
+* 45 times over, as both sources return to vss_input. 45 times the 2.74 ohm
+* would be 123 ohm, but 89 ohm centres M1 on 4.05 to 4.95 mA over the four
+* corners of the bias bench on the extracted core (4.42 to 4.69 mA).
 xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=1.85
 .ends lna_core
