@@ -20,7 +20,7 @@ test: venv
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := lna_core lna_bias lna_tank_cap
+LAYOUT_CELLS := lna_core lna_bias lna_tank_cap lna_pad
 
 layout:
 	rm -rf build/layout

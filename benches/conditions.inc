@@ -1,10 +1,17 @@
 * filcoil-lna bench conditions
 
-* bond wire of the package
-.subckt bond_wire chip board
-lwire chip wire 1n
+* bond wire of the package, l its inductance
+.subckt bond_wire chip board l=1n
+lwire chip wire {l}
 rwire wire board 0.5
 .ends bond_wire
+
+* Package spread. wire sets every bond wire, RF, supply and grounds alike;
+* input_wire sets the RF input wire alone and follows wire unless a deck or
+* a row sets it. ngspice takes the last definition of each, so a value that
+* signoff appends after the deck overrides these defaults.
+.param wire = 1n
+.param input_wire = {wire}
 
 * Supply and reference. Both hold their full value unless a deck sets
 * power_up = 1, which starts them at zero and ramps them over supply_ramp.
@@ -20,17 +27,17 @@ iref vdd_pad iref pwl(0 {ideal_reference*reference_current*(1 - power_up)} {supp
 cref iref 0 1p
 
 * supply pad, one wire
-xbond_vdd vdd vdd_pad bond_wire
+xbond_vdd vdd vdd_pad bond_wire l={wire}
 
 * Ground pads, six wires in all. The input pad takes three because its
 * wires are the shared part of both the input loop and the output loop, and
 * the bias pad, which carries little current, takes one.
-xbond_input1 vss_input 0 bond_wire
-xbond_input2 vss_input 0 bond_wire
-xbond_input3 vss_input 0 bond_wire
-xbond_buffer1 vss_buffer 0 bond_wire
-xbond_buffer2 vss_buffer 0 bond_wire
-xbond_bias vss_bias 0 bond_wire
+xbond_input1 vss_input 0 bond_wire l={wire}
+xbond_input2 vss_input 0 bond_wire l={wire}
+xbond_input3 vss_input 0 bond_wire l={wire}
+xbond_buffer1 vss_buffer 0 bond_wire l={wire}
+xbond_buffer2 vss_buffer 0 bond_wire l={wire}
+xbond_bias vss_bias 0 bond_wire l={wire}
 
 * Port 1 is a 50 ohm source whose EMF each deck places at node emf1.
 * Port 2 is the 50 ohm load, with an EMF at emf2 that stays at 0 V unless
@@ -42,6 +49,12 @@ vprobe1 port1 p1 0
 vport2 emf2 0 dc 0 ac 0
 rport2 emf2 port2 50 noisy=0
 vprobe2 port2 p2 0
+
+* RF pins, bonded: one wire from each port to its pad. The reference plane
+* stays at the board, so the decks measure at p1 and p2 and place the
+* chip's rfin and rfout on rfin_chip and rfout_chip behind the wires.
+xbond_rfin rfin_chip p1 bond_wire l={input_wire}
+xbond_rfout rfout_chip p2 bond_wire l={wire}
 
 * The mixer's gate returns to the ground of the supply decoupling, as the
 * tank capacitor does, so the tank current circulates on chip.

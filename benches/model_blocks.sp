@@ -6,6 +6,12 @@ filcoil-lna blocks for the model's parameters
 * leaves the tank's DC level to the circuit. Port 1 reaches rfin through
 * series source elements that the noise runs set, to read the noise at
 * several source impedances.
+*
+* The model stands for the chip from its pads, and the benches that run it
+* add the RF bond wires to it as to the transistors. So here the chip's
+* rfin and rfout take the source elements and port 2 directly, and the RF
+* wires of the conditions hang idle from p1 and p2, their chip ends
+* (rfin_chip, rfout_chip) left open. The ground and supply wires stay.
 vport1 emf1 0 dc 0 ac 1
 rsource p1 source_r 1m noisy=0
 lsource source_r source_l 1f

@@ -28,3 +28,11 @@ cin in vss {scale*10f}
 cout out vss {scale*20f}
 cvsink vsink vss {scale*10f}
 .ends lna_buffer_wires
+
+* from the extraction of the drawn pad: pad metal over the substrate, and
+* the diodes' stripes and straps against their rings
+.subckt lna_pad_wires pad core vdd vss scale=1
+cpad pad vss {scale*28f}
+ccore core vss {scale*19f}
+ccore_vdd core vdd {scale*16f}
+.ends lna_pad_wires

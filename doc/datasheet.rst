@@ -6,7 +6,7 @@ filcoil-lna amplifies 2.400 to 2.4835 GHz from a 50 ohm antenna port into a mixe
 Every figure on this page names the view it comes from:
 
 - schematic: the leaf schematics with their estimated wire loads;
-- extracted: lna_core, lna_bias and lna_tank_cap from their Magic extraction, with the resistance of the drawn routes added, and lna_buffer from its schematic;
+- extracted: lna_core, lna_bias, lna_tank_cap and lna_pad from their Magic extraction, with the resistance of the drawn routes added, and lna_buffer from its schematic;
 - model: the Verilog-A model, whose parameters the model bench fits at each corner from block runs on the extracted netlists.
 
 Unless a line says otherwise, the figures come from ``signoff run signoff/filcoil_lna.toml`` and ``signoff run signoff/filcoil_lna_core.toml``, as the sign-off record `Sign-off results <results.md>`_ gives them with the commit they ran on. The figures of the schematic's S11, S21, K, abs(delta) and mu come from the sparam_schematic bench of the same run. The coils are lumped models of the coil family in every view.
@@ -22,10 +22,10 @@ Pins
      - Description
    * - rfin
      - input
-     - RF input, 50 ohm, DC-blocked on chip. It sits at 0 V DC through the gate coil.
+     - RF input, 50 ohm, DC-blocked on chip. It sits at 0 V DC through the gate coil. A bond pad with ESD diodes to vdd and vss_input (lna_pad).
    * - rfout
      - output
-     - test buffer output into 50 ohm, DC-blocked on chip
+     - test buffer output into 50 ohm, DC-blocked on chip. A bond pad with ESD diodes to vdd and vss_buffer (lna_pad).
    * - tank
      - output
      - LNA output at vdd DC, for a mixer's input of about 150 fF returned to vss_bias
@@ -44,6 +44,8 @@ Pins
    * - vss_bias
      - ground
      - the bias, the supply and vcas decoupling, the tank capacitor and the mixer's return
+
+The rail clamp between vdd and the grounds, which the ESD diodes of rfin and rfout discharge into, is the chip's and not part of this IP. The diodes are sized for 1 kV HBM on an assumed current per micron of junction edge, not on a measured SKY130 figure (Design notes, "RF pads and bond wires").
 
 Conditions
 ----------
@@ -77,7 +79,7 @@ Conditions
      - -40 C
      - low
 
-Every bench models the package and the board. vdd comes through one bond wire of 1 nH and 0.5 ohm. The grounds leave by three pads of the same wires: three on vss_input, two on vss_buffer and one on vss_bias. The source and the load are noiseless 50 ohm ports returned to board ground, the tank carries 150 fF to vss_bias, and iref comes from an ideal 100 uA source, or from a pfet_01v8 mirror at vdd in the startup bench. The noise figure is F = 1 + inoise^2/(4 k 290 K 50 ohm) at rfout, so it includes the test buffer's noise.
+Every bench models the package and the board. vdd comes through one bond wire of 1 nH and 0.5 ohm. The grounds leave by three pads of the same wires: three on vss_input, two on vss_buffer and one on vss_bias. rfin and rfout take one such wire each, from the port to the pad, and S-parameters and noise figure are referred to the ports, on the board side of the wires. The package-spread rows run the RF input's wire at 0.7 and 1.3 nH for S11, and every wire at 0.7 and 1.3 nH for K, abs(delta) and mu. The source and the load are noiseless 50 ohm ports returned to board ground, the tank carries 150 fF to vss_bias, and iref comes from an ideal 100 uA source, or from a pfet_01v8 mirror at vdd in the startup bench. The noise figure is F = 1 + inoise^2/(4 k 290 K 50 ohm) at rfout, so it includes the test buffer's noise.
 
 Bias and power
 --------------
@@ -372,7 +374,7 @@ Away from 2.44 GHz the model departs from the transistors, because its gm, r_in 
 Layout
 ------
 
-lna_core, lna_bias and lna_tank_cap are drawn by layout/lna_core.tcl (``make layout``) from the kit's generators. ``signoff run signoff/filcoil_lna_core.toml`` finds no DRC violation and an LVS match in each.
+lna_core, lna_bias, lna_tank_cap and lna_pad are drawn by layout/lna_core.tcl (``make layout``) from the kit's generators. ``signoff run signoff/filcoil_lna_core.toml`` finds no DRC violation and an LVS match in each.
 
 .. list-table::
    :header-rows: 1
@@ -389,5 +391,8 @@ lna_core, lna_bias and lna_tank_cap are drawn by layout/lna_core.tcl (``make lay
    * - lna_tank_cap
      - 343 um2
      - four 6.0 um MIM units in a 2 x 2 grid
+   * - lna_pad
+     - 4859 um2
+     - top-metal pad under a 50 um opening, a res_generic_m5 link, two diode_pw2nd_05v5 stripes to vss and two diode_pd2nw_05v5 stripes to vdd, 0.45 x 16.5 um each; 87 to 98 fF at the pin over the corners (pad_cap bench)
 
 .. image:: layout_lna_core.png

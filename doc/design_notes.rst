@@ -271,3 +271,107 @@ The worst corner in the band is ss_hot at 2.4835 GHz, with 15.19 dB of gain and 
 Each `signoff sim` at ss_hot, ss_cold and ff_cold exits with status 1, because a sim at one corner judges the rows that sign-off holds at tt alone: noise_figure_stretch read 5.19 dB at ss_hot, and tank_tuning 89, 45 and 103 MHz. `make sweep` therefore does not stop on that status, and the script fails instead on any run that left no data or garbled data.
 
 The first band sweep in the nf deck wrote no file: ngspice stopped with "no such vector inoise_spectrum", because a noise run over more than one point leaves its integrated-noise plot current, while the one-point run before it makes none. The deck now selects the spectrum plot, noise2, before wrdata. nf_db at 2.44 GHz is unchanged (3.816259 dB at tt), since the one-point run and noise.txt come first.
+
+RF pads and bond wires
+----------------------
+
+Port 1 used to drive rfin, the outer end of Lg, and port 2 to load rfout, with no pad, ESD diode or bond wire between them. Both RF pins are now bonded: benches/conditions.inc puts a 1 nH, 0.5 ohm wire (the bond_wire of the grounds and vdd) from each port to its pad, and the chip's rfin and rfout are the nodes rfin_chip and rfout_chip behind the wires, while the decks still measure at the ports, p1 and p2. Each pad is a drawn cell, lna_pad, on rfin with its diodes to vdd and vss_input and on rfout with its diodes to vdd and vss_buffer. Two deck parameters spread the package: input_wire, the RF input's wire alone, and wire, every wire (RF, vdd and the six ground wires); input_wire follows wire unless set. The rows input_match_input_wire and stability_k_wires, stability_delta_wires, stability_mu_wires and stability_mu_tank_wires run them at 0.7 and 1.3 nH at every corner through signoff's ``at`` key, which appends the parameter after the deck, so it overrides the defaults in conditions.inc.
+
+The model's block deck (benches/model_blocks.sp) keeps the chip on its source elements and on port 2 directly, and the two RF wires hang idle from p1 and p2 there. The model stands for the chip from its pads, and the sparam and nf benches that compare it with the transistors add the wires to both, so fitting it through the wires would count them twice.
+
+**The drawn pad.** lna_pad is a 55.4 um square of metal5 under a 50 um opening (the kit's pad layer, 76/20), 2.7 um of metal round the opening as in the kit's own pads. A res_generic_m5 link 10 um wide and 1.6 um long joins it to the core side, as the kit's analog pads join theirs, so pad and core are two nets for LVS. The core side is a metal5 plate and a via stack to metal2, which runs down each diode stripe. Two diode_pw2nd_05v5 stripes to vss and two diode_pd2nw_05v5 stripes to vdd, each 0.45 x 16.5 um inside its own tap ring from the kit's generator, give 67.8 um of junction edge each way. The rings carry metal1 on their long sides only: with metal1 on all four sides the generator's corners break mcon spacing and metal1 width in both Magic and KLayout.
+
+The 05v5 diodes were chosen over the 11v0 ones, which the kit's pads use, because the pins never leave the 1.8 V domain (both sit at 0 V DC), so an 11 V junction buys nothing, and because the 05v5 devices need no thick-oxide marker, whose wider rules would grow the cell and whose edge must stay clear of thin devices. In capacitance the two are close at these sizes: the p+/nwell diodes are alike (0.74 and 0.78 fF/um2 of area at 0 V), and the n+/pwell 11v0 would save about 2 fF a stripe (0.85 against 1.35 fF/um2 of area but 0.085 against 0.036 fF/um of edge), about 4 fF at the pin.
+
+The pad_cap bench (signoff/filcoil_lna_core.toml) drives the extracted pad at its pin with the core side open and the diodes biased as on rfin (pin at 0 V, vdd at the corner's supply), and the row pad_capacitance holds it at 100 fF at most:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - lna_pad at its pin
+     - 92.9 fF
+     - 98.3 fF
+     - 95.6 fF
+     - 87.1 fF
+
+Of the 92.9 fF at tt, the pad metal over the substrate is 27.6 fF, the stripes' metal against their rings and the straps 31.0 fF (16.7 fF to vss, 14.3 fF to vdd), and the four junctions the remaining 34 fF. A first drawing with 20 um stripes read 105.5 fF at tt and 112.1 fF at ss_hot, over the target, so the stripes were shortened to 16.5 um; most of the wiring is the generator's ring beside each stripe, so it shortens with the stripe.
+
+**ESD level.** The diodes are sized for 1 kV HBM: 0.67 A peak through the model's 1.5 kohm, carried by the 67.8 um of junction edge of either pair, which is about 10 mA per um of edge. That per-micron figure is an assumption, an order of magnitude for forward-biased, trench-bounded diodes in 0.13 to 0.18 um CMOS, and not a SKY130 figure: the kit publishes no ESD rating for its diodes or its analog pads (neither the SPICE, the LEF nor the layouts of sky130_fd_io carry one), and a search of public documentation found no per-diode HBM or TLP figure for SKY130. The level therefore rests on that assumption until a TLP measurement of these stripes exists. For scale, the kit's smallest ESD pad, analog_minesd_pad_short, has one 1 x 50 um 11v0 diode each way, 102 um of edge, 1.5 times ours; JEDEC's JEP155 holds 500 V HBM safe for manufacture under standard ESD control. The rail clamp between vdd and the grounds, which both diode pairs discharge into, is the chip's and not this IP's.
+
+**The kit's pads against the drawn one.** Magic's capacitance extraction of the kit's layouts (libs.ref/sky130_fd_io/mag, every pad-ring bus taken to the pad's vdd or vss) gives 312 fF of wiring at the pin of sky130_ef_io__analog_minesd_pad_short and 851 fF at sky130_ef_io__analog_esd_pad, most of it the core-side metal over the pad ring's VDDIO and VSSIO buses. The kit's SPICE netlist of these pads gives their diodes as area=5e+13 perim=1.02e+08, which ngspice reads in um; the drawn diodes are 1 x 50 um each, so the comparison took area 50 and perim 102. With the diodes at the pin's bias, the pads read 396 fF and 1270 fF at tt, against 92.9 fF for lna_pad.
+
+Each pad stood in for lna_pad in a scratch copy, with the coils' series resistance scaled by the kit's top-metal sheet resistance (rm5/0.0285: 1.18 at ss_hot, 0.82 at ff_cold), at the committed Lg of 6.02 nH and at 5.6 and 5.2 nH, the co-design not re-solved (nf and sparam benches, extracted core, every wire 1 nH):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Lg
+     - NF tt
+     - NF ss_hot
+     - S11 tt
+     - S11 ss_hot
+     - S11 ff_cold
+   * - lna_pad, 93 fF
+     - 6.02 nH
+     - 3.80 dB
+     - 5.64 dB
+     - -15.3 dB
+     - -17.6 dB
+     - -10.9 dB
+   * - lna_pad
+     - 5.6 nH
+     - 3.58 dB
+     - 5.35 dB
+     - -18.5 dB
+     - -23.7 dB
+     - -12.0 dB
+   * - lna_pad
+     - 5.2 nH
+     - 3.40 dB
+     - 5.10 dB
+     - -19.1 dB
+     - -25.6 dB
+     - -12.2 dB
+   * - minesd_pad_short, 396 fF
+     - 6.02 nH
+     - 3.80 dB
+     - 5.67 dB
+     - -23.4 dB
+     - -23.5 dB
+     - -13.5 dB
+   * - minesd_pad_short
+     - 5.6 nH
+     - 3.62 dB
+     - 5.41 dB
+     - -17.6 dB
+     - -18.8 dB
+     - -12.2 dB
+   * - minesd_pad_short
+     - 5.2 nH
+     - 3.47 dB
+     - 5.20 dB
+     - -13.9 dB
+     - -15.0 dB
+     - -10.5 dB
+   * - esd_pad, 1270 fF
+     - 6.02 nH
+     - 4.67 dB
+     - 6.89 dB
+     - -8.0 dB
+     - -7.0 dB
+     - -10.4 dB
+   * - esd_pad
+     - 5.2 nH
+     - 4.44 dB
+     - 6.54 dB
+     - -5.6 dB
+     - -5.5 dB
+     - -6.3 dB
+
+At equal worst-case match (S11 at ff_cold near -12.2 dB) lna_pad at 5.2 nH gives 3.40 and 5.10 dB, and the minesd pad at 5.6 nH 3.62 and 5.41 dB: the small pad lets the input wire stand for about 0.8 nH of Lg and keeps 0.2 to 0.3 dB of noise figure, where the minesd pad's 396 fF spends the wire on cancelling its own capacitance. The minesd pad matches best at the old Lg of 6.02 nH, where its noise figure equals lna_pad's at that Lg. The esd pad misses S11 at every Lg tried, adds 0.9 to 1.3 dB of noise figure and takes least K to 0.86 and mu to 0.92 at ff_cold. lna_pad stays. The what-if figures given before this work (a 100 fF ideal pad, Lg 5.2 nH: NF 3.40 and 5.09 dB, S11 -19.3, -25.5 and -12.4 dB) agree with the drawn pad's to 0.2 dB.

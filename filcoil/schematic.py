@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 INCLUDE = re.compile(r"^\.include\s+\S*circuit/filcoil_lna\.spice\s*$", re.M | re.I)
 OTHER_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INSTANCE = re.compile(r"^(xlna\s.*\sfilcoil_lna)\s*$", re.M | re.I)
-WIRES = "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1"
+WIRES = "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 pad_wires=1"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 MODES = ("sparam", "nf", "op")

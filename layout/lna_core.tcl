@@ -563,5 +563,95 @@ pin vdd m4 $vdd_left [expr {$t4 + 2}] [expr {$vdd_left + 2}] [expr {$t4 + 4}] 5
 pin vss m1 $tie_left $top_tie [expr {$tie_left + 1}] [expr {$top_tie + 0.5}] 6
 finish
 
+# lna_pad
+start lna_pad
+
+# Pad: top metal 2.7 um round a 50 um opening, centred on the origin
+set opening 50.0
+set pad_half [expr {$opening / 2 + 2.7}]
+rect m5 -$pad_half -$pad_half $pad_half $pad_half
+rect glass [expr {-$opening / 2}] [expr {-$opening / 2}] [expr {$opening / 2}] [expr {$opening / 2}]
+
+# Link below the pad, 1.6 um along the current: its end strips overlap the
+# pad above and the core plate below, clear of the resistor body
+set link_width 10.0
+set link_length 1.6
+set link_y [expr {-$pad_half - $link_length / 2 - 0.1}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_m5 \
+    w $link_width l $link_length] 0 $link_y
+set core_top [expr {$link_y - $link_length / 2}]
+
+# Diodes: two stripes to vss on the left, two to vdd on the right, the
+# metal1 of their rings on the long sides only (the generator's corners
+# fail DRC with all four)
+set stripe 16.5
+set diode_x 4.0
+set diode_y [expr {$core_top - 6.0 - 2.0 - 1.6 - $stripe / 2}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__diode_pw2nd_05v5 \
+    w 0.45 l $stripe nx 2 viagl 100 viagr 100] -$diode_x $diode_y
+place [magic::gencell_makecell sky130::sky130_fd_pr__diode_pd2nw_05v5 \
+    w 0.45 l $stripe nx 2 viagl 100 viagr 100] $diode_x $diode_y
+set stripe_pitch 2.11
+set half_stripe [expr {$stripe / 2}]
+set ring_end [expr {$half_stripe + 0.4}]
+
+# Core plate: top metal from the link down to a via stack onto metal2
+set stack_bottom [expr {$core_top - 6.0}]
+rect m5 [expr {-$link_width / 2}] $stack_bottom [expr {$link_width / 2}] $core_top
+rect m4 -4.5 $stack_bottom 4.5 [expr {$stack_bottom + 4.0}]
+rect via4 -4.2 [expr {$stack_bottom + 0.4}] 4.2 [expr {$stack_bottom + 3.6}]
+stack "" -4.5 $stack_bottom 4.5 [expr {$stack_bottom + 4.0}] m2 m4
+
+# Metal2 bar from the stack across both arrays, and a strip down each stripe
+set bar_top $stack_bottom
+set bar_bottom [expr {$diode_y + $half_stripe + 1.6}]
+rect m2 [expr {-$diode_x - 1.3}] $bar_bottom [expr {$diode_x + 1.3}] $bar_top
+foreach x0 [list -$diode_x $diode_x] {
+    foreach side {-1 1} {
+        set x [expr {$x0 + $side * $stripe_pitch / 2}]
+        via "" via1 [expr {$x - 0.13}] [expr {$diode_y - $half_stripe + 0.2}] \
+            [expr {$x + 0.13}] [expr {$diode_y + $half_stripe - 0.2}]
+        rect m2 [expr {$x - 0.13}] [expr {$diode_y - $half_stripe + 0.2}] [expr {$x + 0.13}] $bar_bottom
+    }
+}
+
+# Join the two rings' inner sides of each array on metal1
+foreach x0 [list -$diode_x $diode_x] {
+    rect m1 [expr {$x0 - 0.52}] [expr {$diode_y - $ring_end}] [expr {$x0 + 0.52}] [expr {$diode_y + $ring_end}]
+}
+
+# vss: the taps of the left array and the outer ring of the right one
+# down to one bar below the arrays
+set vss_top [expr {$diode_y - $half_stripe - 1.9}]
+set vss_bottom [expr {$vss_top - 1.0}]
+rect m1 [expr {-$diode_x - 1.9}] $vss_bottom [expr {$diode_x + 2.51}] $vss_top
+rect m1 [expr {-$diode_x - 1.82}] $vss_top [expr {-$diode_x + 1.82}] [expr {$diode_y - $ring_end + 0.1}]
+foreach side {-1 1} {
+    set x [expr {$diode_x + $side * 2.395}]
+    rect m1 [expr {$x - 0.115}] $vss_top [expr {$x + 0.115}] [expr {$diode_y - $half_stripe - 1.0}]
+}
+
+# vdd: the nwell rings' sides, the outer ones widened, through metal2 down
+# to a bar below the vss bar
+set vdd_top [expr {$vss_bottom - 0.6}]
+set vdd_bottom [expr {$vdd_top - 1.0}]
+foreach side {-1 0 1} {
+    set xc [expr {$diode_x + $side * 1.77}]
+    if {$side != 0} {
+        rect m1 [expr {$xc - 0.18}] [expr {$diode_y - $half_stripe}] [expr {$xc + 0.18}] [expr {$diode_y + $half_stripe}]
+    }
+    via "" via1 [expr {$xc - 0.13}] [expr {$diode_y - $half_stripe + 0.2}] \
+        [expr {$xc + 0.13}] [expr {$diode_y + $half_stripe - 0.2}]
+    rect m2 [expr {$xc - 0.13}] $vdd_bottom [expr {$xc + 0.13}] [expr {$diode_y + $half_stripe - 0.2}]
+}
+rect m2 [expr {$diode_x - 2.2}] $vdd_bottom [expr {$diode_x + 2.2}] $vdd_top
+
+# Ports
+pin pad m5 -5 -5 5 5 1
+pin core m5 [expr {-$link_width / 2}] $stack_bottom [expr {$link_width / 2}] [expr {$stack_bottom + 2}] 2
+pin vdd m2 [expr {$diode_x - 2.2}] $vdd_bottom [expr {$diode_x + 2.2}] $vdd_top 3
+pin vss m1 [expr {-$diode_x - 1.9}] $vss_bottom [expr {-$diode_x + 1.9}] $vss_top 4
+finish
+
 close $routes
 quit -noprompt

@@ -19,7 +19,7 @@ NETLIST = """* The cells of bench test
 DECK = """filcoil-lna test deck
 .include ../circuit/filcoil_lna.spice
 .include conditions.inc
-xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
+xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 .end
 """
 
@@ -123,8 +123,8 @@ def test_deck_includes_become_absolute(leaves, tmp_path):
 def test_deck_turns_every_wire_estimate_on(leaves):
     print("schematic: every leaf keeps its wire estimate")
     deck = schematic.schematic_deck(DECK, "/run/header.spice", leaves)
-    assert ("xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna "
-            "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1") in deck
+    assert ("xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna "
+            "core_wires=1 bias_wires=1 tank_wires=1 buffer_wires=1 pad_wires=1") in deck
 
 
 def test_drawn_deck_keeps_the_level_above_settings(leaves):

@@ -5,17 +5,17 @@ filcoil-lna is a 2.44 GHz inductively degenerated cascode LNA for SKY130 Bluetoo
 The gate coil is sized by co-design with its own loss. Every coil belongs to a family with Q_L = (23.8 nH - L)/4.6 nH at 2.44 GHz, so a larger Lg buys a better resonance only at the price of more series resistance. The co-design tool counts that resistance in both the noise factor and the 50 ohm match, on the small-signal network of the whole input stage, and the netlist carries its numbers.
 
 ```
-              Lg (coil)         Cin                         Lload (coil) to vdd
- rfin ──50Ω───LLL────Rgate──┤├──┬── gate ─┤M1├─┤M2├──┬── tank ──┬── mixer (150 fF)
-                                │          │     vcas│          ├─ lna_tank_cap
-                          Rbias (res_high_po) Ls (coil)         └─ lna_buffer ── rfout ──50Ω
-                                │          │
- iref ──────────────── lna_bias (wide-swing mirror M3/M4, decoupling)
+      bond lna_pad Lg (coil)         Cin                         Lload (coil) to vdd
+ 50Ω ─LLL─ rfin ─┬─LLL────Rgate──┤├──┬── gate ─┤M1├─┤M2├──┬── tank ──┬── mixer (150 fF)
+                 │ ESD to vdd, vss   │          │     vcas│          ├─ lna_tank_cap
+                               Rbias (res_high_po) Ls (coil)         └─ lna_buffer ── lna_pad ── rfout ─LLL─ 50Ω
+                                     │          │
+ iref ───────────────────── lna_bias (wide-swing mirror M3/M4, decoupling)
 ```
 
 ## Results
 
-lna_core, lna_bias and lna_tank_cap are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row. They come from the sign-off record, [Sign-off results](doc/results.md), which `make results` writes from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` and which names the commit they ran on. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout, and its note names lna_buffer as the one cell simulated from SPICE. The [datasheet](doc/datasheet.rst) gives every row at every corner, schematic, extracted and model side by side.
+lna_core, lna_bias, lna_tank_cap and the RF pad lna_pad are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row. They come from the sign-off record, [Sign-off results](doc/results.md), which `make results` writes from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` and which names the commit they ran on. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout, and its note names lna_buffer as the one cell simulated from SPICE. The [datasheet](doc/datasheet.rst) gives every row at every corner, schematic, extracted and model side by side.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gi
 |---|---|---|
 | Schematic | circuit/*.spice, hand-written but for circuit/lna_routes.spice | |
 | Layout script | layout/lna_core.tcl | |
-| Layout (GDS) | build/layout/lna_core.gds, lna_bias.gds, lna_tank_cap.gds | `make layout` |
+| Layout (GDS) | build/layout/lna_core.gds, lna_bias.gds, lna_tank_cap.gds, lna_pad.gds | `make layout` |
 | Extracted netlists | build/signoff/filcoil_lna.sim.bias/netlists/ | `make extracted` |
 | Verilog-A model | model/filcoil_lna.va, and model/filcoil_lna.spice in the top level's pinout | |
 | Compiled model | build/model/filcoil_lna.osdi | `make model` |
@@ -65,15 +65,16 @@ The model's parameters are fitted at each corner from block runs on the extracte
 
 ## Layout
 
-`make layout` runs layout/lna_core.tcl in Magic. The script places the kit's generators (nfet_01v8, cap_mim_m3_1, res_high_po_0p35, res_generic_po) at chosen coordinates, wires them by hand, writes build/layout/CELL.gds and a record of the routes whose resistance extraction drops, and prints each cell's area. `python3 -m filcoil.routes` then turns that record into circuit/lna_routes.spice. The GDS is never committed.
+`make layout` runs layout/lna_core.tcl in Magic. The script places the kit's generators (nfet_01v8, cap_mim_m3_1, res_high_po_0p35, res_generic_po, res_generic_m5, diode_pw2nd_05v5, diode_pd2nw_05v5) at chosen coordinates, wires them by hand, writes build/layout/CELL.gds and a record of the routes whose resistance extraction drops, and prints each cell's area. `python3 -m filcoil.routes` then turns that record into circuit/lna_routes.spice. The GDS is never committed.
 
 | Cell | Area | Contents |
 |---|---|---|
 | lna_core | 5205 um2 | M1 and M2 stacked, 135 fingers of 2.65 um each, in one substrate ring; three 27.2 um Cin units below |
 | lna_bias | 41491 um2 | M3 and M4 in one row with dummies at both ends, poly resistors, damped vcas and supply decoupling |
 | lna_tank_cap | 343 um2 | four 6.0 um MIM units in a 2 x 2 grid |
+| lna_pad | 4859 um2 | top-metal pad under a 50 um opening, a res_generic_m5 link, two n+/pwell stripes to vss and two p+/nwell stripes to vdd, each 0.45 x 16.5 um in its own tap ring |
 
-Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the three cells and holds noise_figure_core.
+Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the four cells and holds noise_figure_core and lna_pad's capacitance at its pin, 87 to 98 fF over the corners (pad_cap bench).
 
 | Route | Resistance at tt | In series with |
 |---|---|---|
@@ -112,10 +113,11 @@ The closed form of the hand analysis, which counts Cgs alone, would choose 1512 
 | circuit/lna_bias.spice | wide-swing mirror M3/M4 with its level shift, Rbias, damped vcas and supply decoupling | iref gate vcas vsink vdd vss |
 | circuit/lna_tank_cap.spice | MIM grid that tunes Lload | top bottom |
 | circuit/lna_buffer.spice | coupling cap, follower biased at vdd, cascoded mirrored sink, output DC block | in out vsink vcas vdd vss |
+| circuit/lna_pad.spice | RF pad on rfin and rfout: pad metal, a top-metal link, the kit's ESD diodes to vdd and vss (the rail clamp is the chip's) | pad core vdd vss |
 | circuit/coil.spice | lumped coil of the family, with aluminium's tc1 and substrate capacitance | a b sub |
 | circuit/wires.spice | wire-load estimate of each leaf, on its port nets | as its leaf |
 | circuit/lna_routes.spice | the drawn routes as the kit's resistors, generated by `python3 -m filcoil.routes` | a b |
-| circuit/filcoil_lna.spice | the level above: coils, routes, leaves and wire estimates | rfin rfout tank iref vdd vss_input vss_buffer vss_bias |
+| circuit/filcoil_lna.spice | the level above: pads, coils, routes, leaves and wire estimates | rfin rfout tank iref vdd vss_input vss_buffer vss_bias |
 
 Port rf of lna_core takes the inner end of Lg, so Cin sits between the coil and M1's gate. The coils stay lumped models outside every drawn cell. The wire estimates of the drawn cells are off in filcoil_lna, since their extraction brings the wiring. The schematic-only commands (sparam_schematic, codesign, headroom) switch every estimate on.
 
@@ -134,7 +136,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the three cells and writes their GDS and routes (`make check` runs it first) |
+| `make layout` | draws the four cells and writes their GDS and routes (`make check` runs it first) |
 | `make model` | compiles the Verilog-A model, which every simulation loads (`make check` runs it first) |
 | `make extracted` | extracts the drawn cells through signoff's shortest bench at tt and lists the netlists |
 | `make touchstone` | runs the model bench at the four corners and writes the transistors' and the model's Touchstone files, outside CI |
@@ -149,7 +151,7 @@ Other targets:
 
 ## Benches
 
-Every bench includes benches/conditions.inc, which holds the bench conditions once. It feeds vdd through a 1 nH, 0.5 ohm bond wire and returns the grounds through three pads of the same wires: three wires on the input pad (M1's source return through Ls and lna_core), one on the bias pad (lna_bias, the tank capacitor and the mixer's 150 fF) and two on the buffer pad. The input comes from a noiseless 50 ohm source, the buffer drives a noiseless 50 ohm load, and iref is a 100 uA source with 1 pF beside it. The startup bench switches that source off (ideal_reference = 0) and feeds iref from a pfet_01v8 mirror at vdd.
+Every bench includes benches/conditions.inc, which holds the bench conditions once. It feeds vdd through a 1 nH, 0.5 ohm bond wire and returns the grounds through three pads of the same wires: three wires on the input pad (M1's source return through Ls and lna_core), one on the bias pad (lna_bias, the tank capacitor and the mixer's 150 fF) and two on the buffer pad. rfin and rfout are bonded too, one such wire from each port to its pad; the ports stay the reference plane, so the decks measure at p1 and p2 and place the chip's rfin and rfout on rfin_chip and rfout_chip behind the wires. Two deck parameters spread the package: input_wire sets the RF input wire alone and wire sets every wire, both 1 nH unless a row's `at` sets them (the rows input_match_input_wire and stability_*_wires, at 0.7 and 1.3 nH). The input comes from a noiseless 50 ohm source, the buffer drives a noiseless 50 ohm load, and iref is a 100 uA source with 1 pF beside it. The startup bench switches that source off (ideal_reference = 0) and feeds iref from a pfet_01v8 mirror at vdd.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -167,6 +169,7 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
+| pad_cap (filcoil_lna_core) | lna_pad alone, core side open, diodes biased as on rfin, .ac at 2.44 GHz | pad_cap_ff |
 | model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam and nf on the model and on the transistors | s21_error_db, s11_error_db, nf_error_db, the model's s21, s11 and nf |
 
 F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, and on missing and garbled runs, and the compiled model against its own equations. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
