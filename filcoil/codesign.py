@@ -11,7 +11,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar, root
 
-from filcoil.characterise import FINGERINGS, CharacterisationError, load_table, table_fingering, table_path
+from filcoil.characterise import (FINGERINGS, CharacterisationError, corner_of, load_table, table_fingering,
+                                  table_path)
 
 BOLTZMANN = 1.380649e-23
 CELSIUS_ZERO_K = 273.15
@@ -34,6 +35,19 @@ class Inputs:
     coil_zeta_h: float = 4.6e-9
     coil_tempco_per_c: float = 3.9e-3
     coil_end_f_per_h: float = 40e-15 / 1e-9
+
+    # top-metal sheet resistance over its typical value, rm5/0.0285
+    coil_metal_scale: float = 1.0
+
+    # RF input bond wire from the board to the pad, and the pad's capacitance
+    # to vss_input (diodes at their bias, pad metal and its route)
+    input_wire_h: float = 1e-9
+    input_wire_ohm: float = 0.5
+    pad_f: float = 0.0
+
+    # M1's bulk and Cin's shield each reach vss_input through a drawn route
+    body_ohm: float = 0.0
+    shield_ohm: float = 0.0
 
     # ground bond of the input stage, three 1 nH, 0.5 ohm wires in parallel
     bond_h: float = 1e-9 / 3
@@ -58,8 +72,10 @@ class Inputs:
     gate_neck_squares: float = 0.11 / 0.15 + 0.08 / 0.33
 
     # Metal and vias of the drawn gate route, from python3 -m filcoil.routes
-    # (6.16 ohm in all at tt, 3.61 ohm of it the fingers' poly and contacts)
+    # (6.16 ohm in all at tt, 3.61 ohm of it the fingers' poly and contacts),
+    # scaled by route_scale at another corner
     gate_strap_ohm: float = 2.55
+    route_scale: float = 1.0
 
     # metal of the drawn source route, from the same run
     source_route_ohm: float = 0.47
@@ -110,10 +126,25 @@ class Inputs:
 DEFAULTS = Inputs()
 START_CIN_UNITS = 4
 
+# Inputs that follow the corner, from the kit's res/cap includes
+# (libs.tech/combined/rescap): rm5 for the coils, rp1, rcp1 and rcl1 for the
+# gate poly and its contacts, and rm1 for the routes, whose metal1 dominates.
+CORNER_INPUTS = {
+    "tt": dict(bench_c=27.0, coil_metal_scale=1.0, poly_sheet_ohm=48.2, licon_poly_ohm=145.28, mcon_ohm=9.3,
+               route_scale=1.0),
+    "ss_hot": dict(bench_c=85.0, coil_metal_scale=0.03361 / 0.0285, poly_sheet_ohm=53.52, licon_poly_ohm=213.88,
+                   mcon_ohm=18.61, route_scale=0.139 / 0.125),
+}
 
-def make_inputs(**overrides):
-    """Return the fixed inputs with keyword overrides."""
-    return replace(DEFAULTS, **overrides)
+# The point is solved where the noise figure is worst and checked at tt.
+DESIGN_CORNER = "ss_hot"
+
+
+def make_inputs(corner="tt", **overrides):
+    """Return the fixed inputs at a corner, with keyword overrides."""
+    if corner not in CORNER_INPUTS:
+        raise MatchError(f"no co-design inputs for corner '{corner}', only {', '.join(CORNER_INPUTS)}")
+    return replace(DEFAULTS, **dict(CORNER_INPUTS[corner], **overrides))
 
 
 # Coil family
@@ -127,7 +158,7 @@ def coil_q(inductance_h, inputs=DEFAULTS):
 def coil_resistance(inductance_h, inputs=DEFAULTS):
     """Return the series resistance of a coil of the family at the bench temperature."""
     heating = 1 + inputs.coil_tempco_per_c * (inputs.bench_c - COIL_REFERENCE_C)
-    return inputs.omega0 * inductance_h / coil_q(inductance_h, inputs) * heating
+    return inputs.omega0 * inductance_h / coil_q(inductance_h, inputs) * heating * inputs.coil_metal_scale
 
 
 def coil_end_capacitance(inductance_h, inputs=DEFAULTS):
@@ -167,7 +198,7 @@ def gate_resistance(fingers, finger_um, inputs=DEFAULTS):
     finger = finger_gate_resistance(finger_um, GATE_LENGTH_UM, inputs.poly_sheet_ohm,
                                     inputs.licon_poly_ohm + inputs.mcon_ohm, inputs.gate_contact_ends,
                                     inputs.gate_neck_squares)
-    return finger / fingers, inputs.gate_strap_ohm
+    return finger / fingers, inputs.gate_strap_ohm * inputs.route_scale
 
 
 # cap_mim_m3_1 of the typical corner, from the kit's
@@ -408,10 +439,14 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         branches.append(("ls_return", "0", inputs.bond_h, bond_losses, False))
     else:
         network.short("0", "ls_return")
-    if lg_h is None:
-        network.short("rfin", "lg_end")
+    if inputs.input_wire_h > 0 or inputs.input_wire_ohm > 0:
+        branches.append(("rfin", "pad", inputs.input_wire_h, [("input_wire", inputs.input_wire_ohm)], False))
     else:
-        branches.append(("rfin", "lg_end", lg_h, [("lg", coil_resistance(lg_h, inputs))] + moved, True))
+        network.short("rfin", "pad")
+    if lg_h is None:
+        network.short("pad", "lg_end")
+    else:
+        branches.append(("pad", "lg_end", lg_h, [("lg", coil_resistance(lg_h, inputs))] + moved, True))
 
     # add them, each coil with its end capacitances
     for first, second, inductance, losses, coil in branches:
@@ -442,9 +477,18 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         network.add_admittance("gate", "0", lambda omega: 1 / inputs.rbias_ohm)
         network.add_noise("rbias", "gate", "0", 4 * BOLTZMANN * bench / inputs.rbias_ohm)
 
+    # add the pad, which returns to vss_input above the ground bond
+    if inputs.pad_f > 0:
+        network.add_admittance("pad", "ls_return", lambda omega: 1j * omega * inputs.pad_f)
+
     # add the wire and plate capacitances
-    # Cin's bottom plate faces the coil, so it loads rf.
-    for node_name, capacitance in (("rf", inputs.wire_rf_f + inputs.plate_rf_f),
+    # Cin's bottom plate faces the coil, so it loads rf, through its shield.
+    shield = "rf_shield" if inputs.shield_ohm > 0 else "0"
+    if inputs.shield_ohm > 0:
+        network.add_admittance("rf_shield", "ls_return", lambda omega: 1 / inputs.shield_ohm)
+        network.add_noise("shield", "rf_shield", "ls_return", 4 * BOLTZMANN * bench / inputs.shield_ohm)
+    network.add_admittance("rf", shield, lambda omega: 1j * omega * inputs.plate_rf_f)
+    for node_name, capacitance in (("rf", inputs.wire_rf_f),
                                    ("gate", inputs.wire_gate_f + inputs.plate_gate_f),
                                    ("src", inputs.wire_src_f), ("mid", inputs.wire_mid_f)):
         network.add_admittance(node_name, "0", lambda omega, c=capacitance: 1j * omega * c)
@@ -455,13 +499,18 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     for first, second, capacitance in couplings:
         network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)
 
-    # add M1
-    for first, second, capacitance in (("gate", "src", m1.cgs), ("gate", "mid", m1.cgd), ("gate", "0", m1.cgb),
-                                       ("src", "0", m1.csb), ("mid", "0", m1.cdb)):
+    # add M1, its bulk through the body route
+    body = "0"
+    if inputs.body_ohm > 0:
+        body = "body"
+        network.add_admittance("body", "ls_return", lambda omega: 1 / inputs.body_ohm)
+        network.add_noise("body", "body", "ls_return", 4 * BOLTZMANN * bench / inputs.body_ohm)
+    for first, second, capacitance in (("gate", "src", m1.cgs), ("gate", "mid", m1.cgd), ("gate", body, m1.cgb),
+                                       ("src", body, m1.csb), ("mid", body, m1.cdb)):
         network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)
     network.add_admittance("mid", "src", lambda omega: m1.gds)
     network.add_transconductance("mid", "src", "gate", "src", m1.gm)
-    network.add_transconductance("mid", "src", "0", "src", m1.gmb)
+    network.add_transconductance("mid", "src", body, "src", m1.gmb)
     network.add_noise("m1", "mid", "src", 4 * BOLTZMANN * bench * m1.gamma * m1.gm)
 
     # add M2, its bulk at AC ground
@@ -579,17 +628,20 @@ def closed_form(m1, inputs=DEFAULTS):
 def resonant_input(m1, m2, ls_h, inputs=DEFAULTS, points=400):
     """Return (lg_h, Re Zin) at the series resonance for a given Ls, or None."""
     omega = inputs.omega0
-    rest = input_impedance(input_network(m1, m2, None, ls_h, inputs), inputs.f0_hz)
+    bare = replace(inputs, input_wire_h=0.0, input_wire_ohm=0.0, pad_f=0.0)
+    rest = input_impedance(input_network(m1, m2, None, ls_h, bare), inputs.f0_hz)
     moved = source_return_resistance(ls_h, inputs) if inputs.ls_loss_in_gate_loop else 0.0
+    wire = inputs.input_wire_ohm + 1j * omega * inputs.input_wire_h
 
     def gate_branch_resistance(lg_h):
         return coil_resistance(lg_h, inputs) + moved
 
-    # close the Lg coil around the rest of the stage
+    # close the Lg coil and the input wire around the rest of the stage,
+    # leaving out the pad, as the 2-D solve that follows counts it
     def impedance(lg_h):
         end = 1j * omega * coil_end_capacitance(lg_h, inputs)
         series = gate_branch_resistance(lg_h) + 1j * omega * lg_h + 1 / (end + 1 / rest)
-        return 1 / (end + 1 / series)
+        return wire + 1 / (end + 1 / series)
 
     # find the first rise of Im(Zin) through zero
     grid = np.linspace(0.01, 0.98, points) * inputs.coil_fom_h
@@ -698,9 +750,9 @@ class Candidate:
     cin_units: int = 0
 
 
-def default_tables():
-    """Return the device tables of every characterised fingering."""
-    return [DeviceTable(table_path(fingers, finger_um)) for fingers, finger_um in FINGERINGS]
+def default_tables(corner=DESIGN_CORNER):
+    """Return the device tables of every characterised fingering at one corner."""
+    return [DeviceTable(table_path(fingers, finger_um, corner)) for fingers, finger_um in FINGERINGS]
 
 
 def stage(table, vgs, width_um, inputs, cin_units):
@@ -802,10 +854,33 @@ def fingering_design(table, inputs=DEFAULTS, progress=None):
     return optimum, choose_cin(table, vgs, width, inputs)
 
 
-def design_point(tables=None, progress=None, **overrides):
-    """Return the co-design point as a flat dict of numbers."""
-    inputs = make_inputs(**overrides)
-    tables = tables or default_tables()
+def check_at_corner(point, corner, overrides):
+    """Return the chosen stage's figures at another corner, its bias set by the same drain current."""
+    inputs = make_inputs(corner, **overrides)
+    table = DeviceTable(table_path(point["fingers"], point["table_wf_um"], corner))
+    width = point["width_um"]
+    vgs = table.vgs_for_density(inputs.drain_a / width)
+    m1, m2, staged = stage(table, vgs, width, inputs, point["cin_units"])
+    lg_h, ls_h = point["lg_nh"] * 1e-9, point["ls_nh"] * 1e-9
+    factor = noise_factor(input_network(m1, m2, lg_h, ls_h, staged, with_source=True), inputs.f0_hz)
+    bare = input_network(m1, m2, lg_h, ls_h, staged)
+    impedance = input_impedance(bare, inputs.f0_hz)
+    frequency, magnitude = s11_minimum(bare, inputs.source_ohm, inputs.f0_hz)
+    return {
+        f"vgs_{corner}_v": vgs,
+        f"nf_{corner}_db": to_db(factor),
+        f"f_s11min_{corner}_ghz": frequency / 1e9,
+        f"s11_min_{corner}_db": 20 * math.log10(max(magnitude, 1e-15)),
+        f"zin_re_{corner}_ohm": impedance.real,
+        f"zin_im_{corner}_ohm": impedance.imag,
+    }
+
+
+def design_point(tables=None, progress=None, corner=DESIGN_CORNER, check_corners=tuple(CORNER_INPUTS),
+                 **overrides):
+    """Return the co-design point, solved at one corner and checked at others, as a flat dict of numbers."""
+    inputs = make_inputs(corner, **overrides)
+    tables = tables or default_tables(corner)
 
     # design each fingering and keep the one of lowest F
     designs = []
@@ -908,6 +983,13 @@ def design_point(tables=None, progress=None, **overrides):
         point[f"nf_{other.fingers}_fingers_db"] = to_db(candidate.noise_factor)
     for name, power in powers.items():
         point[f"share_{name}"] = power / total
+
+    # check the same stage at each corner
+    point["corner"] = corner
+    for other in check_corners:
+        if progress:
+            progress(f"codesign: checking the point at {other}")
+        point.update(check_at_corner(point, other, overrides))
     return point
 
 
@@ -971,12 +1053,16 @@ def input_rows(inputs, tables):
         ("finger width", f"at most {inputs.finger_max_um:g} um in {inputs.finger_step_um:g} um steps"),
         ("coil family Q_L", f"({inputs.coil_fom_h * 1e9:g} nH - L)/{inputs.coil_zeta_h * 1e9:g} nH at f0, 27 C"),
         ("coil R temperature", f"x (1 + {inputs.coil_tempco_per_c:g}/C * (T - 27 C))"),
+        ("coil R metal corner", f"x {inputs.coil_metal_scale:.4f} (rm5 over 0.0285 ohm/sq)"),
+        ("input bond wire", f"{inputs.input_wire_h * 1e9:g} nH, {inputs.input_wire_ohm:g} ohm, board to pad"),
+        ("pad", f"{inputs.pad_f * 1e15:g} fF to vss_input"),
+        ("body and shield routes", f"{inputs.body_ohm:g} ohm and {inputs.shield_ohm:g} ohm to vss_input"),
         ("coil end capacitance", f"{inputs.coil_end_f_per_h * 1e6:g} fF/nH at each end"),
         ("ground bond", f"{inputs.bond_h * 1e9:g} nH, {inputs.bond_ohm:g} ohm in series with the Ls coil"),
         ("gate poly", f"{inputs.poly_sheet_ohm:g} ohm/sq, contacted at {inputs.gate_contact_ends} end(s), "
                       f"{inputs.gate_neck_squares:.3f} sq before each contact"),
         ("gate contacts", f"licon {inputs.licon_poly_ohm:g} ohm and mcon {inputs.mcon_ohm:g} ohm a finger"),
-        ("gate strap", f"{inputs.gate_strap_ohm:g} ohm, drawn"),
+        ("gate strap", f"{inputs.gate_strap_ohm * inputs.route_scale:.3g} ohm, drawn"),
         ("source route", f"{inputs.source_route_ohm:g} ohm, drawn"),
         ("coupling capacitor Cin", f"cap_mim_m3_1 squares of {inputs.cin_unit_um:g} um, "
                                    f"up to {inputs.cin_units_max} of them"),
@@ -992,6 +1078,8 @@ def notes(point, inputs):
     lines = [
         "vth is found on the diode-connected table (vds = vgs) by extrapolating sqrt(id) "
         "from its steepest point to zero current.",
+        f"The point is solved at {point['corner']} ({inputs.bench_c:g} C, coils x{inputs.coil_metal_scale:.3f}) "
+        "and the same stage is checked at each corner under Corners.",
         "F is the noise voltage on the tank, Lload tuned to f0, over the part from Rs at T0. "
         "Every other resistor is at the bench temperature. Induced gate noise is left out.",
         "M2 is taken at M1's table row, as it carries the same current density. "
@@ -1037,6 +1125,13 @@ def print_report(point, inputs, tables):
     for key, description in DESCRIPTIONS.items():
         print(f"  {key:<24} {format_value(point[key]):>14}   {description}")
     print()
+    print(f"Corners (solved at {point['corner']}, the same stage and drain current elsewhere)")
+    for corner in CORNER_INPUTS:
+        if f"nf_{corner}_db" in point:
+            print(f"  {corner:<8} NF {point[f'nf_{corner}_db']:.3f} dB, vgs {point[f'vgs_{corner}_v']:.3f} V, "
+                  f"S11 minimum {point[f's11_min_{corner}_db']:.1f} dB at {point[f'f_s11min_{corner}_ghz']:.4f} GHz, "
+                  f"Zin {point[f'zin_re_{corner}_ohm']:.1f}{point[f'zin_im_{corner}_ohm']:+.1f}j ohm")
+    print()
     print("Output noise shares")
     for key in sorted(key for key in point if key.startswith("share_")):
         print(f"  {key[len('share_'):]:<24} {point[key] * 100:>13.2f}%")
@@ -1065,7 +1160,7 @@ def main(argv=None):
     if arguments.json:
         print(json.dumps(point))
     else:
-        print_report(point, DEFAULTS, tables)
+        print_report(point, make_inputs(DESIGN_CORNER), tables)
     return 0
 
 
