@@ -38,15 +38,15 @@ class Inputs:
     # top-metal sheet resistance over its typical value, rm5/0.0285
     coil_metal_scale: float = 1.0
 
-    # RF input bond wire from the board to the pad, and the pad's capacitance
-    # to vss_input (diodes at their bias, pad metal and its route)
+    # RF input bond wire from the board to the pad, and lna_pad's capacitance
+    # at its pin from the pad_cap bench, extracted, taken to vss_input
     input_wire_h: float = 1e-9
     input_wire_ohm: float = 0.5
-    pad_f: float = 0.0
+    pad_f: float = 92.9e-15
 
     # M1's bulk and Cin's shield each reach vss_input through a drawn route
-    body_ohm: float = 0.0
-    shield_ohm: float = 0.0
+    body_ohm: float = 1.07
+    shield_ohm: float = 9.26
 
     # ground bond of the input stage, three 1 nH, 0.5 ohm wires in parallel
     bond_h: float = 1e-9 / 3
@@ -63,7 +63,7 @@ class Inputs:
     poly_sheet_ohm: float = 48.2
     licon_poly_ohm: float = 145.28
     mcon_ohm: float = 9.3
-    gate_contact_ends: int = 1
+    gate_contact_ends: int = 2
 
     # The nfet_01v8 generator at L = 0.15 um leaves the channel with 0.11 um
     # of bare gate poly, then widens to a 0.33 um pad whose licon starts
@@ -71,9 +71,9 @@ class Inputs:
     gate_neck_squares: float = 0.11 / 0.15 + 0.08 / 0.33
 
     # Metal and vias of the drawn gate route, from python3 -m filcoil.routes
-    # (6.16 ohm in all at tt, 3.61 ohm of it the fingers' poly and contacts),
+    # (2.52 ohm in all at tt, 1.27 ohm of it the fingers' poly and contacts),
     # scaled by route_scale at another corner
-    gate_strap_ohm: float = 2.55
+    gate_strap_ohm: float = 1.25
     route_scale: float = 1.0
 
     # metal of the drawn source route, from the same run
@@ -94,17 +94,19 @@ class Inputs:
     rbias_ohm: float = 10e3
 
     # Wiring capacitance of the drawn lna_core, from signoff extract at 135
-    # fingers of 2.75 um, less the plates counted above. vcas counts as
-    # ground. Cin's coupling is extracted beside the MIM model, 68.7 fF a unit.
-    wire_rf_f: float = 0.6e-15
-    wire_gate_f: float = 39.7e-15
-    wire_src_f: float = 12.9e-15
-    wire_mid_f: float = 30.1e-15
-    wire_gate_src_f: float = 29.4e-15
-    wire_gate_mid_f: float = 24.5e-15
-    wire_mid_src_f: float = 98.6e-15
-    wire_mid_out_f: float = 98.6e-15
-    cin_coupling_unit_f: float = 68.7e-15
+    # fingers of 2.65 um in the shared rows over the shield, less the plates
+    # counted above. vcas counts as ground. rf's 51.2 fF to the shield is
+    # Cin's bottom plates, which the plate fit counts. Cin's coupling is
+    # extracted beside the MIM model, 69.3 fF a unit.
+    wire_rf_f: float = 18.6e-15
+    wire_gate_f: float = 50.1e-15
+    wire_src_f: float = 28.1e-15
+    wire_mid_f: float = 42.6e-15
+    wire_gate_src_f: float = 26.5e-15
+    wire_gate_mid_f: float = 23.4e-15
+    wire_mid_src_f: float = 92.9e-15
+    wire_mid_out_f: float = 93.0e-15
+    cin_coupling_unit_f: float = 69.3e-15
     lload_h: float = 4.0e-9
     tank_load: bool = True
     ls_loss_in_gate_loop: bool = False
@@ -130,9 +132,9 @@ START_CIN_UNITS = 4
 # gate poly and its contacts, and rm1 for the routes, whose metal1 dominates.
 CORNER_INPUTS = {
     "tt": dict(bench_c=27.0, coil_metal_scale=1.0, poly_sheet_ohm=48.2, licon_poly_ohm=145.28, mcon_ohm=9.3,
-               route_scale=1.0),
+               route_scale=1.0, pad_f=92.9e-15),
     "ss_hot": dict(bench_c=85.0, coil_metal_scale=0.03361 / 0.0285, poly_sheet_ohm=53.52, licon_poly_ohm=213.88,
-                   mcon_ohm=18.61, route_scale=0.139 / 0.125),
+                   mcon_ohm=18.61, route_scale=0.139 / 0.125, pad_f=98.3e-15),
 }
 
 # The point is solved where the noise figure is worst and checked at tt.
