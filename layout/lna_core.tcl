@@ -6,11 +6,11 @@ set cin_cols 3            ;# units across
 set cin_rows 1            ;# units down
 
 # M1 and M2
-set m1_fingers 135        ;# fingers of each device
-set m1_finger_width 2.65  ;# um
+set m1_fingers 90         ;# fingers of each device
+set m1_finger_width 3.2    ;# um
 
 # Mirror devices, same finger as M1
-set m3_fingers 3          ;# M3 and M4 each
+set m3_fingers 2          ;# M3 and M4 each
 
 # Substrate ring and the tap row between the device rows
 set ring_width 1.2        ;# um
@@ -22,7 +22,7 @@ set shield_strip 1.0      ;# um
 set shield_gap 0.5        ;# um
 
 # Tank
-set tank_unit 6.0         ;# unit side, um
+set tank_unit 6.5         ;# unit side, um
 set tank_cols 2           ;# units across
 set tank_rows 2           ;# units down
 
@@ -405,8 +405,8 @@ foreach row {1 2} centre [list 0 $dy] {
     # Strips to metal2
     for {set k 1} {$k < $fingers} {incr k} {
         set x [column $k]
-        via "" via1 [expr {$x - 0.13}] [expr {$centre - $w / 2 + 0.03}] \
-            [expr {$x + 0.13}] [expr {$centre + $w / 2 - 0.03}]
+        via "" via1 [expr {$x - 0.13}] [expr {$centre - $w / 2 + 0.04}] \
+            [expr {$x + 0.13}] [expr {$centre + $w / 2 - 0.04}]
     }
 
     # Gate pads: contacts on the devices, li to the taps on the dummies
@@ -508,7 +508,7 @@ proc reach_of {net} {
 
 # Record the source strips as parallel copies, the sheet fed from its port
 set src_strips [llength $strip_reach(src)]
-set src_cuts [cuts via1 0 [expr {-$w / 2 + 0.03}] 0.26 [expr {$w / 2 - 0.03}]]
+set src_cuts [cuts via1 0 [expr {-$w / 2 + 0.04}] 0.26 [expr {$w / 2 - 0.03}]]
 puts $routes "$cell src via1 [expr {$src_strips * $src_cuts}]"
 record src m2 [expr {$w / 2 - $src_top}] 0.26 $src_strips 1
 lassign [reach_of src] src_left src_right
