@@ -28,6 +28,12 @@ vin emf1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
 
 xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
+* Damp the trapezoidal rule a little (xmu 0.4, default 0.5). With the
+* default, ngspice stopped with "timestep too small" at vss_input 2 ns after
+* the tone started, at tt and ss_cold, while every node stayed small and
+* smooth.
+.option xmu=0.4
+
 .control
 set num_threads=1
 save p2 vsupply#branch @r.xlna.xls.rs[i] xlna.gate xlna.vcas tank

@@ -39,8 +39,8 @@ xpad_out rfout rfout_core vdd vss_buffer lna_pad
 
 * Coils. xls is the Ls coil alone, as the input pad's three wires bring
 * the other 0.33 nH of the co-design's Ls.
-xlg rfin_core lg_end vss_input coil l=5.7381n
-xls src_coil vss_input vss_input coil l=0.6275n
+xlg rfin_core lg_end vss_input coil l=5.6763n
+xls src_coil vss_input vss_input coil l=0.5337n
 xlload vdd tank vss_bias coil l=4.0n
 
 * drawn routes

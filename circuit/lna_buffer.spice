@@ -36,10 +36,10 @@ xmf vdd_follower fgate fsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29
 xrcas vcas vcas_sink vss sky130_fd_pr__res_high_po w=0.35 l=9.0
 xccas1 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccas2 vcas_sink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=90 ad=42.07 as=42.07 pd=28.06 ps=28.06
+xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
-* sink, 90 x 3.2 um, 45 times M3, degenerated as M1 and M3 are
-xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=90 ad=42.07 as=42.07 pd=28.06 ps=28.06
+* sink, 90 x 3.45 um, 45 times M3, degenerated as M1 and M3 are
+xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
 xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=0.9
 

@@ -13,26 +13,26 @@ xcin2 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin3 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * M1: 135 x 2.65 um, 45 times M3, width from the co-design point
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=90 ad=42.07 as=42.07 pd=28.06 ps=28.06
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
 * M2: same fingers as M1, sharing its drain diffusion
-xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=90 ad=42.07 as=42.07 pd=28.06 ps=28.06
+xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
 * M3: reference, 3 of M1's fingers at the end of M1's row for a ratio of 45
-xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.4 nf=2 ad=0.9348 as=0.9348 pd=0.6236 ps=0.6236
+xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.9 nf=2 ad=1.008 as=1.008 pd=0.6236 ps=0.6236
 
 * M4: replica of M2 above M3, so that M3's drain sits where M1's does
-xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.4 nf=2 ad=0.9348 as=0.9348 pd=0.6236 ps=0.6236
+xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.9 nf=2 ad=1.008 as=1.008 pd=0.6236 ps=0.6236
 
 * Off dummy fingers that part M1 from M3 and M2 from M4 on their diffusion
-xmpart1 tail vss src vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
-xmpart2 tail vss out vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
+xmpart1 tail vss src vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
+xmpart2 tail vss out vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
 
 * Off dummy fingers at the rows' ends, their outer side on the ring
-xmend1 src vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
-xmend2 out vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
-xmend3 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
-xmend4 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.2 nf=1 ad=0.4674 as=0.4674 pd=0.3118 ps=0.3118
+xmend1 src vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
+xmend2 out vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
+xmend3 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
+xmend4 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
 
 * M3's degeneration copies the drop in M1's source route and Ls coil,
 * 45 times over, as both sources return to vss_input. 45 times the 2.74 ohm

@@ -24,7 +24,7 @@ STRIP_LENGTH_UM = 0.29
 # M1 = 45*k fingers, one table for each k the co-design weighs. The kit bins
 # its models by finger width, so each table is run at the finger width that
 # the co-design realises for its k.
-FINGERINGS = ((90, 4.05), (135, 2.65), (180, 2.1), (225, 1.65), (270, 1.4))
+FINGERINGS = ((90, 3.45), (135, 2.65), (180, 2.1), (225, 1.65), (270, 1.4))
 
 # Corners of the tables: the kit's process section and the temperature.
 # ss_hot is the corner of the worst noise figure.

@@ -45,7 +45,7 @@ class Inputs:
     pad_f: float = 92.9e-15
 
     # M1's bulk and Cin's shield each reach vss_input through a drawn route
-    body_ohm: float = 1.07
+    body_ohm: float = 0.898
     shield_ohm: float = 9.26
 
     # ground bond of the input stage, three 1 nH, 0.5 ohm wires in parallel
@@ -71,13 +71,13 @@ class Inputs:
     gate_neck_squares: float = 0.11 / 0.15 + 0.08 / 0.33
 
     # Metal and vias of the drawn gate route, from python3 -m filcoil.routes
-    # (2.52 ohm in all at tt, 1.27 ohm of it the fingers' poly and contacts),
+    # (3.30 ohm in all at tt, 2.29 ohm of it the fingers' poly and contacts),
     # scaled by route_scale at another corner
-    gate_strap_ohm: float = 1.25
+    gate_strap_ohm: float = 1.01
     route_scale: float = 1.0
 
     # metal of the drawn source route, from the same run
-    source_route_ohm: float = 0.47
+    source_route_ohm: float = 0.334
 
     # None takes the gate resistance of the fingering
     rgate_ohm: float | None = None
@@ -93,19 +93,22 @@ class Inputs:
 
     rbias_ohm: float = 10e3
 
-    # Wiring capacitance of the drawn lna_core, from signoff extract at 135
-    # fingers of 2.65 um in the shared rows over the shield, less the plates
-    # counted above. vcas counts as ground. rf's 51.2 fF to the shield is
-    # Cin's bottom plates, which the plate fit counts. Cin's coupling is
-    # extracted beside the MIM model, 69.3 fF a unit.
-    wire_rf_f: float = 18.6e-15
-    wire_gate_f: float = 50.1e-15
-    wire_src_f: float = 28.1e-15
-    wire_mid_f: float = 42.6e-15
-    wire_gate_src_f: float = 26.5e-15
-    wire_gate_mid_f: float = 23.4e-15
-    wire_mid_src_f: float = 92.9e-15
-    wire_mid_out_f: float = 93.0e-15
+    # Wiring capacitance of the drawn lna_core, from signoff's extraction at
+    # 90 fingers of 3.45 um with three Cin units over the shield. vcas and
+    # the shield count as ground. The plates are taken out: rf's 51.2 fF to
+    # the shield is Cin's bottom plates, and the top plates' 8.3 fF comes off
+    # the gate's 44.1 fF. rf's own wiring runs along the units (14.6 fF for
+    # three, 18.4 fF for four at 3.4 um), so it is taken a unit. Cin's
+    # coupling is extracted beside the MIM model, 69.3 fF a unit.
+    wire_rf_f: float | None = None
+    wire_rf_unit_f: float = 4.87e-15
+    wire_gate_f: float = 35.8e-15
+    wire_src_f: float = 20.7e-15
+    wire_mid_f: float = 29.0e-15
+    wire_gate_src_f: float = 20.0e-15
+    wire_gate_mid_f: float = 17.4e-15
+    wire_mid_src_f: float = 80.4e-15
+    wire_mid_out_f: float = 80.4e-15
     cin_coupling_unit_f: float = 69.3e-15
     lload_h: float = 4.0e-9
     tank_load: bool = True
@@ -246,6 +249,8 @@ def layout_inputs(inputs, fingers, finger_um, cin_units):
         values["plate_gate_f"] = cin_units * top
     if inputs.cin_coupling_f is None:
         values["cin_coupling_f"] = cin_units * inputs.cin_coupling_unit_f
+    if inputs.wire_rf_f is None:
+        values["wire_rf_f"] = cin_units * inputs.wire_rf_unit_f
     return replace(inputs, **values)
 
 
@@ -413,7 +418,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     With lg_h set to None the Lg coil is left out and rfin is the same node as lg_end.
     ls_h is the whole source return, the Ls coil and the ground bond.
     """
-    unresolved = [name for name in ("rgate_ohm", "cin_f", "plate_rf_f", "plate_gate_f", "cin_coupling_f")
+    unresolved = [name for name in ("rgate_ohm", "cin_f", "plate_rf_f", "plate_gate_f", "cin_coupling_f", "wire_rf_f")
                   if getattr(inputs, name) is None]
     if unresolved:
         raise ValueError(f"input_network needs {', '.join(unresolved)}, see layout_inputs")
@@ -763,8 +768,9 @@ def stage(table, vgs, width_um, inputs, cin_units):
     return m1, m2, layout_inputs(inputs, table.fingers, width_um / table.fingers, cin_units)
 
 
-def point_inputs(point, inputs=DEFAULTS):
-    """Return the inputs of a design point, its layout filled in."""
+def point_inputs(point, inputs=None):
+    """Return the inputs of a design point, its layout filled in, at its own corner unless inputs are given."""
+    inputs = inputs or make_inputs(point["corner"])
     return layout_inputs(inputs, point["fingers"], point["wf_um"], point["cin_units"])
 
 
@@ -1068,7 +1074,7 @@ def input_rows(inputs, tables):
         ("coupling capacitor Cin", f"cap_mim_m3_1 squares of {inputs.cin_unit_um:g} um, "
                                    f"up to {inputs.cin_units_max} of them"),
         ("bias resistor Rbias", f"{inputs.rbias_ohm / 1e3:g} kohm"),
-        ("wire capacitance", f"rf {inputs.wire_rf_f * 1e15:g} fF, gate {inputs.wire_gate_f * 1e15:g} fF, "
+        ("wire capacitance", f"rf {inputs.wire_rf_unit_f * 1e15:g} fF a Cin unit, gate {inputs.wire_gate_f * 1e15:g} fF, "
                              f"src {inputs.wire_src_f * 1e15:g} fF, mid {inputs.wire_mid_f * 1e15:g} fF"),
         ("load coil Lload", f"{inputs.lload_h * 1e9:g} nH, tuned to f0"),
         ("device tables", ", ".join(table.path.name for table in tables)),

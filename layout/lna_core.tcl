@@ -7,7 +7,7 @@ set cin_rows 1            ;# units down
 
 # M1 and M2
 set m1_fingers 90         ;# fingers of each device
-set m1_finger_width 3.2    ;# um
+set m1_finger_width 3.45  ;# um
 
 # Mirror devices, same finger as M1
 set m3_fingers 2          ;# M3 and M4 each
@@ -22,7 +22,7 @@ set shield_strip 1.0      ;# um
 set shield_gap 0.5        ;# um
 
 # Tank
-set tank_unit 6.5         ;# unit side, um
+set tank_unit 6.3         ;# unit side, um
 set tank_cols 2           ;# units across
 set tank_rows 2           ;# units down
 

@@ -82,7 +82,8 @@ def ideal_comparison(table, vgs, inputs, m1_removed, m2_removed):
 LISTED_INPUTS = dict(wire_rf_f=0.0, wire_gate_f=0.0, wire_src_f=0.0, wire_mid_f=0.0, wire_gate_src_f=0.0,
                      wire_gate_mid_f=0.0, wire_mid_src_f=0.0, wire_mid_out_f=0.0, plate_rf_f=0.0,
                      plate_gate_f=0.0, coil_end_f_per_h=0.0, rbias_ohm=math.inf, cin_f=math.inf, tank_load=False,
-                     source_route_ohm=0.0)
+                     source_route_ohm=0.0, input_wire_h=0.0, input_wire_ohm=0.0, pad_f=0.0, body_ohm=0.0,
+                     shield_ohm=0.0)
 LISTED_M1 = dict(cgd=0.0, gds=0.0, gmb=0.0, cgb=0.0)
 LISTED_M2 = dict(gamma=0.0)
 
@@ -291,7 +292,7 @@ def test_removing_cgd_raises_resonance(stage):
 def test_noiseless_stage_has_unit_noise_factor(stage):
     m1, m2, lg_h, ls_h, inputs = stage
     inputs = replace(inputs, coil_zeta_h=1e-18, rgate_ohm=0.0, rbias_ohm=math.inf, bond_ohm=0.0, vcas_damp_ohm=0.0,
-                     source_route_ohm=0.0)
+                     source_route_ohm=0.0, input_wire_ohm=0.0, body_ohm=0.0, shield_ohm=0.0)
     quiet1, quiet2 = replace(m1, gamma=0.0), replace(m2, gamma=0.0)
     factor = noise_factor(input_network(quiet1, quiet2, lg_h, ls_h, inputs, with_source=True), inputs.f0_hz)
     print(f"noise: F of a stage whose only noise is Rs is {factor:.9f}")
@@ -372,7 +373,7 @@ def test_deck_point_matches_table(table, point):
     print(f"table: running the deck at {table.fingers} x {table.finger_um:g} um, vgs = {vgs:.3f} V "
           f"in {POINT_FOLDER.relative_to(REPOSITORY)}")
     points, _, width = characterise.run_deck(POINT_FOLDER, vgs_start=vgs, vgs_stop=vgs,
-                                             fingering=(table.fingers, table.finger_um))
+                                             fingering=(table.fingers, table.finger_um), corner=point["corner"])
     assert len(points) == 1
     rerun = characterise.table_rows(points, width)[0]
     row = int(np.argmin(np.abs(table.vgs - vgs)))
