@@ -1,5 +1,6 @@
 """Co-design point against the schematic"""
 
+import os
 import re
 import sys
 
@@ -42,6 +43,17 @@ def gaps(point, values):
     return figures
 
 
+def predicted_nf(point):
+    """Return the point's predicted noise figure at the run's corner."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise CheckError("SIGNOFF_CORNER is not set, so the corner of the prediction is unknown")
+    key = f"nf_{corner}_db"
+    if key not in point:
+        raise CheckError(f"the co-design predicts at {', '.join(codesign.CORNER_INPUTS)} only, not at {corner}")
+    return point[key]
+
+
 def measure():
     """Return the netlist's gaps and the predicted and simulated noise figures."""
     folder, header, netlist = schematic.signoff_folder()
@@ -55,8 +67,9 @@ def measure():
     print("codesign: running .noise on the schematic", file=sys.stderr)
     schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist)
     simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
-    figures.update(nf_predicted_db=point["nf_db"], nf_simulated_db=simulated,
-                   nf_gap_db=rfmeasure.abs_gap_db(point["nf_db"], simulated))
+    predicted = predicted_nf(point)
+    figures.update(nf_predicted_db=predicted, nf_simulated_db=simulated,
+                   nf_gap_db=rfmeasure.abs_gap_db(predicted, simulated))
     return figures
 
 
@@ -68,8 +81,9 @@ def measure_drawn():
     print("codesign: running .noise on the extracted core", file=sys.stderr)
     schematic.run_deck(schematic.ROOT / "benches" / "nf.sp", folder, header, netlist, drawn=True)
     simulated = rfmeasure.noise_figure_db(folder / rfmeasure.NOISE_FILE)
-    return {"nf_predicted_db": point["nf_db"], "nf_extracted_db": simulated,
-            "nf_gap_db": rfmeasure.abs_gap_db(point["nf_db"], simulated)}
+    predicted = predicted_nf(point)
+    return {"nf_predicted_db": predicted, "nf_extracted_db": simulated,
+            "nf_gap_db": rfmeasure.abs_gap_db(predicted, simulated)}
 
 
 def main(argv=None):

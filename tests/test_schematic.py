@@ -173,6 +173,26 @@ def test_gaps_are_absolute_in_both_orders():
     assert high["lg_nh_gap_pct"] == pytest.approx(100 * 0.3 / 6.3)
 
 
+def test_prediction_follows_the_run_corner(monkeypatch):
+    print("codesign check: the predicted NF is the point's figure at the run's corner")
+    point = {"nf_db": 4.6, "nf_tt_db": 3.2, "nf_ss_hot_db": 4.6}
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert codesign_check.predicted_nf(point) == 3.2
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert codesign_check.predicted_nf(point) == 4.6
+
+
+def test_prediction_refuses_an_unknown_or_missing_corner(monkeypatch):
+    print("codesign check: a corner the co-design does not predict at fails")
+    point = {"nf_db": 4.6, "nf_tt_db": 3.2, "nf_ss_hot_db": 4.6}
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    with pytest.raises(codesign_check.CheckError, match="nokit"):
+        codesign_check.predicted_nf(point)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(codesign_check.CheckError, match="SIGNOFF_CORNER"):
+        codesign_check.predicted_nf(point)
+
+
 def test_netlist_values_are_read_once_each():
     print("codesign check: each design value stands once in the schematics")
     values = codesign_check.netlist_values()
