@@ -28,6 +28,7 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
 	done
+	python3 -m filcoil.fillblock lna_core lna_tank_cap
 	python3 -m filcoil.routes
 
 # The model is built first, as every simulation loads it
