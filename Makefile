@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout model check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
+.PHONY: venv test layout model antenna check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -36,7 +36,13 @@ model:
 	mkdir -p build/model
 	openvaf model/filcoil_lna.va -o build/model/filcoil_lna.osdi
 
+# The antenna check reads the GDS that layout writes, and fails on any
+# violation or on a cell it cannot read
+antenna: venv layout
+	python3 -m filcoil.antenna
+
 check: test layout model
+	python3 -m filcoil.antenna
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -47,6 +53,7 @@ check: test layout model
 design: venv
 	python3 -m filcoil.codesign
 	@for bench in nf sparam function; do \
+	  echo "== design $$bench at tt"; \
 	  signoff sim signoff/filcoil_lna.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -58,6 +65,7 @@ CROSSINGS := ff_hot_low ss_hot_passives_low ff_cold_passives_high
 crossings: venv
 	@for corner in $(CROSSINGS); do \
 	  for bench in nf sparam sparam_tank function bias headroom; do \
+	    echo "== crossings $$bench at $$corner"; \
 	    signoff sim crossings/filcoil_lna_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
@@ -71,6 +79,7 @@ extracted: venv layout model
 
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \
+	  echo "== touchstone model at $$corner"; \
 	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
 	  python3 -m filcoil.touchstone $$corner || exit 1; \
 	done
@@ -83,6 +92,7 @@ sweep: venv
 	rm -rf build/sweep
 	@for corner in $(CORNERS); do \
 	  for bench in $(SWEEP_BENCHES); do \
+	    echo "== sweep $$bench at $$corner"; \
 	    signoff sim signoff/filcoil_lna.toml $$bench --corner $$corner --samples 0; \
 	    mkdir -p build/sweep/spec/$$bench; \
 	    cp -r build/signoff/filcoil_lna.sim.$$bench/spec/$$bench/$$corner build/sweep/spec/$$bench/ || exit 1; \
