@@ -472,3 +472,117 @@ Each pad stood in for lna_pad in a scratch copy, with the coils' series resistan
      - -6.3 dB
 
 At equal worst-case match (S11 at ff_cold near -12.2 dB) lna_pad at 5.2 nH gives 3.40 and 5.10 dB, and the minesd pad at 5.6 nH 3.62 and 5.41 dB: the small pad lets the input wire stand for about 0.8 nH of Lg and keeps 0.2 to 0.3 dB of noise figure, where the minesd pad's 396 fF spends the wire on cancelling its own capacitance. The minesd pad matches best at the old Lg of 6.02 nH, where its noise figure equals lna_pad's at that Lg. The esd pad misses S11 at every Lg tried, adds 0.9 to 1.3 dB of noise figure and takes least K to 0.86 and mu to 0.92 at ff_cold. lna_pad stays. The what-if figures given before this work (a 100 fF ideal pad, Lg 5.2 nH: NF 3.40 and 5.09 dB, S11 -19.3, -25.5 and -12.4 dB) agree with the drawn pad's to 0.2 dB.
+
+Antenna and fill
+----------------
+
+`python3 -m filcoil.antenna` checks the gates of the drawn cells against the kit's antenna rules. `make check` runs it after `make layout` and before signoff, and it exits non-zero on a violation, a missing or unreadable GDS, a cut that joins nothing and a port with no label. It reads build/layout/CELL.gds of lna_core, lna_bias, lna_tank_cap and lna_pad, and takes poly over diffusion as a gate, diffusion outside the gates and every tap as a diode, and poly, li, metal1 to metal5 and the MIM top plates as conductors joined by their cuts. A resistor's body is drawn on the same poly or metal as its heads and conducts while the layers above it are etched, so the check follows it as a wire. Magic's own antennacheck splits the net at the resistor instead. The ratio at each step is the partial one: the area of that step's layer on the piece of net that the layers made so far join, over the gate area on that piece.
+
+The cells are checked alone and then joined at their ports as filcoil_lna places them, with the coils and the drawn routes taken as metal. Because the chip's routes are not drawn, you should read the joined check as the case of a route on the lower of the two ports' layers, and the check of each cell alone as the case of a route on a higher one. The routes' own metal and lna_buffer, which has no layout, are not counted.
+
+The limits without a diode and the sidewall thicknesses are those of the kit's Magic technology (extract section, "Antenna check parameters"). The relief for a diode is the kit's technology LEF for sky130_fd_sc_hd (ANTENNADIFFSIDEAREARATIO and ANTENNADIFFAREARATIO), a piecewise-linear limit over the diode's area. Where the two differ without a diode (via1 is 3 in Magic and 6 in the LEF), the lower limit is used.
+
+.. list-table:: Antenna rules
+   :header-rows: 1
+
+   * - Step
+     - Measure
+     - Limit without a diode
+     - Limit with a diode of 0.0225 um2 and 22.5 um2
+   * - poly
+     - sidewall, 0.18 um
+     - 50
+     - 50
+   * - licon
+     - cut area
+     - 3
+     - 3
+   * - li
+     - sidewall, 0.10 um
+     - 75
+     - 85.1, 10200
+   * - mcon
+     - cut area
+     - 3
+     - 3.4, 408
+   * - metal1, metal2
+     - sidewall, 0.36 um
+     - 400
+     - 2609, 11600
+   * - metal3, metal4
+     - sidewall, 0.845 um
+     - 400
+     - 2609, 11600
+   * - metal5
+     - sidewall, 1.26 um
+     - 400
+     - 2609, 11600
+   * - via1
+     - cut area
+     - 3
+     - 6.8, 816
+   * - via2 to via4
+     - cut area
+     - 6
+     - 6.8, 816
+
+At commit 617ee3c the check found no violation. The worst share of a limit is 9.2 %, on a licon step in lna_core (0.28 against 3). The metal figures below are from layout, not from extraction.
+
+.. list-table:: Antenna check at commit 617ee3c (`python3 -m filcoil.antenna --steps`)
+   :header-rows: 1
+
+   * - Check
+     - Gates
+     - Worst metal ratio
+     - Worst share of a limit
+   * - lna_core alone
+     - 282
+     - 6.53 against 400, metal4 on gate (M1 and Cin's top plate)
+     - 9.2 %, licon
+   * - lna_bias, lna_tank_cap, lna_pad alone
+     - none
+     - no gate to charge
+     -
+   * - cells joined as in filcoil_lna
+     - 282
+     - 7.98 against 3300, metal4 on one net of gate, ref, vcas, iref and vsink
+     - 9.2 %, licon
+
+Joined through lna_bias's poly resistors, the gates of M1, M2, M3 and M4 and the straps of the vcas and vsink decoupling form one net. It reaches M4's drain, which sets its limit at 3300. Without that diode the limit would be 400, and the net would still be at 2 % of it. Read with KLayout's Python module as a cross-check, outside the project's code, the four cells gave the same area, piece count and outline length on every layer as the check's own reader. Magic's antennacheck (after `extract all`) reported nothing on lna_core and lna_bias, which is expected, because it does not follow the resistors.
+
+`make layout` also writes lna_core and lna_tank_cap with the kit's fill blockage to build/layout/blocked/, with `python3 -m filcoil.fillblock`. You should use these copies for chip assembly, so that chip-level fill does not land over M1, M2, Cin or the tank capacitor. The blockage covers the cell's extent on the diffusion (22/24), poly (33/24) and metal1 to metal5 fill-block layers, except for the drawn shapes.
+
+.. list-table:: Fill blockage at commit 617ee3c (um2)
+   :header-rows: 1
+
+   * - Cell
+     - Extent
+     - Diffusion, poly
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - lna_core
+     - 5912
+     - 3336
+     - 4638
+     - 4291
+     - 3399
+     - 2720
+     - 5912
+   * - lna_tank_cap
+     - 343
+     - 320
+     - 312
+     - 312
+     - 118
+     - 116
+     - 343
+
+Two attempts failed on the way:
+
+- Magic's fillblock type, painted over lna_core in the layout script, writes the same blockage on all five metals. signoff's Magic DRC then reported 4480 met2.5 and 11200 via.5a errors. Magic reads blockage that touches a via1 on a side without metal overlap as missing overlap. The blockage on metal1 and metal2 now keeps 0.28 um (the wide-metal spacing) off the drawn metal, which is too narrow for fill. With the blocked copies in place of the cells, `signoff run signoff/filcoil_lna_core.toml --only drc,lvs` passed Magic's DRC, the kit's KLayout deck and LVS on all four cells at commit 67d0b23.
+- With the blockage in the GDS that signoff extracts, Magic's extraction takes the blockage layers for metal that shields coupling. On lna_core, gate to vss fell from 55.5 to 29.4 fF, rf to shield from 51.2 to 38.2 fF and rf to vss from 14.5 to 5.5 fF. lna_tank_cap's wiring fell from 19.1 to 11.9 fF. Each blockage layer alone moved some of these. The core_nf bench at tt (`signoff sim signoff/filcoil_lna_core.toml core_nf --corner tt --samples 0`, extracted) read 3.53 dB with the blockage and 3.73 dB without it. The blockage is not metal on the chip, so signoff extracts the cells without it and the blocked copies are kept apart.
+
+CI does not check the blocked copies with signoff, and no density run has been made on the drawn cells.

@@ -87,6 +87,8 @@ Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.tom
 
 `make layout-plots` redraws doc/layout_*.png with KLayout's Python module ($PYTHON_EXE).
 
+`make check` runs the antenna check, `python3 -m filcoil.antenna`, on the four cells after `make layout`, following nets through the resistors, and `make layout` also writes lna_core and lna_tank_cap with fill blockage to build/layout/blocked/ for chip assembly (Design notes, "Antenna and fill").
+
 ## Co-design point
 
 `python -m filcoil.codesign` prints the point below. It solves the input network at 27 C from device tables of five fingerings (filcoil/data/), which `python -m filcoil.characterise` generates with the kit's models. It counts the poly and contacts of each finger as the generator draws them, the drawn gate and source routes, Cin's plates, the wiring capacitance extracted from lna_core, the input pad's bond wires in Ls and M2's gate behind its damped decoupling. Among fingerings within 0.02 dB of the best it takes the fewest fingers.
@@ -130,13 +132,14 @@ apt-get install -y make patch rsync python3-venv
 make venv
 ```
 
-The test command is `make check`. It runs pytest, draws the layout with `make layout`, compiles the model with `make model`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
+The test command is `make check`. It runs pytest, draws the layout with `make layout`, compiles the model with `make model`, runs the antenna check, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the four cells and writes their GDS and routes (`make check` runs it first) |
+| `make antenna` | draws the layout and runs the antenna check on the four cells and on the cells joined as in filcoil_lna (`make check` runs it) |
 | `make model` | compiles the Verilog-A model, which every simulation loads (`make check` runs it first) |
 | `make extracted` | extracts the drawn cells through signoff's shortest bench at tt and lists the netlists |
 | `make touchstone` | runs the model bench at the four corners and writes the transistors' and the model's Touchstone files, outside CI |
