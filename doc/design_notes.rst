@@ -478,7 +478,7 @@ Antenna and fill
 
 `python3 -m filcoil.antenna` checks the gates of the drawn cells against the kit's antenna rules. `make check` runs it after `make layout` and before signoff, and it exits non-zero on a violation, a missing or unreadable GDS, a cut that joins nothing and a port with no label. It reads build/layout/CELL.gds of lna_core, lna_bias, lna_tank_cap and lna_pad, and takes poly over diffusion as a gate, diffusion outside the gates and every tap as a diode, and poly, li, metal1 to metal5 and the MIM top plates as conductors joined by their cuts. A resistor's body is drawn on the same poly or metal as its heads and conducts while the layers above it are etched, so the check follows it as a wire. Magic's own antennacheck splits the net at the resistor instead. The ratio at each step is the partial one: the area of that step's layer on the piece of net that the layers made so far join, over the gate area on that piece.
 
-The cells are checked alone and then joined at their ports as filcoil_lna places them, with the coils and the drawn routes taken as metal. Because the chip's routes are not drawn, you should read the joined check as the case of a route on the lower of the two ports' layers, and the check of each cell alone as the case of a route on a higher one. The routes' own metal and lna_buffer, which has no layout, are not counted.
+The cells are checked alone and then joined at their ports as filcoil_lna places them, with the coils and the drawn routes taken as metal. A join takes effect at the step of the higher of its two ports' layers, because a route reaches each pin on the pin's own layer. The chip's routes are not drawn, so the joined check stands for a route made at that step and the check of each cell alone for a route made later. Between them they cover a route on any layer. The routes' own metal and lna_buffer, which has no layout, are not counted.
 
 The limits without a diode and the sidewall thicknesses are those of the kit's Magic technology (extract section, "Antenna check parameters"). The relief for a diode is the kit's technology LEF for sky130_fd_sc_hd (ANTENNADIFFSIDEAREARATIO and ANTENNADIFFAREARATIO), a piecewise-linear limit over the diode's area. Where the two differ without a diode (via1 is 3 in Magic and 6 in the LEF), the lower limit is used.
 

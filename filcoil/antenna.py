@@ -273,6 +273,8 @@ def evaluate(name, instances, joins=()):
                     lower, upper, _ = cell.cuts[cut]
                     edge_a += list(lower + offsets[prefix])
                     edge_b += list(upper + offsets[prefix])
+        # Keep an edge once both its pieces are made, so a join between ports
+        # waits for the higher of the two pins' layers
         made = np.array([MADE_AT.get(item, STEP_NAMES.index(item) if item in STEP_NAMES else 0) <= index
                          for item in layer], dtype=bool)
         edge_a, edge_b = np.asarray(edge_a, dtype=np.int64), np.asarray(edge_b, dtype=np.int64)
