@@ -116,6 +116,23 @@ def test_level_above_with_a_short_plate_passes(tmp_path):
     assert result.returncode == 0
 
 
+def test_join_waits_for_the_higher_pin(tmp_path):
+    print("antenna: a plate joined at a metal2 pin is etched before the join")
+    cells.gate_cell(tmp_path / "gate_cell.gds")
+    cells.plate_cell_on_met2(tmp_path / "plate_cell.gds", 200)
+    (tmp_path / "pair.spice").write_text(cells.LEVEL_ABOVE)
+    for name, text in cells.SCHEMATICS.items():
+        (tmp_path / f"{name}.spice").write_text(text)
+    placed, joins, _ = antenna.level_above(tmp_path / "pair.spice", "pair", {"gate_cell", "plate_cell"}, tmp_path)
+    built = {name: antenna.build(tmp_path / f"{name}.gds", name) for name in ("gate_cell", "plate_cell")}
+    result = antenna.evaluate("pair", [(prefix, built[subckt]) for prefix, subckt, _ in placed], joins)
+    # metal1 of the gate's own wire alone, then the pad's 1.6 um outline over 0.2 um2
+    assert result.steps["met1"].ratio == pytest.approx(9.0)
+    assert result.steps["met2"].ratio == pytest.approx(1.6 * 0.36 / 0.2)
+    assert result.steps["met2"].net == "xgate/a xplate/b"
+    assert not result.violations
+
+
 def test_missing_gds_fails(tmp_path):
     print("antenna: a cell with no GDS is an error")
     result = check(tmp_path, "nothing_here", "--cell-only")

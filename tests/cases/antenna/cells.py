@@ -13,6 +13,7 @@ MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+MET2_LABEL = (69, 5)
 
 # One gate of 0.2 um by 1 um, 0.2 um2, its poly running up to y = 3 um
 GATE_AREA = 0.2
@@ -85,6 +86,15 @@ def plate_cell(path, length):
     shapes = {}
     wire(shapes, 0, 0, length)
     gds.write(path, "plate_cell", shapes, [(*MET1_LABEL, 0, 0, "b")])
+
+
+def plate_cell_on_met2(path, length):
+    """The bare metal1 wire, with port b on a metal2 pad over a via1"""
+    shapes = {}
+    wire(shapes, 0, 0, length)
+    shapes[VIA1] = [(-75, -75, 75, 75)]
+    shapes[MET2] = [(-200, -200, 200, 200)]
+    gds.write(path, "plate_cell", shapes, [(*MET2_LABEL, 0, 0, "b")])
 
 
 def stray_cut(path):
