@@ -235,7 +235,7 @@ class Result:
 def evaluate(name, instances, joins=()):
     """Check the gates of instances, a list of (prefix, Cell), with extra
     joins between their ports, a list of (prefix, port) groups"""
-    layer, gate_area, diode_area, side_area, labels = [], [], [], [], []
+    layer, gate_area, diode_area, side_area = [], [], [], []
     offsets = {}
     for prefix, cell in instances:
         offsets[prefix] = len(layer)
