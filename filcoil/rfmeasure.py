@@ -43,6 +43,11 @@ TANK_COLUMNS = AC_COLUMNS[:5] + (
 NOISE_COLUMNS = ("frequency", "inoise_spectrum", "onoise_spectrum")
 PEAK_COLUMNS = ("frequency", "v(p2)", "v(p2)")
 PEAK_FILE = "tank_peak.txt"
+# The mixer returns to vss_bias, so the tank is read against it; the drive
+# is the board's supply at the board end of the vdd wire
+SUPPLY_COLUMNS = ("frequency", "v(tank,vss_bias)", "v(tank,vss_bias)", "v(vdd_pad)", "v(vdd_pad)")
+SUPPLY_FILE = "supply.txt"
+SUPPLY_POINTS_PER_DECADE = 200
 
 SWEEP_FILES = {
     "log": ("sparam_drive1_log.txt", "sparam_drive2_log.txt"),
@@ -279,17 +284,60 @@ def peak_figures(path):
     return {"s21_peak_ghz": peak_hz / 1e9, "peak_offset_mhz": abs(peak_hz - CENTER_HZ) / 1e6}
 
 
+def supply_figures(path):
+    """Return the greatest supply-to-tank gain from 0.1 to 10 GHz, its frequency, and the gain at 2.44 GHz."""
+    data = read_wrdata(path, SUPPLY_COLUMNS)
+    frequency = data[:, 0]
+
+    # Check the log grid
+    if frequency[0] > LOG_START_HZ * (1 + RELATIVE_SLOP):
+        raise MeasureError(f"{path}: sweep starts at {frequency[0]:.6g} Hz, above 0.1 GHz")
+    if frequency[-1] < LOG_STOP_HZ * (1 - RELATIVE_SLOP):
+        raise MeasureError(f"{path}: sweep stops at {frequency[-1]:.6g} Hz, below 10 GHz")
+    ratio = float(np.max(frequency[1:] / frequency[:-1])) if len(frequency) > 1 else math.inf
+    if ratio > 10 ** (1 / SUPPLY_POINTS_PER_DECADE) * (1 + RELATIVE_SLOP):
+        raise MeasureError(
+            f"{path}: sweep has fewer than {SUPPLY_POINTS_PER_DECADE} points a decade (largest step ratio {ratio:.6f})"
+        )
+
+    # Divide by the drive, which must be there at every point
+    tank = np.abs(data[:, 1] + 1j * data[:, 2])
+    drive = np.abs(data[:, 3] + 1j * data[:, 4])
+    if np.any(drive < 1e-6):
+        row = int(np.argmin(drive))
+        raise MeasureError(f"{path}: the supply is not driven at {frequency[row]:.6g} Hz (v(vdd_pad) {drive[row]:g} V)")
+    inside = (frequency >= LOG_START_HZ * (1 - RELATIVE_SLOP)) & (frequency <= LOG_STOP_HZ * (1 + RELATIVE_SLOP))
+    frequency = frequency[inside]
+    gain_db = db20(tank[inside] / drive[inside])
+    log_f = np.log10(frequency)
+
+    # Refine an inner peak by a parabola in log frequency; an edge stands as it is
+    top = int(np.argmax(gain_db))
+    peak_db, peak_log_f = float(gain_db[top]), float(log_f[top])
+    if 0 < top < len(frequency) - 1:
+        left, middle, right = gain_db[top - 1:top + 2]
+        curvature = left - 2 * middle + right
+        if curvature < 0:
+            shift = 0.5 * (left - right) / curvature
+            peak_db = float(middle - 0.25 * (left - right) * shift)
+            peak_log_f += shift * (log_f[top + 1] - log_f[top - 1]) / 2
+
+    gain_db_center = float(np.interp(math.log10(CENTER_HZ), log_f, gain_db))
+    figures = {"gain_peak_db": peak_db, "gain_peak_ghz": 10**peak_log_f / 1e9, "gain_db": gain_db_center}
+    return check_finite(figures, str(path))
+
+
 def abs_gap_db(a_db, b_db):
     """Return the magnitude of the difference between two dB figures."""
     return abs(a_db - b_db)
 
 
-USAGE = "usage: python -m filcoil.rfmeasure {sparam|mu|tank|peak|nf} [DIR]"
+USAGE = "usage: python -m filcoil.rfmeasure {sparam|mu|tank|peak|supply|nf} [DIR]"
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if not arguments or arguments[0] not in ("sparam", "mu", "tank", "peak", "nf") or len(arguments) > 2:
+    if not arguments or arguments[0] not in ("sparam", "mu", "tank", "peak", "supply", "nf") or len(arguments) > 2:
         print(f"rfmeasure: {USAGE}", file=sys.stderr)
         return 2
     command = arguments[0]
@@ -306,6 +354,8 @@ def main(argv=None):
             raise MeasureError(f"{directory}: run folder not found")
         if command == "peak":
             return peak_figures(directory / PEAK_FILE)
+        if command == "supply":
+            return supply_figures(directory / SUPPLY_FILE)
         return {"nf_db": noise_figure_db(directory / NOISE_FILE)}
 
     return report.run("rfmeasure", compute, MeasureError)

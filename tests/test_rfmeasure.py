@@ -511,3 +511,106 @@ def test_peak_at_the_edge_fails(tmp_path):
     write_peak(tmp_path / rfmeasure.PEAK_FILE, frequency, frequency / 1e9)
     with pytest.raises(rfmeasure.MeasureError, match="edge"):
         rfmeasure.peak_figures(tmp_path / rfmeasure.PEAK_FILE)
+
+
+# Supply to tank gain
+
+def write_supply(path, frequency, tank, drive=1.0, names=rfmeasure.SUPPLY_COLUMNS):
+    drive = np.broadcast_to(np.asarray(drive, dtype=complex), np.shape(frequency))
+    lines = [" " + "".join(f"{name:<17} " for name in names)]
+    lines += [f" {f: .8e} {t.real: .8e} {t.imag: .8e} {d.real: .8e} {d.imag: .8e}"
+              for f, t, d in zip(frequency, tank, drive)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+SUPPLY_F = np.geomspace(0.1e9, 10e9, 401)
+
+
+def test_supply_of_a_series_rlc(simulate):
+    print("rfmeasure: supply gain of a series RLC with Q 3 in ngspice")
+    # |H| = Q / sqrt(1 - 1/(4 Q^2)) = 3.04256 (9.6648 dB) at f0 sqrt(1 - 1/(2 Q^2)) = 576.42 MHz.
+    # At 2.44 GHz the capacitor's share is 1/|1 - x^2 + j x/Q| with x = 4.1137, -24.0725 dB.
+    folder = simulate("supply_rlc.sp")
+    figures = rfmeasure.supply_figures(folder / rfmeasure.SUPPLY_FILE)
+    assert figures["gain_peak_db"] == pytest.approx(9.6648, abs=0.01)
+    assert figures["gain_peak_ghz"] == pytest.approx(0.57642, abs=0.002)
+    assert figures["gain_db"] == pytest.approx(-24.0725, abs=0.01)
+
+
+def test_supply_divides_by_the_drive(tmp_path):
+    print("rfmeasure: supply gain with a 2 V drive at 30 degrees")
+    # The tank at 2 V times a flat 0.25 reads -12.04 dB, not the -6.02 dB of the bare tank
+    drive = 2 * np.exp(1j * np.pi / 6)
+    write_supply(tmp_path / "supply.txt", SUPPLY_F, 0.25 * drive * np.ones(len(SUPPLY_F)), drive)
+    figures = rfmeasure.supply_figures(tmp_path / "supply.txt")
+    assert figures["gain_peak_db"] == pytest.approx(-12.0412, abs=1e-4)
+    assert figures["gain_db"] == pytest.approx(-12.0412, abs=1e-4)
+
+
+# One spike of 3 (9.5424 dB) and one of 2 (6.0206 dB) on a flat 0.5, in both orders
+@pytest.mark.parametrize("high, low", [(100, 300), (300, 100)])
+def test_supply_peak_picks_the_higher_spike(tmp_path, high, low):
+    print(f"rfmeasure: supply peak at point {high} over point {low}")
+    tank = 0.5 * np.ones(len(SUPPLY_F), dtype=complex)
+    tank[high], tank[low] = 3.0j, -2.0
+    write_supply(tmp_path / "supply.txt", SUPPLY_F, tank)
+    figures = rfmeasure.supply_figures(tmp_path / "supply.txt")
+    assert figures["gain_peak_db"] == pytest.approx(9.5424, abs=1e-4)
+    assert figures["gain_peak_ghz"] == pytest.approx(SUPPLY_F[high] / 1e9, rel=1e-6)
+
+
+def test_supply_peak_at_the_edge_stands(tmp_path):
+    print("rfmeasure: a supply gain that rises to 10 GHz peaks there")
+    write_supply(tmp_path / "supply.txt", SUPPLY_F, SUPPLY_F / 1e9)
+    figures = rfmeasure.supply_figures(tmp_path / "supply.txt")
+    assert figures["gain_peak_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["gain_peak_ghz"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2.44), abs=1e-4)
+
+
+def test_supply_cli_prints_three_figures(simulate):
+    print("rfmeasure: the supply mode prints its figures")
+    folder = simulate("supply_rlc.sp")
+    result = run_cli("supply", str(folder), cwd=REPO)
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "gain_peak_db", "gain_peak_ghz", "gain_db"]
+    assert parse_figures(result.stdout)["gain_peak_db"] == pytest.approx(9.6648, abs=0.01)
+
+
+# (change, words the message must hold)
+SUPPLY_FAULTS = {
+    "missing": (delete_file, "file not found"),
+    "board ground": (rename_column("v(tank,vss_bias)", "v(tank)"), "column names"),
+    "garbled value": (edit_line(40, replace_field(1, "3.1e-0x")), "not a number"),
+    "truncated row": (edit_line(12, lambda line: line.rsplit(maxsplit=1)[0]), "truncated row"),
+    "nan": (edit_line(200, replace_field(2, "nan")), "not finite"),
+    "short sweep": (keep_lines(300), "below 10 GHz"),
+}
+
+
+@pytest.mark.parametrize("name", SUPPLY_FAULTS)
+def test_supply_fault_is_reported(tmp_path, name):
+    change, words = SUPPLY_FAULTS[name]
+    path = write_supply(tmp_path / "supply.txt", SUPPLY_F, 0.5 * np.ones(len(SUPPLY_F)))
+    change(path)
+    with pytest.raises(MeasureError, match=rf"supply.txt.*{words}"):
+        rfmeasure.supply_figures(path)
+    result = run_cli("supply", str(tmp_path), cwd=REPO)
+    assert_one_error_line(result, "rfmeasure", "supply.txt", words)
+
+
+def test_supply_refuses_a_coarse_grid(tmp_path):
+    print("rfmeasure: a supply sweep of 50 points a decade is refused")
+    frequency = np.geomspace(0.1e9, 10e9, 101)
+    path = write_supply(tmp_path / "supply.txt", frequency, 0.5 * np.ones(len(frequency)))
+    with pytest.raises(MeasureError, match="fewer than 200 points a decade"):
+        rfmeasure.supply_figures(path)
+
+
+def test_supply_refuses_an_undriven_supply(tmp_path):
+    print("rfmeasure: a supply sweep with no drive is refused")
+    path = write_supply(tmp_path / "supply.txt", SUPPLY_F, 0.5 * np.ones(len(SUPPLY_F)), drive=0.0)
+    with pytest.raises(MeasureError, match="not driven"):
+        rfmeasure.supply_figures(path)
