@@ -10,16 +10,20 @@
 * level shift, about 4.5 kohm
 xrshift iref ref vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
-* vcas filter, carries no DC
+* Filter vcas from the mirror's input. rcas (4.9 kohm at tt) carries no DC
+* and with the 4.7 pF vcas decoupling makes a 7 MHz pole, so above that
+* M2's gate sees the decoupling rather than the iref node.
 xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
-* sink mirror gate follows M3's gate
+* The sink mirror's gate follows M3's gate through rsink (4.9 kohm at tt),
+* which with csink makes a 20 MHz pole between ref, where M1's bias is
+* taken, and the sink's gate.
 xrsink ref vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.0
 
 * gate isolation, about 10 kohm
 xrbias ref gate vss sky130_fd_pr__res_high_po w=0.35 l=9.0
 
-* Damp the vcas decoupling with 25 ohm of poly. Undamped, the 2.4 pF and
+* Damp the vcas decoupling with 25 ohm of poly. Undamped, the 4.7 pF and
 * the bond wires between vss_bias and vss_input put an inductance in M2's
 * gate above 4 GHz, and the tank showed negative resistance near 5.8 GHz
 * (K 0.26 at ss_cold with the package). More damping costs noise, as the
@@ -30,7 +34,7 @@ xcvcas2 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvcas3 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvcas4 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* decoupling: vsink 1.6 pF
+* Decouple vsink with 1.6 pF, six times the sink's 0.26 pF of gate at tt
 xcsink1 vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcsink2 vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
