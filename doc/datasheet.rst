@@ -139,6 +139,41 @@ iref enters a wide-swing mirror. M3 has 3 of M1's 135 fingers of 2.65 um, and M4
      -
      -
 
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Supply noise reaches the tank through the vdd bond wire, the on-chip supply decoupling in lna_bias and the bias pad's ground wire. The supply bench drives 1 V of AC in series with the board's supply, at the board end of the vdd wire, with both RF ports terminated in 50 ohm. It reads the tank against vss_bias, where the mixer returns, and gives the gain as 20 log10 of that voltage over the drive from 0.1 to 10 GHz. The two wires resonate with the decoupling near 0.55 GHz, so supply noise there reaches the mixer amplified (Design notes, "Supply resonance").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Greatest supply-to-tank gain, 0.1 to 10 GHz (dB)
+     - extracted
+     - 10.94
+     - 9.64
+     - 10.15
+     - 12.45
+   * - Frequency of the greatest gain (GHz)
+     - extracted
+     - 0.542
+     - 0.518
+     - 0.513
+     - 0.570
+   * - Supply-to-tank gain at 2.44 GHz (dB)
+     - extracted
+     - 2.70
+     - 0.03
+     - 3.70
+     - 5.15
+
+These figures are from ``signoff sim signoff/filcoil_lna.toml supply --corner C --samples 0`` at each corner, on the commit that added the supply bench (a363a65), with lna_buffer from its schematic. No row of the specification holds them, and ``signoff run`` does not judge them.
+
 Performance
 -----------
 

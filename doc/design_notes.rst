@@ -27,7 +27,7 @@ The co-design network first took M2's drain as an AC ground. M2's output resista
 Cascode gate ringing with the package
 -------------------------------------
 
-With the ground pads modelled (two wires each on the input, buffer and bias pads), K at rfout fell to 0.26 at ss_cold and 0.28 at ff_cold near 5.8 GHz, and mu at the tank port to 0.75. With every pad ideal the same circuit gave mu 1.02 at the tank. The vcas decoupling (2.4 pF) returns to the bias pad while M2's source current returns through M1 and the input pad, so the bond wires of both pads sit in M2's gate loop. Above their series resonance with the decoupling, near 4 GHz, M2's gate looks inductive, and a common-gate stage with an inductive gate shows negative resistance at its drain.
+With the ground pads modelled (two wires each on the input, buffer and bias pads), K at rfout fell to 0.26 at ss_cold and 0.28 at ff_cold near 5.8 GHz, and mu at the tank port to 0.75. With every pad ideal the same circuit gave mu 1.02 at the tank. The vcas decoupling (4.7 pF) returns to the bias pad while M2's source current returns through M1 and the input pad, so the bond wires of both pads sit in M2's gate loop. Above their series resonance with the decoupling, near 4 GHz, M2's gate looks inductive, and a common-gate stage with an inductive gate shows negative resistance at its drain.
 
 Runs of the sparam and sparam_tank decks at ss_cold on edited copies of the schematic gave these least mu figures (rfout, then the tank with its port still returned to board ground):
 
@@ -472,3 +472,108 @@ Each pad stood in for lna_pad in a scratch copy, with the coils' series resistan
      - -6.3 dB
 
 At equal worst-case match (S11 at ff_cold near -12.2 dB) lna_pad at 5.2 nH gives 3.40 and 5.10 dB, and the minesd pad at 5.6 nH 3.62 and 5.41 dB: the small pad lets the input wire stand for about 0.8 nH of Lg and keeps 0.2 to 0.3 dB of noise figure, where the minesd pad's 396 fF spends the wire on cancelling its own capacitance. The minesd pad matches best at the old Lg of 6.02 nH, where its noise figure equals lna_pad's at that Lg. The esd pad misses S11 at every Lg tried, adds 0.9 to 1.3 dB of noise figure and takes least K to 0.86 and mu to 0.92 at ff_cold. lna_pad stays. The what-if figures given before this work (a 100 fF ideal pad, Lg 5.2 nH: NF 3.40 and 5.09 dB, S11 -19.3, -25.5 and -12.4 dB) agree with the drawn pad's to 0.2 dB.
+
+Supply resonance
+----------------
+
+The supply bench found supply noise amplified on its way to the tank: 10.94 dB at 0.542 GHz at tt, and up to 12.45 dB at 0.570 GHz at ff_cold, read against vss_bias (datasheet, "Supply rejection"). A copy of the deck that also wrote the tank against board ground read 6.8 dB at 0.525 GHz there, because the bias pad's wire adds its own bounce on vss_bias. The loop is the vdd wire, the 37 pF supply decoupling and the bias pad's one ground wire, 2 nH in all. The damping resistor was sized against the vdd wire alone, when the grounds were still ideal (see "Buffer unstable near 2 GHz"). Its 4.8 ohm is about sqrt(L/C) for 1 nH and 37 pF, but the 2 nH loop against the damped half (18.2 pF) gives 10.5 ohm, and the sweep below found the least peak at 16 to 20 ohm.
+
+What-if copies of the supply and sparam decks at tt, with lna_bias's extracted netlist edited, gave these figures. In the last three rows, units of the plain half were moved to the damped half:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping
+     - Peak
+     - At
+     - Gain at 2.44 GHz
+     - S21
+     - Worst S11 in band
+   * - 4.8 ohm, as drawn
+     - 10.94 dB
+     - 0.543 GHz
+     - 2.70 dB
+     - 18.16 dB
+     - -13.85 dB
+   * - 9.7 ohm
+     - 8.63 dB
+     - 0.550 GHz
+     - 2.68 dB
+     - 18.04 dB
+     - -13.80 dB
+   * - 16.4 ohm
+     - 7.59 dB
+     - 0.596 GHz
+     - 2.63 dB
+     - 18.04 dB
+     - -13.79 dB
+   * - 24.8 ohm
+     - 7.88 dB
+     - 0.653 GHz
+     - 2.59 dB
+     - 18.06 dB
+     - -13.79 dB
+   * - 51 ohm
+     - 10.16 dB
+     - 0.724 GHz
+     - 2.54 dB
+     - 18.10 dB
+     - -13.80 dB
+   * - 14 of 20 units damped, 14.9 ohm
+     - 5.07 dB
+     - 0.631 GHz
+     - 2.80 dB
+     - not run
+     - not run
+   * - 16 of 20 units damped, 14.9 ohm
+     - 3.88 dB
+     - 0.653 GHz
+     - 3.06 dB
+     - not run
+     - not run
+   * - every unit damped, 9.7 ohm
+     - 3.96 dB
+     - 2.371 GHz
+     - 3.80 dB
+     - not run
+     - not run
+
+The tank's current closes through the decoupling, so the damping resistor also loads the tank at 2.44 GHz. S21 is least between 10 and 20 ohm, where the peak is least too, and damping more of the decoupling raises the in-band supply gain, which is the part that falls in the receiver's band.
+
+The 16.4 ohm resistor (res_generic_po, 3 um wide in place of 10 um) was drawn and run. lna_bias stayed clean in DRC and LVS and shrank from 40263 to 38737 um2. ``signoff sim signoff/filcoil_lna.toml BENCH --corner C --samples 0`` gave, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4.8 ohm
+     - 16.4 ohm
+   * - Supply peak, tt, ss_hot, ss_cold, ff_cold (supply)
+     - 10.94, 9.64, 10.15, 12.45 dB
+     - 7.59, 7.32, 7.30, 8.48 dB
+   * - Supply gain at 2.44 GHz, tt, ss_hot, ss_cold, ff_cold (supply)
+     - 2.70, 0.03, 3.70, 5.15 dB
+     - 2.63, -0.03, 3.65, 4.98 dB
+   * - Noise figure at tt (nf)
+     - 3.796 dB
+     - 3.798 dB
+   * - S21 at tt, ss_hot, ff_cold (sparam)
+     - 18.16, 13.28, 22.91 dB
+     - 18.04, 13.28, 22.55 dB
+   * - Worst S11 in band at tt, ss_hot, ff_cold (sparam)
+     - -13.85, -16.61, -9.93 dB
+     - -13.79, -16.59, -9.79 dB
+   * - Worst S11 with the input wire at 1.3 nH, ff_cold (sparam)
+     - -8.88 dB
+     - -8.76 dB
+   * - Least K and mu at tt (sparam)
+     - 3.542 and 1.0426
+     - 3.543 and 1.0426
+   * - M1's and the sink's current at tt (bias)
+     - 4.491 and 4.542 mA
+     - 4.491 and 4.542 mA
+   * - Start-up error at tt (startup)
+     - 0.196 %
+     - 0.196 %
+
+The change was not kept. It takes 2.3 to 4.0 dB off the peak, but the peak lies far below the band, while the in-band supply gain moves by 0.05 to 0.17 dB. It costs 0.12 dB of S21 at tt and, more to the point, 0.14 dB of S11 at ff_cold, where the input_match row misses -10 dB on this commit. The resistor can be retuned once the input is matched again, in circuit/lna_bias.spice and in the lna_bias section of layout/lna_core.tcl together, since the extracted netlist follows the layout alone. The loop's inductance is the stronger lever: a second ground wire on the bias pad, tried on a copy of the supply and sparam decks at tt, gave 9.93 dB at 0.618 GHz and 0.23 dB at 2.44 GHz, with S21 18.37 dB and worst S11 -14.01 dB, but it adds a seventh ground wire to the package.
