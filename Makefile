@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout model check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
+.PHONY: venv test layout model model-cards check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -15,7 +15,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: venv
+# The example deck's test loads the compiled model
+test: venv model
 	python3 -m pytest -v
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -67,6 +68,15 @@ CORNERS := tt ss_hot ss_cold ff_cold
 extracted: venv layout model
 	signoff sim signoff/filcoil_lna.toml bias --corner tt --samples 0
 	@ls build/signoff/filcoil_lna.sim.bias/netlists/*.spice
+
+# Fit the model at each corner, one corner at a time, and keep each card
+# under model/. Each run empties the bench's folder, so every card is
+# copied before the next corner runs.
+model-cards: venv layout model
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
+	  python3 -m filcoil.model --card $$corner || exit 1; \
+	done
 
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \

@@ -4,9 +4,11 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
+from scipy import optimize
 
 from filcoil import rfmeasure, schematic, wrdata
 
@@ -16,6 +18,10 @@ WRAPPER = ROOT / "model" / "filcoil_lna.spice"
 OSDI = ROOT / "build" / "model" / "filcoil_lna.osdi"
 CARD_FILE = "model_parameters.inc"
 CARD_NAME = "filcoil_lna_fit"
+CARD_LINE = re.compile(r"^\* model parameters at (\S+) on commit (.+?), fitted by filcoil\.model")
+RUN = ROOT / "build" / "signoff" / "filcoil_lna.sim.model" / "spec" / "model"
+GROUND_PINS = slice(5, 8)
+PINS = 8
 
 CENTER_HZ = rfmeasure.CENTER_HZ
 FIT_START_HZ = 2.3e9
@@ -64,26 +70,93 @@ def reactance_fit(frequency, reactance):
     return float(a / omega), float(b * omega)
 
 
-def fit_series_rlc(frequency, impedance):
-    """Return r, l, c of a series network, r at 2.44 GHz, l and c over the fit window."""
+def input_impedance(omega, c_pad, r_in, l_in, c_in):
+    """Return the model's input impedance: c_pad across a series r_in, l_in and c_in."""
+    series = r_in + 1j * omega * l_in + 1 / (1j * omega * c_in)
+    return 1 / (1j * omega * c_pad + 1 / series)
+
+
+def tank_admittance(omega, r_tank, l_tank, r_coil, c_tank):
+    """Return the model's tank admittance: r_tank, c_tank and a coil l_tank with its r_coil."""
+    return 1 / r_tank + 1j * omega * c_tank + 1 / (r_coil + 1j * omega * l_tank)
+
+
+def refine(residual, start, what):
+    """Return the non-negative parameters that minimise residual, scaled by their start values."""
+    start = np.asarray(start, dtype=float)
+    if not np.all(start > 0):
+        raise ModelError(f"the {what} fit has no positive starting point ({start})")
+    result = optimize.least_squares(lambda x: residual(x * start), np.ones(len(start)),
+                                    bounds=(0, np.inf), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not result.success:
+        raise ModelError(f"the {what} fit did not converge: {result.message}")
+    return result.x * start
+
+
+def split_complex(values):
+    return np.concatenate([values.real, values.imag])
+
+
+def fit_input(frequency, impedance):
+    """Return c_pad, r_in, l_in, c_in over the fit window, and the worst relative error.
+
+    Each point is weighted by 1/|50 + Z|, so the residual is the relative
+    error of the current that a 50 ohm source drives into the input.
+    """
     rows = fit_window(frequency)
-    inductance, elastance = reactance_fit(frequency[rows], impedance.imag[rows])
+    omega = 2 * math.pi * frequency[rows]
+    measured = impedance[rows]
+
+    # Start from a series RLC, then let c_pad take the rising real part
+    inductance, elastance = reactance_fit(frequency[rows], measured.imag)
     resistance = at_center(frequency, impedance).real
     if resistance <= 0 or inductance <= 0 or elastance <= 0:
         raise ModelError(f"the input does not fit a series RLC (r {resistance:.4g}, "
                          f"l {inductance:.4g}, 1/c {elastance:.4g})")
-    return resistance, inductance, 1 / elastance
+    start = (0.1 / elastance, resistance, inductance, 1 / elastance)
+
+    def residual(values):
+        return split_complex((input_impedance(omega, *values) - measured) / (PORT_OHM + measured))
+
+    c_pad, r_in, l_in, c_in = refine(residual, start, "input")
+    if min(r_in, l_in, c_in) <= 0:
+        raise ModelError(f"the input fit gives r_in {r_in:.4g}, l_in {l_in:.4g}, c_in {c_in:.4g}")
+    error = float(np.max(np.abs(input_impedance(omega, c_pad, r_in, l_in, c_in) - measured)
+                         / np.abs(PORT_OHM + measured)))
+    return c_pad, r_in, l_in, c_in, error
 
 
-def fit_parallel_rlc(frequency, admittance):
-    """Return r, l, c of a parallel network, r at 2.44 GHz, l and c over the fit window."""
+def fit_tank(frequency, admittance, mixer):
+    """Return r_tank, l_tank, r_coil, c_tank over the fit window, and the worst relative error.
+
+    Each point is weighted by the tank's impedance with the mixer on it, so
+    the residual is the relative error of the tank voltage.
+    """
     rows = fit_window(frequency)
-    capacitance, reluctance = reactance_fit(frequency[rows], admittance.imag[rows])
+    omega = 2 * math.pi * frequency[rows]
+    measured = admittance[rows]
+    loaded = measured + 1j * omega * mixer
+
+    # Start from a parallel RLC with half its loss in the coil
+    capacitance, reluctance = reactance_fit(frequency[rows], measured.imag)
     conductance = at_center(frequency, admittance).real
     if conductance <= 0 or capacitance <= 0 or reluctance <= 0:
         raise ModelError(f"the tank does not fit a parallel RLC (g {conductance:.4g}, "
                          f"c {capacitance:.4g}, 1/l {reluctance:.4g})")
-    return 1 / conductance, 1 / reluctance, capacitance
+    reactance = 2 * math.pi * CENTER_HZ / reluctance
+    start = (2 / conductance, 1 / reluctance, 0.5 * conductance * reactance**2, capacitance)
+
+    def residual(values):
+        g_tank, l_tank, r_coil, c_tank = values
+        fitted = g_tank + 1j * omega * c_tank + 1 / (r_coil + 1j * omega * l_tank)
+        return split_complex((fitted - measured) / loaded)
+
+    g_tank, l_tank, r_coil, c_tank = refine(residual, (1 / start[0],) + start[1:], "tank")
+    if min(g_tank, l_tank, c_tank) <= 0:
+        raise ModelError(f"the tank fit gives 1/r_tank {g_tank:.4g}, l_tank {l_tank:.4g}, c_tank {c_tank:.4g}")
+    fitted = tank_admittance(omega, 1 / g_tank, l_tank, r_coil, c_tank)
+    error = float(np.max(np.abs(fitted - measured) / np.abs(loaded)))
+    return 1 / g_tank, l_tank, r_coil, c_tank, error
 
 
 def fit_series_rc(frequency, impedance):
@@ -178,24 +251,26 @@ def fit_blocks(folder, log):
     # input match, with the tank and the mixer loading M1's drain
     loaded = read_sweep(folder / "model_input.txt", INPUT_COLUMNS)
     frequency = loaded[:, 0]
-    r_in, l_in, c_in = fit_series_rlc(frequency, complex_column(loaded, 1) / complex_column(loaded, 3))
+    c_pad, r_in, l_in, c_in, input_error = fit_input(
+        frequency, complex_column(loaded, 1) / complex_column(loaded, 3))
 
     # tank, as the stage and buffer load it, without the mixer
+    mixer = read_mixer(log)
     tank = read_sweep(folder / "model_tank.txt", TANK_COLUMNS)
     if not np.allclose(tank[:, 0], frequency):
         raise ModelError("the input and tank sweeps have different frequency grids")
-    admittance = -complex_column(tank, 1)
-    r_tank, l_tank, c_tank = fit_parallel_rlc(frequency, admittance)
+    r_tank, l_tank, r_coil, c_tank, tank_error = fit_tank(frequency, -complex_column(tank, 1), mixer)
 
     # Read gm as the tank current per gate voltage with the tank loaded.
     # Held at AC ground, the tank no longer swings M2's drain and what it
-    # couples into vcas, and the held-tank current read 0.5 dB high at ff_cold.
-    mixer = read_mixer(log)
-    tank_current = at_center(frequency, complex_column(loaded, 5)) * (
-        at_center(frequency, admittance) + 1j * omega * mixer)
-    z_in = complex(r_in, omega * l_in - 1 / (omega * c_in))
-    v_gate = 1 / ((PORT_OHM + z_in) * 1j * omega * c_in)
-    gm = abs(tank_current) / abs(v_gate)
+    # couples into vcas, and the held-tank current read 0.5 dB high at
+    # ff_cold. Both sides come from the fitted networks, so the model gives
+    # the measured tank voltage at 2.44 GHz exactly.
+    z_in = input_impedance(omega, c_pad, r_in, l_in, c_in)
+    v_port = z_in / (PORT_OHM + z_in)
+    v_gate = v_port / input_impedance(omega, 0, r_in, l_in, c_in) / (1j * omega * c_in)
+    y_loaded = tank_admittance(omega, r_tank, l_tank, r_coil, c_tank) + 1j * omega * mixer
+    gm = abs(at_center(frequency, complex_column(loaded, 5))) * abs(y_loaded) / abs(v_gate)
 
     # buffer output impedance, then its open-circuit gain
     output = read_sweep(folder / "model_output.txt", OUTPUT_COLUMNS)
@@ -215,29 +290,95 @@ def fit_blocks(folder, log):
               for k in range(1, NOISE_CASES + 1)]
     noise = fit_noise(impedances, inoise)
 
-    return {"r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
-            "r_tank": r_tank, "l_tank": l_tank, "c_tank": c_tank,
+    return {"c_pad": c_pad, "r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
+            "r_tank": r_tank, "l_tank": l_tank, "r_coil": r_coil, "c_tank": c_tank,
             "a_buffer": a_buffer, "r_out": r_out, "c_out": c_out, "s_out": s_out,
-            "f_cor": CENTER_HZ, **noise}
+            "f_cor": CENTER_HZ, "input_fit_residual": input_error, "tank_fit_residual": tank_error, **noise}
 
 
-MODEL_KEYS = ("r_in", "l_in", "c_in", "gm", "r_tank", "l_tank", "c_tank",
+MODEL_KEYS = ("c_pad", "r_in", "l_in", "c_in", "gm", "r_tank", "l_tank", "r_coil", "c_tank",
               "a_buffer", "r_out", "c_out", "s_u", "s_i", "r_cor", "x_cor", "f_cor", "s_out")
 
 
-def model_card(parameters, corner):
-    """Return the .model line that carries the parameters."""
+def source_commit():
+    """Return the commit that the project runs from, marked when files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
+def model_card(parameters, corner, commit):
+    """Return the .model line that carries the parameters, under a line naming its run."""
     values = " ".join(f"{key}={parameters[key]:.8g}" for key in MODEL_KEYS)
-    return (f"* model parameters at {corner}, fitted by filcoil.model from the block runs\n"
+    return (f"* model parameters at {corner} on commit {commit}, fitted by filcoil.model from the block runs\n"
             f".model {CARD_NAME} filcoil_lna {values}\n")
+
+
+def card_values(text, source):
+    """Return the parameters of the one filcoil_lna_fit card in text."""
+    lines = re.findall(rf"^\.model\s+{CARD_NAME}\s+filcoil_lna\s+(.*)$", text, re.M | re.I)
+    if len(lines) != 1:
+        raise ModelError(f"{source}: {len(lines)} .model lines for {CARD_NAME}, not one")
+    values = {}
+    for field in lines[0].split():
+        name, _, number = field.partition("=")
+        try:
+            values[name.lower()] = float(number)
+        except ValueError:
+            raise ModelError(f"{source}: unreadable parameter '{field}'") from None
+        if not math.isfinite(values[name.lower()]):
+            raise ModelError(f"{source}: parameter '{field}' is not finite")
+    if sorted(values) != sorted(MODEL_KEYS):
+        missing = sorted(set(MODEL_KEYS) - set(values))
+        extra = sorted(set(values) - set(MODEL_KEYS))
+        raise ModelError(f"{source}: card lacks {missing} or holds unknown {extra}")
+    return values
+
+
+def save_card(corner, run=RUN, folder=ROOT / "model"):
+    """Copy a corner's fitted card from the model bench's run folder into model/, headed by its generator."""
+    source = pathlib.Path(run) / corner / CARD_FILE
+    try:
+        text = source.read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{source}: cannot read the fitted card ({error})") from None
+    found = CARD_LINE.match(text)
+    if not found:
+        raise ModelError(f"{source}: not a card written by the model bench")
+    if found.group(1) != corner:
+        raise ModelError(f"{source}: card fitted at {found.group(1)}, not {corner}")
+    commit = found.group(2)
+    if commit == "an unknown commit" or commit.endswith("uncommitted changes"):
+        raise ModelError(f"{source}: fitted on {commit}; fit the card again from a clean commit")
+    card_values(text, source)
+    target = pathlib.Path(folder) / f"filcoil_lna_{corner}.inc"
+    command = f"signoff sim signoff/filcoil_lna.toml model --corner {corner} --samples 0"
+    target.write_text(f"* Generated by make model-cards ({command}) from commit {commit}; do not edit\n{text}")
+    return target
 
 
 def model_deck(deck_text, header_path, card_path, osdi_path, deck_folder):
     """Return a bench deck with the model in place of the transistors."""
     if not schematic.INCLUDE.search(deck_text):
         raise ModelError("deck does not include circuit/filcoil_lna.spice")
+    instances = schematic.INSTANCE.findall(deck_text)
+    if len(instances) != 1:
+        raise ModelError("deck must hold exactly one xlna instance of filcoil_lna")
+    nodes = instances[0].split()[1:-1]
+    if len(nodes) != PINS:
+        raise ModelError(f"xlna connects {len(nodes)} nodes, where filcoil_lna has {PINS} pins")
+
+    # The fitted parameters hold the package's ground wires, so the ground
+    # pins are tied straight to the board here, bypassing the bench's wires.
+    ties = "".join(f"vtie_{node} {node} 0 0\n" for node in dict.fromkeys(nodes[GROUND_PINS])
+                   if node.lower() not in ("0", "gnd"))
     title, body = deck_text.split("\n", 1)
-    body = schematic.INCLUDE.sub(lambda match: f".include {WRAPPER}\n.include {card_path}", body)
+    body = schematic.INCLUDE.sub(lambda match: f".include {WRAPPER}\n.include {card_path}\n{ties}", body)
     body = schematic.OTHER_INCLUDE.sub(
         lambda match: schematic.absolute_include(match, pathlib.Path(deck_folder)), body)
 
@@ -279,6 +420,18 @@ def s11_figures(model, transistors):
             "s11_distance_max": float(np.max(distance))}
 
 
+def band_figures(model, transistors):
+    """Return the largest distance between the two S21 in dB across the band, and where it lies."""
+    for network in (model, transistors):
+        rfmeasure.check_band_grid(network)
+    if model.f.shape != transistors.f.shape or not np.allclose(model.f, transistors.f):
+        raise ModelError("the model and transistor sweeps have different frequency grids")
+    band = in_band(model)
+    gap = np.abs(rfmeasure.db20(model.s[band, 1, 0]) - rfmeasure.db20(transistors.s[band, 1, 0]))
+    worst = int(np.argmax(gap))
+    return {"s21_band_error_db": float(gap[worst]), "s21_band_error_ghz": float(model.f[band][worst] / 1e9)}
+
+
 def compare(model_folder, transistor_folder):
     """Return the model's errors against the transistors from the two sets of runs."""
     _, model_band = rfmeasure.read_networks(model_folder)
@@ -287,8 +440,13 @@ def compare(model_folder, transistor_folder):
     s21_transistors = center_db(transistor_band, 1, 0)
     nf_model = rfmeasure.noise_figure_db(pathlib.Path(model_folder) / rfmeasure.NOISE_FILE)
     nf_transistors = rfmeasure.noise_figure_db(pathlib.Path(transistor_folder) / rfmeasure.NOISE_FILE)
+    peak_model = rfmeasure.peak_figures(pathlib.Path(model_folder) / rfmeasure.PEAK_FILE)
+    peak_transistors = rfmeasure.peak_figures(pathlib.Path(transistor_folder) / rfmeasure.PEAK_FILE)
     return {"s21_model_db": s21_model, "s21_transistors_db": s21_transistors,
             "s21_error_db": abs(s21_model - s21_transistors),
+            **band_figures(model_band, transistor_band),
+            "s21_peak_model_ghz": peak_model["s21_peak_ghz"],
+            "s21_peak_transistors_ghz": peak_transistors["s21_peak_ghz"],
             **s11_figures(model_band, transistor_band),
             "nf_model_db": nf_model, "nf_transistors_db": nf_transistors,
             "nf_error_db": abs(nf_model - nf_transistors)}
@@ -307,13 +465,13 @@ def measure():
     log = schematic.run_deck(BLOCKS_DECK, blocks, header, netlist, drawn=True)
     parameters = fit_blocks(blocks, log)
     card = folder / CARD_FILE
-    card.write_text(model_card(parameters, corner))
+    card.write_text(model_card(parameters, corner, source_commit()))
     print(f"model: wrote {card}", file=sys.stderr)
 
     # whole circuit and model on the same benches
     transistors = run_folder(folder, "transistors")
     model = run_folder(folder, "model")
-    for deck in ("sparam.sp", "nf.sp"):
+    for deck in ("sparam.sp", "nf.sp", "tank_peak.sp"):
         deck_path = schematic.BENCHES / deck
         print(f"model: running {deck} on the transistors", file=sys.stderr)
         schematic.run_deck(deck_path, transistors, header, netlist, drawn=True)
@@ -322,17 +480,24 @@ def measure():
         schematic.run_text(text, model / f"{deck_path.stem}_model.sp")
 
     figures = compare(model, transistors)
-    figures["noise_fit_residual"] = parameters["noise_fit_residual"]
+    for name in ("input_fit_residual", "tank_fit_residual", "noise_fit_residual"):
+        figures[name] = parameters[name]
     return figures
 
 
+USAGE = "usage: python3 -m filcoil.model [--card CORNER]"
+
+
 def main(argv=None):
-    """Print the model's errors against the transistors at the bench's corner."""
+    """Print the model's errors against the transistors at the bench's corner, or save a fitted card."""
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if arguments:
-        print("model: usage: python3 -m filcoil.model", file=sys.stderr)
+    if arguments and (len(arguments) != 2 or arguments[0] != "--card"):
+        print(f"model: {USAGE}", file=sys.stderr)
         return 2
     try:
+        if arguments:
+            print(f"model: wrote {save_card(arguments[1])}")
+            return 0
         figures = measure()
     except (ModelError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)

@@ -9,29 +9,31 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     electrical port_in, series, gate, buffer, buffer_r, noise_u, noise_i, noise_out;
     branch (tank, gnd) tank_coil;
 
-    // input match, ohm, H, F
-    parameter real r_in = 50 from (0:inf);
-    parameter real l_in = 7.0e-9 from (0:inf);
-    parameter real c_in = 0.6e-12 from (0:inf);
+    // input match, F, ohm, H, F
+    parameter real c_pad = 0.33e-12 from [0:inf);
+    parameter real r_in = 45.3 from (0:inf);
+    parameter real l_in = 6.71e-9 from (0:inf);
+    parameter real c_in = 0.731e-12 from (0:inf);
 
-    // stage, S, and tank without the mixer, ohm, H, F
-    parameter real gm = 0.1;
-    parameter real r_tank = 500 from (0:inf);
-    parameter real l_tank = 4.0e-9 from (0:inf);
-    parameter real c_tank = 1.0e-12 from (0:inf);
+    // stage, S, and tank without the mixer, ohm, H, ohm, F
+    parameter real gm = 0.0344;
+    parameter real r_tank = 2950 from (0:inf);
+    parameter real l_tank = 4.17e-9 from (0:inf);
+    parameter real r_coil = 16.1 from [0:inf);
+    parameter real c_tank = 0.861e-12 from (0:inf);
 
     // test buffer, V/V, ohm, F
-    parameter real a_buffer = 0.5;
-    parameter real r_out = 50 from (0:inf);
-    parameter real c_out = 7.0e-12 from (0:inf);
+    parameter real a_buffer = 0.758;
+    parameter real r_out = 20.3 from (0:inf);
+    parameter real c_out = 10.9e-12 from (0:inf);
 
     // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
-    parameter real s_u = 0 from [0:inf);
-    parameter real s_i = 0 from [0:inf);
-    parameter real r_cor = 0;
-    parameter real x_cor = 0;
+    parameter real s_u = 4.65e-19 from [0:inf);
+    parameter real s_i = 9.40e-23 from [0:inf);
+    parameter real r_cor = 31.1;
+    parameter real x_cor = -11.0;
     parameter real f_cor = 2.44e9 from (0:inf);
-    parameter real s_out = 0 from [0:inf);
+    parameter real s_out = 8.59e-19 from [0:inf);
 
     analog begin
         // noise carriers, one ohm each
@@ -48,6 +50,7 @@ module filcoil_lna(rfin, rfout, tank, gnd);
         I(port_in, gnd) <+ V(noise_i, gnd);                         // in across the match
 
         // input match
+        I(port_in, gnd) <+ c_pad*ddt(V(port_in, gnd));              // j w c_pad
         I(port_in, series) <+ V(port_in, series)/r_in;              // r_in
         V(series, gate) <+ l_in*ddt(I(series, gate));               // j w l_in
         I(gate, gnd) <+ c_in*ddt(V(gate, gnd));                     // 1/(j w c_in)
@@ -58,7 +61,7 @@ module filcoil_lna(rfin, rfout, tank, gnd);
         // tank
         I(tank, gnd) <+ V(tank, gnd)/r_tank;                        // 1/r_tank
         I(tank, gnd) <+ c_tank*ddt(V(tank, gnd));                   // j w c_tank
-        V(tank_coil) <+ l_tank*ddt(I(tank_coil));                   // 1/(j w l_tank)
+        V(tank_coil) <+ r_coil*I(tank_coil) + l_tank*ddt(I(tank_coil)); // 1/(r_coil + j w l_tank)
 
         // test buffer
         V(buffer, gnd) <+ a_buffer*V(tank, gnd) + V(noise_out, gnd); // v_open = a_buffer v_tank + eo

@@ -1,0 +1,25 @@
+filcoil-lna model at 2.44 GHz
+* Run from the project's root after make model: ngspice -b model/example.sp
+.include filcoil_lna.spice
+.include filcoil_lna_tt.inc
+
+* 50 ohm source, 1 V EMF
+vsource emf 0 dc 0 ac 1
+rsource emf rfin 50 noisy=0
+
+* Tie every ground pin to board ground, as the card holds the package's
+* ground wires. The model draws no bias, so vdd and iref may stay open.
+xlna rfin rfout tank iref vdd 0 0 0 filcoil_lna
+
+* mixer input on the tank, 50 ohm load at rfout
+cmix tank 0 150f
+rload rfout 0 50 noisy=0
+
+.control
+pre_osdi build/model/filcoil_lna.osdi
+ac lin 1 2.44g 2.44g
+let s21_db = db(2*v(rfout))
+let tank_db = db(v(tank))
+print s21_db tank_db
+.endc
+.end
