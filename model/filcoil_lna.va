@@ -9,15 +9,18 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     electrical port_in, series, gate, buffer, buffer_r, noise_u, noise_i, noise_out;
     branch (tank, gnd) tank_coil;
 
+    // Defaults are the typical corner's card, model/filcoil_lna_tt.inc,
+    // to three digits. Load a card for any figure.
+
     // input match, F, ohm, H, F
-    parameter real c_pad = 0.33e-12 from [0:inf);
+    parameter real c_pad = 0.328e-12 from [0:inf);
     parameter real r_in = 45.3 from (0:inf);
-    parameter real l_in = 6.71e-9 from (0:inf);
-    parameter real c_in = 0.731e-12 from (0:inf);
+    parameter real l_in = 6.73e-9 from (0:inf);
+    parameter real c_in = 0.728e-12 from (0:inf);
 
     // stage, S, and tank without the mixer, ohm, H, ohm, F
-    parameter real gm = 0.0344;
-    parameter real r_tank = 2950 from (0:inf);
+    parameter real gm = 0.0342;
+    parameter real r_tank = 2880 from (0:inf);
     parameter real l_tank = 4.17e-9 from (0:inf);
     parameter real r_coil = 16.1 from [0:inf);
     parameter real c_tank = 0.861e-12 from (0:inf);
