@@ -19,10 +19,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* input impedance with the tank and the mixer loading M1's drain
+* Read the input impedance at rfin, with the tank and the mixer loading
+* M1's drain. The fit reads every port at the pins of filcoil_lna.
 alter chold capacitance=1e-21
 ac lin 121 2.2g 2.8g
-wrdata model_input.txt v(p1) i(vprobe1) v(tank)
+wrdata model_input.txt v(rfin) i(vprobe1) v(tank)
 
 * take the mixer off, as the bench that runs the model adds it back
 echo cmix = $&@cmix[capacitance]

@@ -29,7 +29,8 @@ FIT_STOP_HZ = 2.6e9
 PORT_OHM = 50.0
 NOISE_CASES = 6
 
-INPUT_COLUMNS = ("frequency", "v(p1)", "v(p1)", "i(vprobe1)", "i(vprobe1)", "v(tank)", "v(tank)")
+BLOCK_PINS = ("rfin", "p2", "tank")
+INPUT_COLUMNS = ("frequency", "v(rfin)", "v(rfin)", "i(vprobe1)", "i(vprobe1)", "v(tank)", "v(tank)")
 TANK_COLUMNS = ("frequency", "i(vhold)", "i(vhold)", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
 OUTPUT_COLUMNS = ("frequency", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
 MIXER_LINE = re.compile(r"^cmix\s*=\s*(\S+)\s*$", re.M)
@@ -389,6 +390,22 @@ def model_deck(deck_text, header_path, card_path, osdi_path, deck_folder):
     return f"{title}\n.include {header_path}\n{body}"
 
 
+def check_block_pins(deck_text):
+    """Refuse a block deck whose xlna line puts rfin, rfout or tank elsewhere than the fit reads them.
+
+    The fit must read each port at the pins of filcoil_lna, because the
+    benches that run the model keep every element outside xlna, and a wire
+    read into the fit would be counted twice.
+    """
+    instances = schematic.INSTANCE.findall(deck_text)
+    if len(instances) != 1:
+        raise ModelError("the block deck must hold exactly one xlna instance of filcoil_lna")
+    nodes = tuple(node.lower() for node in instances[0].split()[1:4])
+    if nodes != BLOCK_PINS:
+        raise ModelError(f"the block deck's xlna connects rfin, rfout and tank to {' '.join(nodes)}, "
+                         f"where the fit reads them at {' '.join(BLOCK_PINS)}")
+
+
 def run_folder(parent, name):
     """Return a subfolder of the run folder, made if needed."""
     folder = pathlib.Path(parent) / name
@@ -460,6 +477,7 @@ def measure():
         raise ModelError(f"{OSDI} not found; run make model")
 
     # block runs on the bench's netlist, drawn cells extracted
+    check_block_pins(BLOCKS_DECK.read_text())
     print(f"model: running the block deck at {corner}", file=sys.stderr)
     blocks = run_folder(folder, "blocks")
     log = schematic.run_deck(BLOCKS_DECK, blocks, header, netlist, drawn=True)

@@ -65,7 +65,7 @@ def write_blocks(folder, known=KNOWN):
     omega = 2 * math.pi * FREQUENCY
     z_in, y_tank, v_tank, _, z_out = network(known, omega)
     i_in = 1 / (50 + z_in)
-    write_columns(folder / "model_input.txt", ["frequency"] + complex_names("v(p1)", "i(vprobe1)", "v(tank)"),
+    write_columns(folder / "model_input.txt", ["frequency"] + complex_names("v(rfin)", "i(vprobe1)", "v(tank)"),
                   [FREQUENCY] + split(z_in * i_in, i_in, v_tank))
 
     v_loaded = known["a_buffer"] * 50 / (50 + z_out)
@@ -308,6 +308,21 @@ def test_model_deck_with_wrong_pinout_fails(tmp_path):
     with pytest.raises(model.ModelError, match="7 nodes"):
         model.model_deck(DECK.replace(" vss_bias filcoil_lna", " filcoil_lna"),
                          tmp_path / "h", tmp_path / "c", tmp_path / "o", tmp_path)
+
+
+def test_block_deck_reads_the_pins_of_filcoil_lna():
+    model.check_block_pins(model.BLOCKS_DECK.read_text())
+
+
+@pytest.mark.parametrize("line", [
+    "xlna rfin_chip p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna",
+    "xlna rfin rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna",
+    "xlna rfin p2 tank_chip iref vdd vss_input vss_buffer vss_bias filcoil_lna",
+])
+def test_block_deck_that_reads_behind_a_wire_fails(line):
+    deck = re.sub(r"^xlna .*$", line, model.BLOCKS_DECK.read_text(), flags=re.M)
+    with pytest.raises(model.ModelError, match="where the fit reads them"):
+        model.check_block_pins(deck)
 
 
 def fitted_card(corner="tt", commit="0123456789ab", parameters=None):
