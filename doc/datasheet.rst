@@ -332,14 +332,57 @@ Across the band
 The model
 ---------
 
-model/filcoil_lna.va is a small-signal Verilog-A model that OpenVAF compiles (``make model`` writes build/model/filcoil_lna.osdi). Its ports are rfin, rfout, tank and one ground. model/filcoil_lna.spice wraps it in the top level's pinout, so every bench runs it as it runs the transistors. It carries the following:
+model/filcoil_lna.va is a small-signal Verilog-A model of the packaged amplifier, which OpenVAF compiles (``make model`` writes build/model/filcoil_lna.osdi). Its ports are rfin, rfout, tank and one ground, and it holds these elements:
 
-- the input as a series r_in, l_in and c_in, so S11 follows the frequency;
-- the stage as gm times the voltage on c_in, into the tank's r_tank, l_tank and c_tank in parallel, with the mixer's capacitance added by the bench;
+- the input as c_pad from rfin to ground ahead of a series r_in, l_in and c_in, so S11 follows the frequency and the input's real part rises across the band as the transistors' does;
+- the stage as gm times the voltage on c_in, driven into the tank;
+- the tank as r_tank, c_tank and the load coil l_tank with its series loss r_coil, all in parallel, without the mixer, which your deck adds;
 - the buffer as a_buffer times the tank voltage behind r_out and c_out;
-- the noise as an input noise voltage and current with their correlation (s_u, s_i, r_cor and x_cor), and the buffer's own output noise (s_out).
+- the noise as an input noise voltage and current with their correlation (s_u, s_i, r_cor and x_cor at f_cor), and the buffer's own output noise (s_out).
 
-The model bench (``python3 -m filcoil.model``) fits these parameters at each corner from block runs on the extracted netlists (benches/model_blocks.sp). It reads the input impedance and the tank voltage with the tank and mixer in place, the tank's admittance with port 1 terminated, the buffer's gain and output impedance with the tank driven or held, and the noise at six source impedances. It then runs the sparam and nf decks on the model and on the transistors, and prints the model's errors at 2.44 GHz.
+Using the model
+~~~~~~~~~~~~~~~
+
+Each corner has a card under model/ (filcoil_lna_tt.inc, filcoil_lna_ss_hot.inc, filcoil_lna_ss_cold.inc and filcoil_lna_ff_cold.inc), and each card defines the same model name, filcoil_lna_fit. model/filcoil_lna.spice wraps the model in the top level's pinout (rfin rfout tank iref vdd vss_input vss_buffer vss_bias). Include the wrapper and one card, load build/model/filcoil_lna.osdi with ``pre_osdi`` in your .control section, and tie vss_input, vss_buffer and vss_bias to your board ground. The card's parameters already hold the package's ground wires, so a deck that adds its own ground wires counts them twice. The model draws no bias, so vdd and iref can be left open. The wrapper returns iref to vss_bias through 10 kohm.
+
+model/example.sp is a deck to copy. It drives rfin from 50 ohm, loads the tank with the mixer's 150 fF and rfout with 50 ohm, and prints S21 and the tank's gain at 2.44 GHz. Run it from the project's root after ``make model``::
+
+    ngspice -b model/example.sp
+
+With the typical card it prints s21_db = 18.47 and tank_db = 17.85. The model holds no device of the kit, so the deck needs none of the kit's start-up lines, and it printed the same figures with ``set ngbehavior=hsa`` and without. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
+
+A bare instance without a card takes the Verilog-A defaults, which are the typical card's values to three digits.
+
+Fitting
+~~~~~~~
+
+The model bench (``python3 -m filcoil.model``) fits the parameters at each corner from block runs on the extracted netlists (benches/model_blocks.sp), read at the pins of filcoil_lna:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Parameters
+     - How
+   * - Input impedance and tank voltage, with the tank and the mixer in place
+     - c_pad, r_in, l_in, c_in
+     - least squares from 2.3 to 2.6 GHz, each point weighted by 1/abs(50 ohm + Zin)
+   * - Tank admittance, port 1 terminated and the mixer taken off
+     - r_tank, l_tank, r_coil, c_tank
+     - least squares from 2.3 to 2.6 GHz, each point weighted by the tank's impedance with the mixer on it
+   * - Both of the above
+     - gm
+     - at 2.44 GHz, so that the model gives the tank voltage of the block run exactly
+   * - Tank driven, then held
+     - a_buffer, r_out, c_out, s_out
+     - at 2.44 GHz
+   * - Noise at six source impedances
+     - s_u, s_i, r_cor, x_cor
+     - least squares at 2.44 GHz
+
+The bench writes the card into its run folder (model_parameters.inc), then runs the sparam, nf and tank_peak decks on the model and on the transistors and prints the figures below. In the model's decks the ground pins are tied straight to board ground, for the reason given above. ``make model-cards`` runs the bench at each corner in turn and copies each card under model/, with a first line that names the command and the commit it was fitted on. Run it whenever the circuit changes, then copy the typical card's values into the Verilog-A defaults, since a test holds them to 1 %.
+
+The figures below are from ``make model-cards`` on commit 491317f, model against extracted.
 
 .. list-table::
    :header-rows: 1
@@ -350,22 +393,42 @@ The model bench (``python3 -m filcoil.model``) fits these parameters at each cor
      - ss_hot
      - ss_cold
      - ff_cold
-   * - S21 of the model against the transistors (dB)
+   * - S21 at 2.44 GHz, model against the transistors (dB)
      - at most 0.5
-     - 0.041
-     - 0.063
-     - 0.054
-     - 0.019
-   * - Noise figure of the model against the transistors (dB)
+     - 0.039
+     - 0.057
+     - 0.050
+     - 0.020
+   * - Largest S21 distance from 2.400 to 2.4835 GHz (dB)
+     - at most 0.5
+     - 0.144
+     - 0.124
+     - 0.154
+     - 0.176
+   * - S21 peak of the model (GHz)
+     -
+     - 2.411
+     - 2.322
+     - 2.371
+     - 2.510
+   * - S21 peak of the transistors (GHz)
+     -
+     - 2.441
+     - 2.351
+     - 2.395
+     - 2.543
+   * - Noise figure, model against the transistors (dB)
      -
      - 0.018
-     - 0.042
+     - 0.043
      - 0.014
      - 0.001
 
-The parameters fitted at tt are r_in 49.1 ohm, l_in 5.77 nH, c_in 0.760 pF, gm 37.3 mS, r_tank 247 ohm, l_tank 4.71 nH, c_tank 0.804 pF, a_buffer 0.758, r_out 20.3 ohm and c_out 10.9 pF. The model bench writes each corner's parameters into its run folder (model_parameters.inc).
+Across the band the model's S21 falls about 0.2 dB more than the transistors', so its largest distance lies at 2.4835 GHz at every corner and it peaks 24 to 33 MHz low. The transistors' current gain from rfin to the tank rises across the band (0.29 dB from 2.400 to 2.4835 GHz at ff_cold), while a constant gm behind the input's capacitance gives a gain that falls as 1/f. In a copy of the block deck with M2's gate held to vss_input by 1 F, the same current gain fell by 0.60 dB, so the rise comes from M2's gate loop, the vcas decoupling with its return through the bond wires (Design notes, "Cascode gate ringing with the package"). The model has no element for that loop.
 
-Away from 2.44 GHz the model departs from the transistors, because its gm, r_in and r_out do not change with frequency. ``make touchstone`` writes both as Touchstone files from 0.1 to 10 GHz under build/touchstone/ and prints the largest difference. Within the band the model's S21 stays within 0.32 to 0.44 dB of the transistors and S22 within 0.6 to 1.4 dB. Across 0.1 to 10 GHz the S21 gap grows to 12 to 14 dB at 10 GHz, so use the model in the band only. The S11 gap in dB reaches 8.6 dB at tt near 2.40 GHz, where the transistors' S11 is below -30 dB. These figures are from ``make touchstone`` on the commit that added the model's equations as comments (5dc05ec); the model has not changed since.
+Away from the band the model departs further from the transistors. ``make touchstone`` writes both as Touchstone files from 0.1 to 10 GHz under build/touchstone/ and prints the largest differences. On commit bd91fb4 the model's S21 lay within 0.12 to 0.18 dB of the transistors in the band, S11 within 0.23 to 1.79 dB (where S11 is below -17 dB) and S22 within 0.6 to 1.4 dB. The S21 gap grew to 17 to 19 dB at 10 GHz, where the model's S21 falls faster than the transistors', so use the model in the band only.
+
+The model rows in the performance tables above are from the sign-off record's run, which fitted the model as it was before the pad capacitance and the coil's series loss were added, and doc/model.png is drawn from the same run.
 
 .. image:: model.png
 

@@ -183,6 +183,11 @@ Model fitted from a held tank
 The model's first fit took every block as a textbook two-port: the input impedance and the short-circuit current into the tank with the tank held at AC ground, the tank's admittance with port 1 terminated, and the buffer driven from an ideal source. Recombined, the blocks missed the whole circuit's S21 by 0.29 dB at tt and 0.54 dB at ff_cold, against the 0.5 dB of the specification's model_agreement. With the tank held, M1's drain no longer swings, so Cgd no longer moves the input impedance (52.1 - 6.7j ohm held, 49.1 + 2.9j ohm loaded at tt), and M2's drain no longer couples into vcas. The model bench now reads the input impedance with the tank and the mixer in place, and gm as the tank current (the tank voltage times the tank's own admittance) per gate voltage with the tank loaded. The model then lies within 0.07 dB of the transistors at the four corners (signoff sim of the model bench, extracted core).
 
 
+Model peaked low in the band
+----------------------------
+
+The model fitted as above met model_agreement at 2.44 GHz, but at tt its S21 peaked near 2.29 GHz against 2.441 GHz for the transistors, and across 2.400 to 2.4835 GHz it lay up to 0.32 to 0.44 dB from them at the four corners (signoff sim of the model bench on commit ea9e808, extracted core). The fit read the tank's conductance and the input's real part at 2.44 GHz alone and held them constant. In the block runs the tank's conductance falls from 4.83 to 3.17 mS between 2.2 and 2.8 GHz at tt, because the load coil's loss is a series resistance, whose parallel equivalent falls as 1/f^2. The input's real part rises from 42.8 to 64.2 ohm over the same span, mainly because Lg's end capacitance (241 fF) sits across the port ahead of the series resonance. The model now has r_coil in series with l_tank and c_pad across its input, and both networks are fitted by least squares from 2.3 to 2.6 GHz. The tank then fits within 0.2 % and the input within 2.2 %, and the model's S21 lies within 0.12 to 0.18 dB of the transistors across the band (``make model-cards`` on commit 491317f). The rest is the rise of the stage's current gain through M2's gate loop, which the datasheet's section "The model" describes.
+
 Gain and noise across 2.3 to 2.6 GHz
 ------------------------------------
 

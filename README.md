@@ -58,10 +58,11 @@ The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gi
 | Extracted netlists | build/signoff/filcoil_lna.sim.bias/netlists/ | `make extracted` |
 | Verilog-A model | model/filcoil_lna.va, and model/filcoil_lna.spice in the top level's pinout | |
 | Compiled model | build/model/filcoil_lna.osdi | `make model` |
-| Model parameters | model_parameters.inc in each corner's model run folder | the model bench |
+| Model cards | model/filcoil_lna_CORNER.inc, one for each corner, generated | `make model-cards` |
+| Model example | model/example.sp | |
 | Touchstone | build/touchstone/filcoil_lna_CORNER_extracted.s2p and _model.s2p, 0.1 to 10 GHz | `make touchstone` |
 
-The model's parameters are fitted at each corner from block runs on the extracted netlists, so a model is only as current as the run that fitted it. The datasheet's section "The model" gives what it carries and how far it lies from the transistors.
+The model's parameters are fitted at each corner from block runs on the extracted netlists, so a card is only as current as the run that fitted it. Each card's first line names the command and the commit it came from, and `make model-cards` fits all four again, one corner at a time. To use the model, include model/filcoil_lna.spice and one card, load the compiled model with `pre_osdi`, and tie vss_input, vss_buffer and vss_bias to your board ground, because the cards already hold the package's ground wires. model/example.sp does this with a 50 ohm source and the mixer's 150 fF on the tank. Run it from the project's root with `ngspice -b model/example.sp` after `make model`. It prints S21 at 2.44 GHz, 18.47 dB with the typical card, and needs none of the kit's start-up lines. The datasheet's section "The model" gives what the model carries, how it is fitted and how far it lies from the transistors.
 
 ## Layout
 
@@ -128,7 +129,7 @@ apt-get install -y make patch rsync python3-venv
 make venv
 ```
 
-The test command is `make check`. It runs pytest, draws the layout with `make layout`, compiles the model with `make model`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
+The test command is `make check`. It compiles the model with `make model`, which the example deck's test loads, runs pytest, draws the layout with `make layout`, and then runs `signoff run` on each configuration in signoff/. `signoff` is the project's sign-off tool and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 Other targets:
 
@@ -137,6 +138,7 @@ Other targets:
 | `make layout` | draws the three cells and writes their GDS and routes (`make check` runs it first) |
 | `make model` | compiles the Verilog-A model, which every simulation loads (`make check` runs it first) |
 | `make extracted` | extracts the drawn cells through signoff's shortest bench at tt and lists the netlists |
+| `make model-cards` | runs the model bench at the four corners one at a time and writes the fitted cards under model/ |
 | `make touchstone` | runs the model bench at the four corners and writes the transistors' and the model's Touchstone files, outside CI |
 | `make layout-plots` | redraws the layout pictures |
 | `make design` | prints the co-design point and the nf, sparam and function figures at tt |
@@ -167,8 +169,8 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
 | iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
-| model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam and nf on the model and on the transistors | s21_error_db, s11_error_db, nf_error_db, the model's s21, s11 and nf |
+| model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam, nf and tank_peak on the model and on the transistors | s21_error_db at 2.44 GHz, s21_band_error_db across the band, s11_error_db, nf_error_db, the model's s21, s11 and nf, both S21 peaks |
 
-F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, and on missing and garbled runs, and the compiled model against its own equations. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
+F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, and on missing and garbled runs. Its band error is tested on tilted and shifted responses in both orders and on grids that miss the band, the compiled model against its own equations, and model/example.sp against the typical card. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
 
 Three faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail), the load coil netlisted as 0.4 nH in place of 4.0 nH (the model's own gain row, model_gain, must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
