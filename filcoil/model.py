@@ -452,6 +452,21 @@ def band_figures(model, transistors):
     return {"s21_band_error_db": float(gap[worst]), "s21_band_error_ghz": float(model.f[band][worst] / 1e9)}
 
 
+def peak_ghz(path, owner):
+    """Return the frequency of the largest S21 in a tank_peak sweep, or None with a note if it lies at an edge.
+
+    The peaks carry no row, so a circuit tuned outside 2.2 to 2.7 GHz still
+    gets its model's rows judged.
+    """
+    frequency, s21_db = rfmeasure.s21_curve(path)
+    top = int(np.argmax(s21_db))
+    if top in (0, len(frequency) - 1):
+        print(f"model: note: the {owner} S21 peaks at the sweep's edge ({frequency[top] / 1e9:.4f} GHz), "
+              f"so no peak is printed", file=sys.stderr)
+        return None
+    return rfmeasure.peak_figures(path)["s21_peak_ghz"]
+
+
 def compare(model_folder, transistor_folder):
     """Return the model's errors against the transistors from the two sets of runs."""
     _, model_band = rfmeasure.read_networks(model_folder)
@@ -460,13 +475,15 @@ def compare(model_folder, transistor_folder):
     s21_transistors = center_db(transistor_band, 1, 0)
     nf_model = rfmeasure.noise_figure_db(pathlib.Path(model_folder) / rfmeasure.NOISE_FILE)
     nf_transistors = rfmeasure.noise_figure_db(pathlib.Path(transistor_folder) / rfmeasure.NOISE_FILE)
-    peak_model = rfmeasure.peak_figures(pathlib.Path(model_folder) / rfmeasure.PEAK_FILE)
-    peak_transistors = rfmeasure.peak_figures(pathlib.Path(transistor_folder) / rfmeasure.PEAK_FILE)
+    peaks = {}
+    for view, owner, folder in (("model", "model's", model_folder),
+                                ("transistors", "transistors'", transistor_folder)):
+        peak = peak_ghz(pathlib.Path(folder) / rfmeasure.PEAK_FILE, owner)
+        if peak is not None:
+            peaks[f"s21_peak_{view}_ghz"] = peak
     return {"s21_model_db": s21_model, "s21_transistors_db": s21_transistors,
             "s21_error_db": abs(s21_model - s21_transistors),
-            **band_figures(model_band, transistor_band),
-            "s21_peak_model_ghz": peak_model["s21_peak_ghz"],
-            "s21_peak_transistors_ghz": peak_transistors["s21_peak_ghz"],
+            **band_figures(model_band, transistor_band), **peaks,
             **s11_figures(model_band, transistor_band),
             "nf_model_db": nf_model, "nf_transistors_db": nf_transistors,
             "nf_error_db": abs(nf_model - nf_transistors)}

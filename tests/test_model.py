@@ -264,6 +264,16 @@ def test_compare_reads_band_error_and_peaks(tmp_path):
     assert figures["s21_error_db"] == pytest.approx(40.0 * 0.05 * abs(2 * 2.44 - 4.832), rel=1e-3)
 
 
+def test_compare_leaves_out_a_peak_at_the_sweeps_edge(tmp_path, capsys):
+    transistors = write_run(tmp_path / "transistors", bell(2.441e9))
+    shifted = write_run(tmp_path / "model", bell(3.0e9))
+    figures = model.compare(shifted, transistors)
+    assert "s21_peak_model_ghz" not in figures
+    assert figures["s21_peak_transistors_ghz"] == pytest.approx(2.441, abs=1e-4)
+    assert figures["s21_band_error_db"] > 1.0
+    assert "model's S21 peaks at the sweep's edge (2.7000 GHz)" in capsys.readouterr().err
+
+
 def test_compare_without_a_peak_run_fails(tmp_path):
     transistors = write_run(tmp_path / "transistors", bell(2.441e9))
     shifted = write_run(tmp_path / "model", bell(2.391e9))
