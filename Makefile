@@ -71,12 +71,27 @@ extracted: venv layout model
 
 # Fit the model at each corner, one corner at a time, and keep each card
 # under model/. Each run empties the bench's folder, so every card is
-# copied before the next corner runs.
+# copied before the next corner runs. The sim's own status is not used,
+# because a row that the circuit misses fails it at that corner. Instead
+# the old card is removed first, and --card refuses a card whose bench did
+# not finish. The typical card then gives the Verilog-A defaults, and the
+# model is compiled again.
+MODEL_RUN := build/signoff/filcoil_lna.sim.model/spec/model
+
 model-cards: venv layout model
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
+	@total=0; number=0; \
+	for corner in $(CORNERS); do \
+	  number=$$((number + 1)); start=$$(date +%s); \
+	  echo "model-cards: fitting $$corner ($$number of $(words $(CORNERS)))"; \
+	  rm -f $(MODEL_RUN)/$$corner/model_parameters.inc $(MODEL_RUN)/$$corner/model_figures.txt; \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0; \
 	  python3 -m filcoil.model --card $$corner || exit 1; \
-	done
+	  took=$$(($$(date +%s) - start)); total=$$((total + took)); \
+	  echo "model-cards: $$corner took $$took s"; \
+	done; \
+	echo "model-cards: $(words $(CORNERS)) corners in $$total s"
+	python3 -m filcoil.model --defaults
+	$(MAKE) --no-print-directory model
 
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \

@@ -25,11 +25,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Read the input impedance at rfin, with the tank and the mixer loading
-* M1's drain. The fit reads every port at the pins of filcoil_lna.
+* Read the input impedance at rfin, and the tank and rfout, with the tank
+* and the mixer loading M1's drain. The fit reads every port at the pins
+* of filcoil_lna.
 alter chold capacitance=1e-21
 ac lin 121 2.2g 2.8g
-wrdata model_input.txt v(rfin) i(vprobe1) v(tank)
+wrdata model_input.txt v(rfin) i(vprobe1) v(tank) v(p2)
 
 * take the mixer off, as the bench that runs the model adds it back
 echo cmix = $&@cmix[capacitance]
@@ -40,13 +41,16 @@ alter chold capacitance=1
 alter vport1 acmag=0
 alter vhold acmag=1
 ac lin 121 2.2g 2.8g
-wrdata model_tank.txt i(vhold) v(p2) i(vprobe2)
+wrdata model_tank.txt i(vhold)
 
-* buffer output impedance, tank held
+* Drive rfout with the tank held, for the buffer's output impedance and
+* the current that rfout's swing drives back into the tank. That reverse
+* current makes the tank's loading depend on what hangs on rfout, such as
+* the output bond wire of the benches.
 alter vhold acmag=0
 alter vport2 acmag=1
 ac lin 121 2.2g 2.8g
-wrdata model_output.txt v(p2) i(vprobe2)
+wrdata model_output.txt v(p2) i(vprobe2) i(vhold)
 
 * buffer output noise, tank held
 noise v(p2) vport2 lin 1 2.44g 2.44g

@@ -14,9 +14,13 @@ from filcoil import rfmeasure, schematic, wrdata
 
 ROOT = schematic.ROOT
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+CONDITIONS = ROOT / "benches" / "conditions.inc"
+COMPARED_DECKS = ("sparam.sp", "nf.sp", "tank_peak.sp")
 WRAPPER = ROOT / "model" / "filcoil_lna.spice"
 OSDI = ROOT / "build" / "model" / "filcoil_lna.osdi"
 CARD_FILE = "model_parameters.inc"
+FIGURES_FILE = "model_figures.txt"
+VERILOG = ROOT / "model" / "filcoil_lna.va"
 CARD_NAME = "filcoil_lna_fit"
 CARD_LINE = re.compile(r"^\* model parameters at (\S+) on commit (.+?), fitted by filcoil\.model")
 RUN = ROOT / "build" / "signoff" / "filcoil_lna.sim.model" / "spec" / "model"
@@ -30,10 +34,13 @@ PORT_OHM = 50.0
 NOISE_CASES = 6
 
 BLOCK_PINS = ("rfin", "p2", "tank")
-INPUT_COLUMNS = ("frequency", "v(rfin)", "v(rfin)", "i(vprobe1)", "i(vprobe1)", "v(tank)", "v(tank)")
-TANK_COLUMNS = ("frequency", "i(vhold)", "i(vhold)", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
-OUTPUT_COLUMNS = ("frequency", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)")
+INPUT_COLUMNS = ("frequency", "v(rfin)", "v(rfin)", "i(vprobe1)", "i(vprobe1)", "v(tank)", "v(tank)",
+                 "v(p2)", "v(p2)")
+TANK_COLUMNS = ("frequency", "i(vhold)", "i(vhold)")
+OUTPUT_COLUMNS = ("frequency", "v(p2)", "v(p2)", "i(vprobe2)", "i(vprobe2)", "i(vhold)", "i(vhold)")
 MIXER_LINE = re.compile(r"^cmix\s*=\s*(\S+)\s*$", re.M)
+BOND_WIRE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+bond_wire\b", re.M | re.I)
+RF_PORTS = ("p1", "p2")
 SOURCE_LINE = re.compile(r"^source_(\d+)\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -77,18 +84,32 @@ def input_impedance(omega, c_pad, r_in, l_in, c_in):
     return 1 / (1j * omega * c_pad + 1 / series)
 
 
-def tank_admittance(omega, r_tank, l_tank, r_coil, c_tank):
-    """Return the model's tank admittance: r_tank, c_tank and a coil l_tank with its r_coil."""
-    return 1 / r_tank + 1j * omega * c_tank + 1 / (r_coil + 1j * omega * l_tank)
+def tank_admittance(omega, g_tank, l_tank, r_coil, c_tank):
+    """Return the model's tank admittance: g_tank, c_tank and a coil l_tank with its r_coil."""
+    return g_tank + 1j * omega * c_tank + 1 / (r_coil + 1j * omega * l_tank)
 
 
-def refine(residual, start, what):
-    """Return the non-negative parameters that minimise residual, scaled by their start values."""
+def reverse_admittance(omega, g_rev, c_rev):
+    """Return the current drawn from the tank per volt at rfout: g_rev - j w c_rev."""
+    return g_rev - 1j * omega * c_rev
+
+
+def buffer_gain(omega, a_buffer, r_out, c_out, load=PORT_OHM):
+    """Return the model's rfout voltage per tank volt into a load."""
+    return a_buffer * load / (load + r_out + 1 / (1j * omega * c_out))
+
+
+def refine(residual, start, what, signed=()):
+    """Return the parameters that minimise residual, scaled by their start values.
+
+    Every parameter stays non-negative but those whose index is in signed.
+    """
     start = np.asarray(start, dtype=float)
     if not np.all(start > 0):
         raise ModelError(f"the {what} fit has no positive starting point ({start})")
+    lower = [-np.inf if index in signed else 0 for index in range(len(start))]
     result = optimize.least_squares(lambda x: residual(x * start), np.ones(len(start)),
-                                    bounds=(0, np.inf), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+                                    bounds=(lower, np.inf), xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not result.success:
         raise ModelError(f"the {what} fit did not converge: {result.message}")
     return result.x * start
@@ -127,16 +148,20 @@ def fit_input(frequency, impedance):
     return c_pad, r_in, l_in, c_in, error
 
 
-def fit_tank(frequency, admittance, mixer):
-    """Return r_tank, l_tank, r_coil, c_tank over the fit window, and the worst relative error.
+def fit_tank(frequency, admittance, mixer, reverse=0):
+    """Return g_tank, l_tank, r_coil, c_tank over the fit window, and the worst relative error.
 
-    Each point is weighted by the tank's impedance with the mixer on it, so
-    the residual is the relative error of the tank voltage.
+    admittance is the tank's own, with rfout held at AC ground, and reverse
+    what the buffer adds to it with rfout loaded as in the block run. Each
+    point is weighted by the whole tank's impedance with the mixer on it,
+    so the residual is the relative error of the tank voltage. g_tank may
+    come out negative, because with rfout held the coil's loss can be all
+    the tank has, and M2's drain can give a little back.
     """
     rows = fit_window(frequency)
     omega = 2 * math.pi * frequency[rows]
     measured = admittance[rows]
-    loaded = measured + 1j * omega * mixer
+    loaded = measured + np.broadcast_to(reverse, frequency.shape)[rows] + 1j * omega * mixer
 
     # Start from a parallel RLC with half its loss in the coil
     capacitance, reluctance = reactance_fit(frequency[rows], measured.imag)
@@ -145,19 +170,32 @@ def fit_tank(frequency, admittance, mixer):
         raise ModelError(f"the tank does not fit a parallel RLC (g {conductance:.4g}, "
                          f"c {capacitance:.4g}, 1/l {reluctance:.4g})")
     reactance = 2 * math.pi * CENTER_HZ / reluctance
-    start = (2 / conductance, 1 / reluctance, 0.5 * conductance * reactance**2, capacitance)
+    start = (0.5 * conductance, 1 / reluctance, 0.5 * conductance * reactance**2, capacitance)
 
     def residual(values):
-        g_tank, l_tank, r_coil, c_tank = values
-        fitted = g_tank + 1j * omega * c_tank + 1 / (r_coil + 1j * omega * l_tank)
-        return split_complex((fitted - measured) / loaded)
+        return split_complex((tank_admittance(omega, *values) - measured) / loaded)
 
-    g_tank, l_tank, r_coil, c_tank = refine(residual, (1 / start[0],) + start[1:], "tank")
-    if min(g_tank, l_tank, c_tank) <= 0:
-        raise ModelError(f"the tank fit gives 1/r_tank {g_tank:.4g}, l_tank {l_tank:.4g}, c_tank {c_tank:.4g}")
-    fitted = tank_admittance(omega, 1 / g_tank, l_tank, r_coil, c_tank)
+    g_tank, l_tank, r_coil, c_tank = refine(residual, start, "tank", signed=(0,))
+    if min(l_tank, c_tank) <= 0:
+        raise ModelError(f"the tank fit gives l_tank {l_tank:.4g}, c_tank {c_tank:.4g}")
+    fitted = tank_admittance(omega, g_tank, l_tank, r_coil, c_tank)
     error = float(np.max(np.abs(fitted - measured) / np.abs(loaded)))
-    return 1 / g_tank, l_tank, r_coil, c_tank, error
+    return g_tank, l_tank, r_coil, c_tank, error
+
+
+def fit_reverse(frequency, admittance):
+    """Return g_rev and c_rev over the fit window, and the worst error against the largest admittance."""
+    rows = fit_window(frequency)
+    omega = 2 * math.pi * frequency[rows]
+    measured = admittance[rows]
+    basis = np.concatenate([np.stack([np.ones(len(omega)), np.zeros(len(omega))], axis=1),
+                            np.stack([np.zeros(len(omega)), -omega], axis=1)])
+    (g_rev, c_rev), *_ = np.linalg.lstsq(basis, split_complex(measured), rcond=None)
+    largest = float(np.max(np.abs(measured)))
+    if largest == 0:
+        return 0.0, 0.0, 0.0
+    error = float(np.max(np.abs(reverse_admittance(omega, g_rev, c_rev) - measured)) / largest)
+    return float(g_rev), float(c_rev), error
 
 
 def fit_series_rc(frequency, impedance):
@@ -255,12 +293,32 @@ def fit_blocks(folder, log):
     c_pad, r_in, l_in, c_in, input_error = fit_input(
         frequency, complex_column(loaded, 1) / complex_column(loaded, 3))
 
-    # tank, as the stage and buffer load it, without the mixer
+    # buffer output impedance and reverse current, tank held
+    output = read_sweep(folder / "model_output.txt", OUTPUT_COLUMNS)
+    if not np.allclose(output[:, 0], frequency):
+        raise ModelError("the input and output sweeps have different frequency grids")
+    z_out = complex_column(output, 1) / complex_column(output, 3)
+    r_out, c_out = fit_series_rc(frequency, z_out)
+    g_rev, c_rev, reverse_error = fit_reverse(frequency, -complex_column(output, 5) / complex_column(output, 1))
+
+    # Take the buffer's open-circuit gain with the amplifier driven from
+    # rfin. Driven from the tank alone, the buffer read 0.04 dB low at tt,
+    # because rfout also picks up a little of the input stage directly.
+    z_out_center = complex(r_out, -1 / (omega * c_out))
+    v_out = at_center(frequency, complex_column(loaded, 7) / complex_column(loaded, 5))
+    a_buffer = abs(v_out) * abs(PORT_OHM + z_out_center) / PORT_OHM
+
+    # Fit the tank, without the mixer, from its admittance with rfout on
+    # 50 ohm, less the buffer's reverse current at rfout's swing as the
+    # model gives it. The model then loads the tank as the block run did.
     mixer = read_mixer(log)
     tank = read_sweep(folder / "model_tank.txt", TANK_COLUMNS)
     if not np.allclose(tank[:, 0], frequency):
         raise ModelError("the input and tank sweeps have different frequency grids")
-    r_tank, l_tank, r_coil, c_tank, tank_error = fit_tank(frequency, -complex_column(tank, 1), mixer)
+    sweep = 2 * math.pi * frequency
+    reverse = reverse_admittance(sweep, g_rev, c_rev) * buffer_gain(sweep, a_buffer, r_out, c_out)
+    g_tank, l_tank, r_coil, c_tank, tank_error = fit_tank(
+        frequency, -complex_column(tank, 1) - reverse, mixer, reverse)
 
     # Read gm as the tank current per gate voltage with the tank loaded.
     # Held at AC ground, the tank no longer swings M2's drain and what it
@@ -270,16 +328,9 @@ def fit_blocks(folder, log):
     z_in = input_impedance(omega, c_pad, r_in, l_in, c_in)
     v_port = z_in / (PORT_OHM + z_in)
     v_gate = v_port / input_impedance(omega, 0, r_in, l_in, c_in) / (1j * omega * c_in)
-    y_loaded = tank_admittance(omega, r_tank, l_tank, r_coil, c_tank) + 1j * omega * mixer
+    y_loaded = (tank_admittance(omega, g_tank, l_tank, r_coil, c_tank) + 1j * omega * mixer
+                + reverse_admittance(omega, g_rev, c_rev) * buffer_gain(omega, a_buffer, r_out, c_out))
     gm = abs(at_center(frequency, complex_column(loaded, 5))) * abs(y_loaded) / abs(v_gate)
-
-    # buffer output impedance, then its open-circuit gain
-    output = read_sweep(folder / "model_output.txt", OUTPUT_COLUMNS)
-    z_out = complex_column(output, 1) / complex_column(output, 3)
-    r_out, c_out = fit_series_rc(output[:, 0], z_out)
-    z_out_center = complex(r_out, -1 / (omega * c_out))
-    v_loaded = at_center(frequency, complex_column(tank, 3))
-    a_buffer = abs(v_loaded) * abs(PORT_OHM + z_out_center) / PORT_OHM
 
     # buffer noise as a source behind r_out and c_out
     onoise = read_point(folder / "model_noise_buffer.txt", ("onoise_spectrum",))
@@ -292,13 +343,14 @@ def fit_blocks(folder, log):
     noise = fit_noise(impedances, inoise)
 
     return {"c_pad": c_pad, "r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
-            "r_tank": r_tank, "l_tank": l_tank, "r_coil": r_coil, "c_tank": c_tank,
-            "a_buffer": a_buffer, "r_out": r_out, "c_out": c_out, "s_out": s_out,
-            "f_cor": CENTER_HZ, "input_fit_residual": input_error, "tank_fit_residual": tank_error, **noise}
+            "g_tank": g_tank, "l_tank": l_tank, "r_coil": r_coil, "c_tank": c_tank,
+            "a_buffer": a_buffer, "r_out": r_out, "c_out": c_out, "g_rev": g_rev, "c_rev": c_rev,
+            "s_out": s_out, "f_cor": CENTER_HZ, "input_fit_residual": input_error,
+            "tank_fit_residual": tank_error, "reverse_fit_residual": reverse_error, **noise}
 
 
-MODEL_KEYS = ("c_pad", "r_in", "l_in", "c_in", "gm", "r_tank", "l_tank", "r_coil", "c_tank",
-              "a_buffer", "r_out", "c_out", "s_u", "s_i", "r_cor", "x_cor", "f_cor", "s_out")
+MODEL_KEYS = ("c_pad", "r_in", "l_in", "c_in", "gm", "g_tank", "l_tank", "r_coil", "c_tank",
+              "a_buffer", "r_out", "c_out", "g_rev", "c_rev", "s_u", "s_i", "r_cor", "x_cor", "f_cor", "s_out")
 
 
 def source_commit():
@@ -360,10 +412,44 @@ def save_card(corner, run=RUN, folder=ROOT / "model"):
     if commit == "an unknown commit" or commit.endswith("uncommitted changes"):
         raise ModelError(f"{source}: fitted on {commit}; fit the card again from a clean commit")
     card_values(text, source)
+    figures = read_figures(source.with_name(FIGURES_FILE))
     target = pathlib.Path(folder) / f"filcoil_lna_{corner}.inc"
     command = f"signoff sim signoff/filcoil_lna.toml model --corner {corner} --samples 0"
     target.write_text(f"* Generated by make model-cards ({command}) from commit {commit}; do not edit\n{text}")
-    return target
+    return target, figures
+
+
+def read_figures(path):
+    """Return the figures that a finished model bench wrote beside its card."""
+    try:
+        text = pathlib.Path(path).read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: the model bench did not finish ({error})") from None
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        name, equals, value = line.partition(" = ")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: line {number} is not 'name = value'") from None
+        if not equals or not math.isfinite(figures[name]):
+            raise ModelError(f"{path}: line {number} is not 'name = value'")
+    missing = [name for name in ("s21_error_db", "s21_band_error_db", "nf_error_db") if name not in figures]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def write_defaults(card_path, verilog_path=VERILOG):
+    """Rewrite the Verilog-A defaults with a card's values, to three digits."""
+    values = card_values(pathlib.Path(card_path).read_text(), card_path)
+    source = pathlib.Path(verilog_path).read_text()
+    for name in MODEL_KEYS:
+        pattern = re.compile(rf"^(\s*parameter real {name} = )\S+?(;|\s+from\b)", re.M)
+        if len(pattern.findall(source)) != 1:
+            raise ModelError(f"{verilog_path}: no single default for {name}")
+        source = pattern.sub(lambda match: f"{match.group(1)}{values[name]:.3g}{match.group(2)}", source)
+    pathlib.Path(verilog_path).write_text(source)
 
 
 def model_deck(deck_text, header_path, card_path, osdi_path, deck_folder):
@@ -393,12 +479,26 @@ def model_deck(deck_text, header_path, card_path, osdi_path, deck_folder):
     return f"{title}\n.include {header_path}\n{body}"
 
 
-def check_block_pins(deck_text):
-    """Refuse a block deck whose xlna line puts rfin, rfout or tank elsewhere than the fit reads them.
+def rf_wire_ends(conditions_text):
+    """Return the chip end of the RF bond wire at each port, from the bench conditions."""
+    ends = {}
+    for chip, board in BOND_WIRE.findall(conditions_text):
+        if board.lower() in RF_PORTS:
+            if board.lower() in ends:
+                raise ModelError(f"the bench conditions hold two bond wires at {board}")
+            ends[board.lower()] = chip.lower()
+    if sorted(ends) != list(RF_PORTS):
+        raise ModelError(f"the bench conditions hold RF bond wires at {sorted(ends)}, not at p1 and p2")
+    return ends
 
-    The fit must read each port at the pins of filcoil_lna, because the
-    benches that run the model keep every element outside xlna, and a wire
-    read into the fit would be counted twice.
+
+def check_block_pins(deck_text, conditions_text):
+    """Refuse a block deck that reads rfin, rfout or tank elsewhere than at the pins of filcoil_lna.
+
+    The fit must read each port at the pins, because the benches that run
+    the model add the RF bond wires outside xlna, to the model as to the
+    transistors. A wire read into the fit would be counted twice, so the
+    block deck must leave the wires' chip ends open.
     """
     instances = schematic.INSTANCE.findall(deck_text)
     if len(instances) != 1:
@@ -407,6 +507,12 @@ def check_block_pins(deck_text):
     if nodes != BLOCK_PINS:
         raise ModelError(f"the block deck's xlna connects rfin, rfout and tank to {' '.join(nodes)}, "
                          f"where the fit reads them at {' '.join(BLOCK_PINS)}")
+    elements = "\n".join(line for line in deck_text.lower().splitlines()[1:]
+                         if line.strip() and not line.lstrip().startswith("*"))
+    for port, chip in rf_wire_ends(conditions_text).items():
+        if re.search(rf"(?<!\S){re.escape(chip)}(?!\S)", elements):
+            raise ModelError(f"the block deck connects {chip}, the chip end of the RF bond wire at {port}, "
+                             f"so the fit would read through the wire that the benches add again")
 
 
 def run_folder(parent, name):
@@ -497,7 +603,7 @@ def measure():
         raise ModelError(f"{OSDI} not found; run make model")
 
     # block runs on the bench's netlist, drawn cells extracted
-    check_block_pins(BLOCKS_DECK.read_text())
+    check_block_pins(BLOCKS_DECK.read_text(), CONDITIONS.read_text())
     print(f"model: running the block deck at {corner}", file=sys.stderr)
     blocks = run_folder(folder, "blocks")
     log = schematic.run_deck(BLOCKS_DECK, blocks, header, netlist, drawn=True)
@@ -509,7 +615,7 @@ def measure():
     # whole circuit and model on the same benches
     transistors = run_folder(folder, "transistors")
     model = run_folder(folder, "model")
-    for deck in ("sparam.sp", "nf.sp", "tank_peak.sp"):
+    for deck in COMPARED_DECKS:
         deck_path = schematic.BENCHES / deck
         print(f"model: running {deck} on the transistors", file=sys.stderr)
         schematic.run_deck(deck_path, transistors, header, netlist, drawn=True)
@@ -518,32 +624,44 @@ def measure():
         schematic.run_text(text, model / f"{deck_path.stem}_model.sp")
 
     figures = compare(model, transistors)
-    for name in ("input_fit_residual", "tank_fit_residual", "noise_fit_residual"):
+    for name in ("input_fit_residual", "tank_fit_residual", "reverse_fit_residual", "noise_fit_residual"):
         figures[name] = parameters[name]
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}")
+
+    # Mark the run finished, so make model-cards takes only a card whose comparison ran
+    (folder / FIGURES_FILE).write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return figures
 
 
-USAGE = "usage: python3 -m filcoil.model [--card CORNER]"
+USAGE = "usage: python3 -m filcoil.model [--card CORNER | --defaults]"
 
 
 def main(argv=None):
-    """Print the model's errors against the transistors at the bench's corner, or save a fitted card."""
+    """Print the model's errors at the bench's corner, save a fitted card, or take the defaults from tt."""
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if arguments and (len(arguments) != 2 or arguments[0] != "--card"):
+    valid = (not arguments or (len(arguments) == 2 and arguments[0] == "--card")
+             or arguments == ["--defaults"])
+    if not valid:
         print(f"model: {USAGE}", file=sys.stderr)
         return 2
     try:
+        if arguments == ["--defaults"]:
+            write_defaults(ROOT / "model" / "filcoil_lna_tt.inc")
+            print(f"model: took the defaults of {VERILOG} from model/filcoil_lna_tt.inc")
+            return 0
         if arguments:
-            print(f"model: wrote {save_card(arguments[1])}")
+            target, figures = save_card(arguments[1])
+            print(f"model: wrote {target}: S21 error {figures['s21_error_db']:.3f} dB at 2.44 GHz, "
+                  f"{figures['s21_band_error_db']:.3f} dB across the band, "
+                  f"NF error {figures['nf_error_db']:.3f} dB")
             return 0
         figures = measure()
     except (ModelError, schematic.SchematicRunError, rfmeasure.MeasureError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: error: {name} is {value}", file=sys.stderr)
-            return 1
         print(f"{name} = {value:.6g}")
     return 0
 

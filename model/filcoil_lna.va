@@ -10,7 +10,8 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     branch (tank, gnd) tank_coil;
 
     // Defaults are the typical corner's card, model/filcoil_lna_tt.inc,
-    // to three digits. Load a card for any figure.
+    // to three digits, and make model-cards writes them. Load a card for
+    // any figure.
 
     // input match, F, ohm, H, F
     parameter real c_pad = 0.328e-12 from [0:inf);
@@ -18,9 +19,9 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     parameter real l_in = 6.73e-9 from (0:inf);
     parameter real c_in = 0.728e-12 from (0:inf);
 
-    // stage, S, and tank without the mixer, ohm, H, ohm, F
+    // stage, S, and tank without the mixer, S, H, ohm, F
     parameter real gm = 0.0342;
-    parameter real r_tank = 2880 from (0:inf);
+    parameter real g_tank = 0;
     parameter real l_tank = 4.17e-9 from (0:inf);
     parameter real r_coil = 16.1 from [0:inf);
     parameter real c_tank = 0.861e-12 from (0:inf);
@@ -29,6 +30,10 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     parameter real a_buffer = 0.758;
     parameter real r_out = 20.3 from (0:inf);
     parameter real c_out = 10.9e-12 from (0:inf);
+
+    // buffer's reverse current into the tank per rfout volt, S, F
+    parameter real g_rev = 0;
+    parameter real c_rev = 0;
 
     // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
     parameter real s_u = 4.65e-19 from [0:inf);
@@ -61,8 +66,14 @@ module filcoil_lna(rfin, rfout, tank, gnd);
         // stage
         I(tank, gnd) <+ gm*V(gate, gnd);                            // i_tank = gm v_gate
 
+        // Buffer's reverse current. Keep the two terms in two contributions:
+        // written as one, OpenVAF-reloaded compiled a model whose rfout
+        // barely moved, even with g_rev and c_rev at zero.
+        I(tank, gnd) <+ g_rev*V(rfout, gnd);                        // i_tank = g_rev v_rfout
+        I(tank, gnd) <+ -c_rev*ddt(V(rfout, gnd));                  // - j w c_rev v_rfout
+
         // tank
-        I(tank, gnd) <+ V(tank, gnd)/r_tank;                        // 1/r_tank
+        I(tank, gnd) <+ g_tank*V(tank, gnd);                        // g_tank
         I(tank, gnd) <+ c_tank*ddt(V(tank, gnd));                   // j w c_tank
         V(tank_coil) <+ r_coil*I(tank_coil) + l_tank*ddt(I(tank_coil)); // 1/(r_coil + j w l_tank)
 

@@ -14,10 +14,11 @@ from filcoil import model, rfmeasure
 
 # A network with known parameters: the input's series branch resonates at
 # 1/(2 pi sqrt(7 nH 0.6 pF)) = 2.4558 GHz and the tank's coil with
-# c_tank at 1/(2 pi sqrt(4 nH 1.0 pF)) = 2.5165 GHz.
+# c_tank at 1/(2 pi sqrt(4 nH 1.0 pF)) = 2.5165 GHz. The buffer's reverse
+# current, 1 - 2j mS at 2.44 GHz, is about as large as the circuit's.
 KNOWN = {"c_pad": 0.3e-12, "r_in": 40.0, "l_in": 7.0e-9, "c_in": 0.6e-12, "gm": 0.1,
-         "r_tank": 2000.0, "l_tank": 4.0e-9, "r_coil": 12.0, "c_tank": 1.0e-12,
-         "a_buffer": 0.6, "r_out": 30.0, "c_out": 7.0e-12,
+         "g_tank": 0.5e-3, "l_tank": 4.0e-9, "r_coil": 12.0, "c_tank": 1.0e-12,
+         "a_buffer": 0.6, "r_out": 30.0, "c_out": 7.0e-12, "g_rev": 1.0e-3, "c_rev": 130e-15,
          "s_u": 1.0e-19, "s_i": 1.0e-23, "r_cor": 20.0, "x_cor": 30.0, "s_out": 1.0e-18}
 SOURCES = [(1e-3, 1e-15, 1.0), (50, 1e-15, 1.0), (150, 1e-15, 1.0),
            (1e-3, 3.2616e-9, 1.0), (1e-3, 1e-15, 1.3045e-12), (50, 3.2616e-9, 1.0)]
@@ -25,6 +26,7 @@ MIXER = 150e-15
 FREQUENCY = np.linspace(2.2e9, 2.8e9, 121)
 CENTER = 2 * math.pi * 2.44e9
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+WIRE = 0.5 + 1j * CENTER * 1e-9
 
 
 def write_columns(path, names, columns):
@@ -46,33 +48,43 @@ def source_impedance(r, l, c, omega):
     return 50 + r + 1j * (omega * l - 1 / (omega * c))
 
 
-def network(known, omega, mixer=MIXER):
-    """Return the model's input impedance, tank voltage and loaded output voltage, worked by hand."""
+def network(known, omega, mixer=MIXER, source=50, load=50):
+    """Return the model's input impedance, own tank admittance, tank and rfout voltages, and output impedance.
+
+    Worked by hand for a 1 V EMF behind source and rfout into load.
+    """
     series = known["r_in"] + 1j * omega * known["l_in"] + 1 / (1j * omega * known["c_in"])
     z_in = 1 / (1j * omega * known["c_pad"] + 1 / series)
-    v_port = z_in / (50 + z_in)
+    v_port = z_in / (source + z_in)
     v_gate = v_port / series / (1j * omega * known["c_in"])
-    y_tank = (1 / known["r_tank"] + 1j * omega * known["c_tank"]
+    y_tank = (known["g_tank"] + 1j * omega * known["c_tank"]
               + 1 / (known["r_coil"] + 1j * omega * known["l_tank"]))
-    v_tank = known["gm"] * v_gate / (y_tank + 1j * omega * mixer)
     z_out = known["r_out"] + 1 / (1j * omega * known["c_out"])
-    v_out = known["a_buffer"] * v_tank * 50 / (50 + z_out)
-    return z_in, y_tank, v_tank, v_out, z_out
+    swing = known["a_buffer"] * load / (load + z_out)
+    reverse = known["g_rev"] - 1j * omega * known["c_rev"]
+    v_tank = -known["gm"] * v_gate / (y_tank + 1j * omega * mixer + reverse * swing)
+    return z_in, y_tank, v_tank, swing * v_tank, z_out
 
 
 def write_blocks(folder, known=KNOWN):
     """Write the block runs that a network with the known parameters gives, and return the log."""
     omega = 2 * math.pi * FREQUENCY
-    z_in, y_tank, v_tank, _, z_out = network(known, omega)
+    z_in, y_tank, v_tank, v_out, z_out = network(known, omega)
     i_in = 1 / (50 + z_in)
-    write_columns(folder / "model_input.txt", ["frequency"] + complex_names("v(rfin)", "i(vprobe1)", "v(tank)"),
-                  [FREQUENCY] + split(z_in * i_in, i_in, v_tank))
+    write_columns(folder / "model_input.txt",
+                  ["frequency"] + complex_names("v(rfin)", "i(vprobe1)", "v(tank)", "v(p2)"),
+                  [FREQUENCY] + split(z_in * i_in, i_in, v_tank, v_out))
 
-    v_loaded = known["a_buffer"] * 50 / (50 + z_out)
-    write_columns(folder / "model_tank.txt", ["frequency"] + complex_names("i(vhold)", "v(p2)", "i(vprobe2)"),
-                  [FREQUENCY] + split(-y_tank, v_loaded, -v_loaded / 50))
-    write_columns(folder / "model_output.txt", ["frequency"] + complex_names("v(p2)", "i(vprobe2)"),
-                  [FREQUENCY] + split(z_out / (50 + z_out), 1 / (50 + z_out)))
+    # tank driven at 1 V with the mixer off and rfout on 50 ohm
+    reverse = known["g_rev"] - 1j * omega * known["c_rev"]
+    swing = known["a_buffer"] * 50 / (50 + z_out)
+    write_columns(folder / "model_tank.txt", ["frequency"] + complex_names("i(vhold)"),
+                  [FREQUENCY] + split(-(y_tank + reverse * swing)))
+
+    # rfout driven from 50 ohm, tank held
+    v_rfout = z_out / (50 + z_out)
+    write_columns(folder / "model_output.txt", ["frequency"] + complex_names("v(p2)", "i(vprobe2)", "i(vhold)"),
+                  [FREQUENCY] + split(v_rfout, 1 / (50 + z_out), -reverse * v_rfout))
 
     z_out_center = known["r_out"] + 1 / (1j * CENTER * known["c_out"])
     onoise = math.sqrt(known["s_out"]) * 50 / abs(50 + z_out_center)
@@ -95,22 +107,34 @@ def test_fit_returns_known_network(tmp_path):
         assert fitted[name] == pytest.approx(value, rel=1e-5, abs=1e-30), name
     assert fitted["input_fit_residual"] < 1e-6
     assert fitted["tank_fit_residual"] < 1e-6
+    assert fitted["reverse_fit_residual"] < 1e-9
     assert fitted["noise_fit_residual"] < 1e-9
 
 
 def test_fit_tells_gain_from_tank(tmp_path):
-    doubled = dict(KNOWN, gm=0.2, r_tank=1000.0)
+    doubled = dict(KNOWN, gm=0.2, g_tank=1.0e-3)
     fitted = model.fit_blocks(tmp_path, write_blocks(tmp_path, doubled))
     assert fitted["gm"] == pytest.approx(0.2, rel=1e-5)
-    assert fitted["r_tank"] == pytest.approx(1000.0, rel=1e-5)
+    assert fitted["g_tank"] == pytest.approx(1.0e-3, rel=1e-5)
 
 
-@pytest.mark.parametrize("r_coil, r_tank", [(24.0, 2000.0), (12.0, 4000.0)])
-def test_fit_tells_coil_loss_from_parallel_loss(tmp_path, r_coil, r_tank):
-    known = dict(KNOWN, r_coil=r_coil, r_tank=r_tank)
+# A tank with rfout held can have less parallel loss than its coil alone
+@pytest.mark.parametrize("r_coil, g_tank", [(24.0, 0.5e-3), (12.0, 0.25e-3), (12.0, -0.3e-3)])
+def test_fit_tells_coil_loss_from_parallel_loss(tmp_path, r_coil, g_tank):
+    known = dict(KNOWN, r_coil=r_coil, g_tank=g_tank)
     fitted = model.fit_blocks(tmp_path, write_blocks(tmp_path, known))
     assert fitted["r_coil"] == pytest.approx(r_coil, rel=1e-5)
-    assert fitted["r_tank"] == pytest.approx(r_tank, rel=1e-5)
+    assert fitted["g_tank"] == pytest.approx(g_tank, rel=1e-5)
+
+
+@pytest.mark.parametrize("g_rev, c_rev", [(1.0e-3, 130e-15), (-1.0e-3, -130e-15), (2.0e-3, 0.0), (0.0, 0.0)])
+def test_fit_tells_reverse_current_from_tank(tmp_path, g_rev, c_rev):
+    known = dict(KNOWN, g_rev=g_rev, c_rev=c_rev)
+    fitted = model.fit_blocks(tmp_path, write_blocks(tmp_path, known))
+    assert fitted["g_rev"] == pytest.approx(g_rev, rel=1e-6, abs=1e-12)
+    assert fitted["c_rev"] == pytest.approx(c_rev, rel=1e-6, abs=1e-22)
+    for name in ("g_tank", "r_coil", "c_tank", "gm"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-5), name
 
 
 def test_fit_finds_pad_capacitance(tmp_path):
@@ -143,6 +167,15 @@ def test_garbled_block_output_fails(tmp_path):
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError, match="line 6"):
+        model.fit_blocks(tmp_path, log)
+
+
+def test_output_run_without_reverse_current_fails(tmp_path):
+    log = write_blocks(tmp_path)
+    path = tmp_path / "model_output.txt"
+    rows = [line.split()[:5] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(model.ModelError, match="do not match"):
         model.fit_blocks(tmp_path, log)
 
 
@@ -287,7 +320,7 @@ def test_compare_without_a_peak_run_fails(tmp_path):
 DECK = """bench
 .include ../circuit/filcoil_lna.spice
 .include conditions.inc
-xlna p1 p2 tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
+xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 .control
 ac lin 1 2.44g 2.44g
 .endc
@@ -304,7 +337,7 @@ def test_model_deck_ties_the_ground_pins(tmp_path):
     deck = model.model_deck(DECK, tmp_path / "h", tmp_path / "c", tmp_path / "o", tmp_path)
     for node in ("vss_input", "vss_buffer", "vss_bias"):
         assert re.search(rf"^vtie_{node} {node} 0 0$", deck, re.M), node
-    assert not re.search(r"^vtie_\w+ (p1|p2|tank|iref|vdd) ", deck, re.M)
+    assert not re.search(r"^vtie_\w+ (rfin_chip|rfout_chip|tank|iref|vdd) ", deck, re.M)
     assert f"pre_osdi {tmp_path / 'o'}" in deck
 
 
@@ -320,8 +353,14 @@ def test_model_deck_with_wrong_pinout_fails(tmp_path):
                          tmp_path / "h", tmp_path / "c", tmp_path / "o", tmp_path)
 
 
+# Block deck against the bonded conditions
+
 def test_block_deck_reads_the_pins_of_filcoil_lna():
-    model.check_block_pins(model.BLOCKS_DECK.read_text())
+    model.check_block_pins(model.BLOCKS_DECK.read_text(), model.CONDITIONS.read_text())
+
+
+def test_conditions_bond_rfin_and_rfout():
+    assert model.rf_wire_ends(model.CONDITIONS.read_text()) == {"p1": "rfin_chip", "p2": "rfout_chip"}
 
 
 @pytest.mark.parametrize("line", [
@@ -332,7 +371,35 @@ def test_block_deck_reads_the_pins_of_filcoil_lna():
 def test_block_deck_that_reads_behind_a_wire_fails(line):
     deck = re.sub(r"^xlna .*$", line, model.BLOCKS_DECK.read_text(), flags=re.M)
     with pytest.raises(model.ModelError, match="where the fit reads them"):
-        model.check_block_pins(deck)
+        model.check_block_pins(deck, model.CONDITIONS.read_text())
+
+
+@pytest.mark.parametrize("element, port", [("rshort rfin_chip rfin 1m", "p1"), ("rshort p2 rfout_chip 1m", "p2")])
+def test_block_deck_that_closes_a_wire_fails(element, port):
+    deck = model.BLOCKS_DECK.read_text().replace("\n.control", f"\n{element}\n.control", 1)
+    with pytest.raises(model.ModelError, match=f"RF bond wire at {port}"):
+        model.check_block_pins(deck, model.CONDITIONS.read_text())
+
+
+def test_block_deck_may_name_a_wire_in_a_comment():
+    deck = model.BLOCKS_DECK.read_text().replace("\n.control", "\n* rfin_chip stays open\n.control", 1)
+    model.check_block_pins(deck, model.CONDITIONS.read_text())
+
+
+@pytest.mark.parametrize("port", ["p1", "p2"])
+def test_conditions_without_an_rf_wire_fail(port):
+    conditions = re.sub(rf"^xbond_rf\w+ \S+ {port} .*$", "", model.CONDITIONS.read_text(), flags=re.M)
+    with pytest.raises(model.ModelError, match="not at p1 and p2"):
+        model.check_block_pins(model.BLOCKS_DECK.read_text(), conditions)
+
+
+@pytest.mark.parametrize("deck", model.COMPARED_DECKS)
+def test_compared_benches_place_the_chip_behind_the_rf_wires(deck):
+    """The model is judged on the bonded part, with the wires outside it as for the transistors."""
+    text = (model.ROOT / "benches" / deck).read_text()
+    nodes = re.search(r"^xlna\s+(\S+)\s+(\S+)\s", text, re.M).groups()
+    ends = model.rf_wire_ends(model.CONDITIONS.read_text())
+    assert nodes == (ends["p1"], ends["p2"])
 
 
 def fitted_card(corner="tt", commit="0123456789ab", parameters=None):
@@ -340,14 +407,20 @@ def fitted_card(corner="tt", commit="0123456789ab", parameters=None):
     return model.model_card(parameters, corner, commit)
 
 
-def write_fitted(run, corner, text):
+FIGURES = "s21_error_db = 0.012\ns21_band_error_db = 0.15\nnf_error_db = 0.03\n"
+
+
+def write_fitted(run, corner, text, figures=FIGURES):
     (run / corner).mkdir(parents=True)
     (run / corner / model.CARD_FILE).write_text(text)
+    if figures is not None:
+        (run / corner / model.FIGURES_FILE).write_text(figures)
 
 
 def test_saved_card_names_its_generator(tmp_path):
     write_fitted(tmp_path / "run", "ss_hot", fitted_card("ss_hot"))
-    target = model.save_card("ss_hot", tmp_path / "run", tmp_path)
+    target, figures = model.save_card("ss_hot", tmp_path / "run", tmp_path)
+    assert figures["s21_band_error_db"] == pytest.approx(0.15)
     lines = target.read_text().splitlines()
     assert target.name == "filcoil_lna_ss_hot.inc"
     assert lines[0].startswith("* Generated by make model-cards (signoff sim signoff/filcoil_lna.toml model "
@@ -376,6 +449,19 @@ def test_missing_fitted_card_is_refused(tmp_path):
         model.save_card("tt", tmp_path / "run", tmp_path)
 
 
+@pytest.mark.parametrize("figures, message", [
+    (None, "did not finish"),
+    (FIGURES.replace(" = 0.15", " 0.15"), "line 2"),
+    (FIGURES.replace("0.15", "nan"), "line 2"),
+    (FIGURES.replace("nf_error_db", "nf_db"), "no nf_error_db"),
+])
+def test_card_of_an_unfinished_bench_is_refused(tmp_path, figures, message):
+    write_fitted(tmp_path / "run", "tt", fitted_card("tt"), figures)
+    with pytest.raises(model.ModelError, match=message):
+        model.save_card("tt", tmp_path / "run", tmp_path)
+    assert not (tmp_path / "filcoil_lna_tt.inc").exists()
+
+
 def committed_card(corner):
     path = model.ROOT / "model" / f"filcoil_lna_{corner}.inc"
     assert path.is_file(), f"{path} is missing; make model-cards writes it"
@@ -392,11 +478,41 @@ def test_committed_card_names_its_run(corner):
     assert values["f_cor"] == 2.44e9
 
 
+def verilog_defaults(source):
+    return {name: float(value) for name, value in
+            re.findall(r"^\s*parameter real (\w+) = (\S+?)[;\s]", source, re.M)}
+
+
+def test_defaults_are_written_from_a_card(tmp_path):
+    known = dict(KNOWN, f_cor=2.44e9, g_tank=-0.4797e-3, c_rev=131.97e-15)
+    card = tmp_path / "card.inc"
+    card.write_text(fitted_card("tt", parameters=known))
+    verilog = tmp_path / "model.va"
+    original = (model.ROOT / "model" / "filcoil_lna.va").read_text()
+    verilog.write_text(original)
+    model.write_defaults(card, verilog)
+    written = verilog.read_text()
+    defaults = verilog_defaults(written)
+    for name in model.MODEL_KEYS:
+        assert defaults[name] == pytest.approx(known[name], rel=5e-3), name
+    assert "parameter real g_tank = -0.00048;" in written
+    assert "parameter real c_rev = 1.32e-13;" in written
+    assert re.sub(r" = \S+?([;\s])", r"\1", written) == re.sub(r" = \S+?([;\s])", r"\1", original)
+
+
+def test_defaults_without_a_parameter_fail(tmp_path):
+    card = tmp_path / "card.inc"
+    card.write_text(fitted_card("tt"))
+    verilog = tmp_path / "model.va"
+    verilog.write_text(re.sub(r"^\s*parameter real c_rev .*$", "", (model.ROOT / "model" / "filcoil_lna.va").read_text(),
+                              flags=re.M))
+    with pytest.raises(model.ModelError, match="no single default for c_rev"):
+        model.write_defaults(card, verilog)
+
+
 def test_defaults_are_the_typical_card():
     """The Verilog-A defaults must follow model/filcoil_lna_tt.inc to 1 %, so a bare instance is this amplifier."""
-    source = (model.ROOT / "model" / "filcoil_lna.va").read_text()
-    defaults = {name: float(value) for name, value in
-                re.findall(r"^\s*parameter real (\w+) = (\S+?)[;\s]", source, re.M)}
+    defaults = verilog_defaults((model.ROOT / "model" / "filcoil_lna.va").read_text())
     card = model.card_values(committed_card("tt").read_text(), "tt card")
     assert sorted(defaults) == sorted(card)
     for name, value in card.items():
@@ -412,7 +528,9 @@ def compile_model(folder):
     return osdi
 
 
-def test_compiled_model_follows_its_equations(tmp_path):
+# rfout into 50 ohm, then behind a 1 nH, 0.5 ohm bond wire, which moves the tank through the reverse current
+@pytest.mark.parametrize("resistance, inductance", [(50.0, 1e-15), (50.5, 1e-9)])
+def test_compiled_model_follows_its_equations(tmp_path, resistance, inductance):
     """Run the compiled model at 2.44 GHz and compare with its equations worked in numpy."""
     osdi = compile_model(tmp_path)
     known = dict(KNOWN, f_cor=2.44e9)
@@ -421,13 +539,14 @@ def test_compiled_model_follows_its_equations(tmp_path):
 .model lna filcoil_lna {values}
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 p1 50 noisy=0
-rport2 p2 0 50 noisy=0
+rport2 p2 load {resistance} noisy=0
+lport2 load 0 {inductance}
 cmix tank 0 {MIXER}
 nlna p1 p2 tank 0 lna
 .control
 pre_osdi {osdi}
 ac lin 1 2.44g 2.44g
-print v(p1) v(p2)
+print v(p1) v(p2) v(tank)
 noise v(p2) vport1 lin 1 2.44g 2.44g
 print inoise_spectrum
 .endc
@@ -436,10 +555,16 @@ print inoise_spectrum
     (tmp_path / "equations.sp").write_text(deck)
     log = subprocess.run(["ngspice", "-b", "equations.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
 
-    # the same network by hand
-    z_in, _, _, v_out, z_out = network(known, CENTER)
+    # The same network by hand. The buffer's noise reaches rfout directly
+    # and again through the reverse current and the tank.
+    load = resistance + 1j * CENTER * inductance
+    z_in, y_tank, v_tank, v_out, z_out = network(known, CENTER, load=load)
+    reverse = known["g_rev"] - 1j * CENTER * known["c_rev"]
+    y_loaded = y_tank + 1j * CENTER * MIXER
+    divider = load / (load + z_out)
+    buffer_noise = divider * y_loaded / (y_loaded + reverse * known["a_buffer"] * divider)
     inoise = known["s_u"] + known["s_i"] * abs(50 + complex(known["r_cor"], known["x_cor"])) ** 2
-    inoise += known["s_out"] * (50 / abs(50 + z_out)) ** 2 / abs(v_out) ** 2
+    inoise += known["s_out"] * abs(buffer_noise) ** 2 / abs(v_out) ** 2
 
     def printed(name):
         match = re.search(rf"^{re.escape(name)} = (\S+),\s*(\S+)$", log, re.M)
@@ -447,7 +572,8 @@ print inoise_spectrum
         return complex(float(match.group(1)), float(match.group(2)))
 
     assert abs(printed("v(p1)") - z_in / (50 + z_in)) < 1e-6
-    assert abs(abs(printed("v(p2)")) / abs(v_out) - 1) < 1e-6
+    assert abs(printed("v(tank)") / v_tank - 1) < 1e-6
+    assert abs(printed("v(p2)") / v_out - 1) < 1e-6
     found = re.search(r"inoise_spectrum\s*=\s*(\S+)", log)
     assert found, "no inoise_spectrum in the log"
     assert float(found.group(1)) == pytest.approx(math.sqrt(inoise), rel=1e-5)
@@ -465,9 +591,11 @@ def test_example_deck_prints_the_cards_gain(tmp_path):
     assert not re.search(r"^\s*(error|warning)", log, re.M | re.I), log
     assert "Compatibility modes selected" not in log, "a .spiceinit was read"
 
+    # 50 ohm ports behind 1 nH, 0.5 ohm bond wires
     card = model.card_values(committed_card("tt").read_text(), "tt card")
-    _, _, v_tank, v_out, _ = network(card, CENTER)
-    for name, expected in (("s21_db", 20 * math.log10(2 * abs(v_out))), ("tank_db", 20 * math.log10(abs(v_tank)))):
+    _, _, v_tank, v_out, _ = network(card, CENTER, source=50 + WIRE, load=50 + WIRE)
+    s21 = 2 * abs(v_out) * 50 / abs(50 + WIRE)
+    for name, expected in (("s21_db", 20 * math.log10(s21)), ("tank_db", 20 * math.log10(abs(v_tank)))):
         found = re.search(rf"^{name} = (\S+)$", log, re.M)
         assert found, f"no {name} in the log:\n{log}"
         assert float(found.group(1)) == pytest.approx(expected, abs=1e-3), name
