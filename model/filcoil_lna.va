@@ -14,34 +14,34 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     // any figure.
 
     // input match, F, ohm, H, F
-    parameter real c_pad = 0.328e-12 from [0:inf);
-    parameter real r_in = 45.3 from (0:inf);
-    parameter real l_in = 6.73e-9 from (0:inf);
-    parameter real c_in = 0.728e-12 from (0:inf);
+    parameter real c_pad = 3.94e-13 from [0:inf);
+    parameter real r_in = 42.5 from (0:inf);
+    parameter real l_in = 6.7e-09 from (0:inf);
+    parameter real c_in = 7.33e-13 from (0:inf);
 
     // stage, S, and tank without the mixer, S, H, ohm, F
-    parameter real gm = 0.0342;
-    parameter real g_tank = 0;
-    parameter real l_tank = 4.17e-9 from (0:inf);
-    parameter real r_coil = 16.1 from [0:inf);
-    parameter real c_tank = 0.861e-12 from (0:inf);
+    parameter real gm = 0.0336;
+    parameter real g_tank = -0.00048;
+    parameter real l_tank = 4.09e-09 from (0:inf);
+    parameter real r_coil = 16.2 from [0:inf);
+    parameter real c_tank = 9.55e-13 from (0:inf);
 
     // test buffer, V/V, ohm, F
-    parameter real a_buffer = 0.758;
-    parameter real r_out = 20.3 from (0:inf);
-    parameter real c_out = 10.9e-12 from (0:inf);
+    parameter real a_buffer = 0.752;
+    parameter real r_out = 19.8 from (0:inf);
+    parameter real c_out = 1.03e-11 from (0:inf);
 
     // buffer's reverse current into the tank per rfout volt, S, F
-    parameter real g_rev = 0;
-    parameter real c_rev = 0;
+    parameter real g_rev = 0.000901;
+    parameter real c_rev = 1.32e-13;
 
     // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
-    parameter real s_u = 4.65e-19 from [0:inf);
-    parameter real s_i = 9.40e-23 from [0:inf);
-    parameter real r_cor = 31.1;
-    parameter real x_cor = -11.0;
-    parameter real f_cor = 2.44e9 from (0:inf);
-    parameter real s_out = 8.59e-19 from [0:inf);
+    parameter real s_u = 4.4e-19 from [0:inf);
+    parameter real s_i = 9.96e-23 from [0:inf);
+    parameter real r_cor = 29.4;
+    parameter real x_cor = -12.5;
+    parameter real f_cor = 2.44e+09 from (0:inf);
+    parameter real s_out = 8.4e-19 from [0:inf);
 
     analog begin
         // noise carriers, one ohm each
