@@ -93,9 +93,12 @@ model-cards: venv layout model
 	python3 -m filcoil.model --defaults
 	$(MAKE) --no-print-directory model
 
+# As for the cards, a finished model bench is told by its figures file
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
+	  rm -f $(MODEL_RUN)/$$corner/model_figures.txt; \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0; \
+	  test -s $(MODEL_RUN)/$$corner/model_figures.txt || { echo "touchstone: the model bench did not finish at $$corner"; exit 1; }; \
 	  python3 -m filcoil.touchstone $$corner || exit 1; \
 	done
 
