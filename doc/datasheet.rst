@@ -334,31 +334,36 @@ Across the band
 The model
 ---------
 
-model/filcoil_lna.va is a small-signal Verilog-A model of the packaged amplifier, which OpenVAF compiles (``make model`` writes build/model/filcoil_lna.osdi). Its ports are rfin, rfout, tank and one ground, and it holds these elements:
+model/filcoil_lna.va is a small-signal Verilog-A model of the packaged amplifier from its RF pads, which OpenVAF compiles (``make model`` writes build/model/filcoil_lna.osdi). Its ports are rfin, rfout, tank and one ground. rfin and rfout are the pads, so the RF bond wires are not part of the model. It holds these elements:
 
 - the input as c_pad from rfin to ground ahead of a series r_in, l_in and c_in, so S11 follows the frequency and the input's real part rises across the band as the transistors' does;
 - the stage as gm times the voltage on c_in, driven into the tank;
-- the tank as r_tank, c_tank and the load coil l_tank with its series loss r_coil, all in parallel, without the mixer, which your deck adds;
+- the tank as g_tank, c_tank and the load coil l_tank with its series loss r_coil, all in parallel, without the mixer, which your deck adds;
 - the buffer as a_buffer times the tank voltage behind r_out and c_out;
+- the buffer's reverse current, (g_rev - j w c_rev) times the voltage at rfout, drawn from the tank;
 - the noise as an input noise voltage and current with their correlation (s_u, s_i, r_cor and x_cor at f_cor), and the buffer's own output noise (s_out).
+
+c_pad stands for lna_pad's capacitance at its pin (87 to 98 fF over the corners, pad_cap bench) and Lg's substrate capacitance at its outer end (241 fF in the coil model), 328 to 339 fF in all. The fit gives 336 to 459 fF. What lies above that sum is the fit's share of the rest of the input network, which one series branch does not hold.
+
+The reverse current makes the tank's loading depend on what hangs on rfout. The follower draws about 1 - 2j mS from the tank per volt at rfout, so the output's 1 nH bond wire moves the tank voltage by about 0.2 dB. g_tank is the tank's parallel conductance with rfout held at AC ground, and it comes out slightly negative (-0.34 to -0.76 mS). With rfout held, the tank loses less than the load coil's series loss alone would take.
 
 Using the model
 ~~~~~~~~~~~~~~~
 
-Each corner has a card under model/ (filcoil_lna_tt.inc, filcoil_lna_ss_hot.inc, filcoil_lna_ss_cold.inc and filcoil_lna_ff_cold.inc), and each card defines the same model name, filcoil_lna_fit. model/filcoil_lna.spice wraps the model in the top level's pinout (rfin rfout tank iref vdd vss_input vss_buffer vss_bias). Include the wrapper and one card, load build/model/filcoil_lna.osdi with ``pre_osdi`` in your .control section, and tie vss_input, vss_buffer and vss_bias to your board ground. The card's parameters already hold the package's ground wires, so a deck that adds its own ground wires counts them twice. The model draws no bias, so vdd and iref can be left open. The wrapper returns iref to vss_bias through 10 kohm.
+Each corner has a card under model/ (filcoil_lna_tt.inc, filcoil_lna_ss_hot.inc, filcoil_lna_ss_cold.inc and filcoil_lna_ff_cold.inc), and each card defines the same model name, filcoil_lna_fit. model/filcoil_lna.spice wraps the model in the top level's pinout (rfin rfout tank iref vdd vss_input vss_buffer vss_bias). Include the wrapper and one card, load build/model/filcoil_lna.osdi with ``pre_osdi`` in your .control section, and tie vss_input, vss_buffer and vss_bias to your board ground. The card's parameters already hold the package's ground wires, so a deck that adds its own ground wires counts them twice. The RF bond wires are not in the card, so your deck must add them between its ports and rfin and rfout, as the benches do. The model draws no bias, so vdd and iref can be left open. The wrapper returns iref to vss_bias through 10 kohm.
 
-model/example.sp is a deck to copy. It drives rfin from 50 ohm, loads the tank with the mixer's 150 fF and rfout with 50 ohm, and prints S21 and the tank's gain at 2.44 GHz. Run it from the project's root after ``make model``::
+model/example.sp is a deck to copy. It drives rfin from 50 ohm and rfout into 50 ohm, each through a 1 nH, 0.5 ohm bond wire, loads the tank with the mixer's 150 fF, and prints S21 between the ports and the tank's gain at 2.44 GHz. Run it from the project's root after ``make model``::
 
     ngspice -b model/example.sp
 
-With the typical card it prints s21_db = 18.47 and tank_db = 17.85. The model holds no device of the kit, so the deck needs none of the kit's start-up lines, and it printed the same figures with ``set ngbehavior=hsa`` and without. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
+With the typical card it prints s21_db = 18.16 and tank_db = 17.64, and the S21 equals the model bench's at tt. The model holds no device of the kit, so the deck needs none of the kit's start-up lines. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
 
 A bare instance without a card takes the Verilog-A defaults, which are the typical card's values to three digits.
 
 Fitting
 ~~~~~~~
 
-The model bench (``python3 -m filcoil.model``) fits the parameters at each corner from block runs on the extracted netlists (benches/model_blocks.sp), read at the pins of filcoil_lna:
+The model bench (``python3 -m filcoil.model``) fits the parameters at each corner from block runs on the extracted netlists (benches/model_blocks.sp). The block deck reads every port at the pins of filcoil_lna, with the source elements on rfin and port 2 on rfout directly, and the RF wires of benches/conditions.inc hang idle from the ports. The ground and supply wires stay in place. The bench refuses a block deck that connects a wire's chip end, because the benches that compare the model add the RF wires to it, and a wire inside the fit would be counted twice.
 
 .. list-table::
    :header-rows: 1
@@ -366,25 +371,38 @@ The model bench (``python3 -m filcoil.model``) fits the parameters at each corne
    * - Block run
      - Parameters
      - How
-   * - Input impedance and tank voltage, with the tank and the mixer in place
+   * - Input impedance, tank and rfout voltages, driven from port 1 with the tank and the mixer in place
      - c_pad, r_in, l_in, c_in
      - least squares from 2.3 to 2.6 GHz, each point weighted by 1/abs(50 ohm + Zin)
-   * - Tank admittance, port 1 terminated and the mixer taken off
-     - r_tank, l_tank, r_coil, c_tank
-     - least squares from 2.3 to 2.6 GHz, each point weighted by the tank's impedance with the mixer on it
-   * - Both of the above
+   * - rfout driven, tank held
+     - r_out, c_out, s_out
+     - at 2.44 GHz
+   * - rfout driven, tank held
+     - g_rev, c_rev
+     - least squares from 2.3 to 2.6 GHz on the current into the held tank
+   * - Input run
+     - a_buffer
+     - at 2.44 GHz, from rfout's voltage per tank volt
+   * - Tank admittance, tank driven, port 1 terminated, rfout on 50 ohm and the mixer taken off
+     - g_tank, l_tank, r_coil, c_tank
+     - least squares from 2.3 to 2.6 GHz on the admittance less the model's reverse current, each point weighted by the whole tank's impedance with the mixer on it
+   * - Input run and the fitted networks
      - gm
      - at 2.44 GHz, so that the model gives the tank voltage of the block run exactly
-   * - Tank driven, then held
-     - a_buffer, r_out, c_out, s_out
-     - at 2.44 GHz
    * - Noise at six source impedances
      - s_u, s_i, r_cor, x_cor
      - least squares at 2.44 GHz
 
-The bench writes the card into its run folder (model_parameters.inc), then runs the sparam, nf and tank_peak decks on the model and on the transistors and prints the figures below. In the model's decks the ground pins are tied straight to board ground, for the reason given above. ``make model-cards`` runs the bench at each corner in turn and copies each card under model/, with a first line that names the command and the commit it was fitted on. Run it whenever the circuit changes, then copy the typical card's values into the Verilog-A defaults, since a test holds them to 1 %.
+a_buffer is taken with the amplifier driven from rfin, as the benches drive it. Driven from the tank with the mixer off, the buffer's gain came out 0.04 dB lower at tt, so rfout does not follow the tank voltage alone. The two runs differ in the drive and in the mixer's current, which returns through the bias pad's wire, and which of the two moves rfout was not traced.
 
-The figures below are from ``make model-cards`` on commit 491317f, model against extracted.
+The bench writes the card into its run folder (model_parameters.inc), then runs the sparam, nf and tank_peak decks on the model and on the transistors, prints the figures below and writes them beside the card (model_figures.txt). In the model's decks the ground pins are tied straight to board ground, for the reason given above.
+
+Regenerating the cards
+~~~~~~~~~~~~~~~~~~~~~~
+
+Run ``make model-cards`` from a clean commit whenever the circuit changes. It runs the model bench at each corner in turn, prints a line for each corner with its S21 and noise figure errors and the time it took, and copies each card under model/ with a first line that names the command and the commit it was fitted on. It then writes the typical card's values into the Verilog-A defaults and compiles the model again. A row that the circuit misses at a corner does not stop it, but a bench that did not finish does. The four corners took 46 s on commit 6adb99d.
+
+The figures below are from ``make model-cards`` on commit 6adb99d, model against extracted.
 
 .. list-table::
    :header-rows: 1
@@ -397,40 +415,52 @@ The figures below are from ``make model-cards`` on commit 491317f, model against
      - ff_cold
    * - S21 at 2.44 GHz, model against the transistors (dB)
      - at most 0.5
-     - 0.039
-     - 0.057
-     - 0.050
-     - 0.020
+     - 0.001
+     - 0.009
+     - 0.004
+     - 0.008
    * - Largest S21 distance from 2.400 to 2.4835 GHz (dB)
      - at most 0.5
-     - 0.144
-     - 0.124
-     - 0.154
-     - 0.176
+     - 0.101
+     - 0.061
+     - 0.097
+     - 0.200
+   * - Frequency of that distance (GHz)
+     -
+     - 2.4835
+     - 2.4835
+     - 2.400
+     - 2.4835
    * - S21 peak of the model (GHz)
      -
-     - 2.411
-     - 2.322
-     - 2.371
-     - 2.510
+     - 2.387
+     - 2.270
+     - 2.342
+     - 2.497
    * - S21 peak of the transistors (GHz)
      -
-     - 2.441
-     - 2.351
-     - 2.395
-     - 2.543
-   * - Noise figure, model against the transistors (dB)
+     - 2.418
+     - 2.297
+     - 2.363
+     - 2.529
+   * - Worst in-band S11, model against the transistors (dB)
      -
      - 0.018
-     - 0.043
-     - 0.014
-     - 0.001
+     - 0.032
+     - 0.029
+     - 0.102
+   * - Noise figure, model against the transistors (dB)
+     -
+     - 0.026
+     - 0.049
+     - 0.017
+     - 0.006
 
-Across the band the model's S21 falls about 0.2 dB more than the transistors', so its largest distance lies at 2.4835 GHz at every corner and it peaks 24 to 33 MHz low. The transistors' current gain from rfin to the tank rises across the band (0.29 dB from 2.400 to 2.4835 GHz at ff_cold), while a constant gm behind the input's capacitance gives a gain that falls as 1/f. In a copy of the block deck with M2's gate held to vss_input by 1 F, the same current gain fell by 0.60 dB, so the rise comes from M2's gate loop, the vcas decoupling with its return through the bond wires (Design notes, "Cascode gate ringing with the package"). The model has no element for that loop.
+Across the band the model's S21 falls faster than the transistors', so it peaks 21 to 32 MHz low. The tank current per volt on the model's c_in, worked from the block runs of the same fit, rises by 0.19 dB from 2.400 to 2.4835 GHz at tt and by 0.41 dB at ff_cold, while the model's gm is constant. On the circuit before the RF pads, a copy of the block deck with M2's gate held to vss_input by 1 F lowered that rise by 0.60 dB at ff_cold, so it comes from M2's gate loop, the vcas decoupling with its return through the bond wires (Design notes, "Cascode gate ringing with the package"). The model has no element for that loop.
 
-Away from the band the model departs further from the transistors. ``make touchstone`` writes both as Touchstone files from 0.1 to 10 GHz under build/touchstone/ and prints the largest differences. On commit bd91fb4 the model's S21 lay within 0.12 to 0.18 dB of the transistors in the band, S11 within 0.23 to 1.79 dB (where S11 is below -17 dB) and S22 within 0.6 to 1.4 dB. The S21 gap grew to 17 to 19 dB at 10 GHz, where the model's S21 falls faster than the transistors', so use the model in the band only.
+Away from the band the model departs further from the transistors. ``make touchstone`` writes both as Touchstone files from 0.1 to 10 GHz under build/touchstone/ and prints the largest differences. On commit a8c2658 the model lay within 0.06 to 0.20 dB of the transistors in the band in S21, 0.05 to 0.12 dB in S11 and 0.10 to 0.26 dB in S22 (0.6 to 1.4 dB on commit bd91fb4, before the RF pads and the reverse current). Over 0.1 to 10 GHz the S21 gap grew to 17.6 to 20.2 dB at 10 GHz, where the model's S21 falls faster than the transistors', the S11 gap to 4.4 to 6.9 dB near 9 to 10 GHz and the S22 gap to 1.4 to 1.9 dB near 0.65 GHz, so use the model in the band only.
 
-The model rows in the performance tables above are from the sign-off record's run, which fitted the model as it was before the pad capacitance and the coil's series loss were added, and doc/model.png is drawn from the same run.
+The model rows in the performance tables above are from the sign-off record's run, which predates the RF pads and bond wires and fitted the model without c_pad, r_coil and the reverse current. doc/model.png is drawn from the same run.
 
 .. image:: model.png
 

@@ -188,6 +188,41 @@ Model peaked low in the band
 
 The model fitted as above met model_agreement at 2.44 GHz, but at tt its S21 peaked near 2.29 GHz against 2.441 GHz for the transistors, and across 2.400 to 2.4835 GHz it lay up to 0.32 to 0.44 dB from them at the four corners (signoff sim of the model bench on commit ea9e808, extracted core). The fit read the tank's conductance and the input's real part at 2.44 GHz alone and held them constant. In the block runs the tank's conductance falls from 4.83 to 3.17 mS between 2.2 and 2.8 GHz at tt, because the load coil's loss is a series resistance, whose parallel equivalent falls as 1/f^2. The input's real part rises from 42.8 to 64.2 ohm over the same span, mainly because Lg's end capacitance (241 fF) sits across the port ahead of the series resonance. The model now has r_coil in series with l_tank and c_pad across its input, and both networks are fitted by least squares from 2.3 to 2.6 GHz. The tank then fits within 0.2 % and the input within 2.2 %, and the model's S21 lies within 0.12 to 0.18 dB of the transistors across the band (``make model-cards`` on commit 491317f). The rest is the rise of the stage's current gain through M2's gate loop, which the datasheet's section "The model" describes.
 
+Model on the bonded part
+------------------------
+
+Once the RF pins were bonded, the benches put a 1 nH, 0.5 ohm wire between each port and its pad, and the model, fitted at the pads, is compared with the transistors behind the same wires. As merged, the model read high at 2.44 GHz and across the band (signoff sim of the model bench on commit 8c76d19, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - S21 at 2.44 GHz, tt, ss_hot, ss_cold, ff_cold (dB)
+     - Largest S21 distance in the band (dB)
+   * - As merged
+     - 0.183, 0.086, 0.180, 0.199
+     - 0.272, 0.144, 0.293, 0.307
+   * - Buffer's reverse current, tank with r_tank
+     - 0.038 at tt, no card at ff_cold
+     - 0.168 at tt
+   * - a_buffer from the input run
+     - 0.001 at tt, no card at ff_cold
+     - 0.128 at tt
+   * - Tank with a signed g_tank
+     - 0.001, 0.009, 0.004, 0.008
+     - 0.101, 0.061, 0.097, 0.200
+
+The error came from the output wire. In a copy of the sparam deck at tt with the output wire alone shorted, the model's tank voltage per pad volt again agreed with the transistors' within 0.03 dB at 2.44 GHz, as in the block runs, where rfout sees 50 ohm directly. With the wire in place the transistors' tank voltage fell by about 0.2 dB while the model's did not move, because the model's buffer was one-way. The follower couples rfout back into the tank: with the tank held, driving rfout draws 0.90 - 2.02j mS from the tank per volt at rfout at tt, so the tank's loading depends on what rfout sees. The block deck now reads that current, and the model draws it from the tank as g_rev and c_rev times the voltage at rfout.
+
+With the reverse current taken out of the tank's admittance, the tank's parallel resistance ran to the fit's bound (2e21 ohm at tt) and the fit refused ff_cold. With rfout held, the tank's conductance is lower than the load coil's series loss alone would give (3.45 against 3.60 mS at 2.44 GHz at tt, from a copy of the block deck), so no positive parallel loss fits it. The tank's parallel element is now a conductance, g_tank, which the fit may take below zero (-0.34 to -0.76 mS over the corners).
+
+The buffer's gain was read with the tank driven and the mixer off, and came out 0.04 dB lower at tt than with the amplifier driven from rfin, as the benches drive it. a_buffer is now read from the input run.
+
+The first compiled version of the reverse current wrote g_rev*V(rfout) - c_rev*ddt(V(rfout)) as one contribution. OpenVAF-reloaded compiled it without complaint, but the model's rfout then barely moved (S21 of -15.5 dB at tt in place of 18.2 dB), even with g_rev and c_rev at zero. Written as two contributions, the compiled model agrees with its equations to 1e-6, which tests/test_model.py checks into 50 ohm and behind a bond wire.
+
+What remains in the band is the rise of the stage's current gain through M2's gate loop. The tank current per volt on the model's c_in rises by 0.19 dB from 2.400 to 2.4835 GHz at tt and by 0.41 dB at ff_cold, and the model's gm is constant.
+
+
 Gain and noise across 2.3 to 2.6 GHz
 ------------------------------------
 

@@ -302,8 +302,8 @@ def fit_blocks(folder, log):
     g_rev, c_rev, reverse_error = fit_reverse(frequency, -complex_column(output, 5) / complex_column(output, 1))
 
     # Take the buffer's open-circuit gain with the amplifier driven from
-    # rfin. Driven from the tank alone, the buffer read 0.04 dB low at tt,
-    # because rfout also picks up a little of the input stage directly.
+    # rfin, as the benches drive it. Driven from the tank with the mixer
+    # off, the buffer read 0.04 dB lower at tt.
     z_out_center = complex(r_out, -1 / (omega * c_out))
     v_out = at_center(frequency, complex_column(loaded, 7) / complex_column(loaded, 5))
     a_buffer = abs(v_out) * abs(PORT_OHM + z_out_center) / PORT_OHM

@@ -62,7 +62,7 @@ The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gi
 | Model example | model/example.sp | |
 | Touchstone | build/touchstone/filcoil_lna_CORNER_extracted.s2p and _model.s2p, 0.1 to 10 GHz | `make touchstone` |
 
-The model's parameters are fitted at each corner from block runs on the extracted netlists, so a card is only as current as the run that fitted it. Each card's first line names the command and the commit it came from, and `make model-cards` fits all four again, one corner at a time. To use the model, include model/filcoil_lna.spice and one card, load the compiled model with `pre_osdi`, and tie vss_input, vss_buffer and vss_bias to your board ground, because the cards already hold the package's ground wires. model/example.sp does this with a 50 ohm source and the mixer's 150 fF on the tank. Run it from the project's root with `ngspice -b model/example.sp` after `make model`. It prints S21 at 2.44 GHz, 18.47 dB with the typical card, and needs none of the kit's start-up lines. The datasheet's section "The model" gives what the model carries, how it is fitted and how far it lies from the transistors.
+The model stands for the chip from its RF pads. Its parameters are fitted at each corner from block runs on the extracted netlists, so a card is only as current as the run that fitted it. Each card's first line names the command and the commit it came from. When the circuit changes, `make model-cards` fits all four again, one corner at a time, and writes the typical card into the Verilog-A defaults (46 s on this machine). To use the model, include model/filcoil_lna.spice and one card, load the compiled model with `pre_osdi`, and tie vss_input, vss_buffer and vss_bias to your board ground, because the cards already hold the package's ground wires. The RF bond wires are not in the cards, so your deck adds them. model/example.sp does all this with 50 ohm ports behind 1 nH bond wires and the mixer's 150 fF on the tank. Run it from the project's root with `ngspice -b model/example.sp` after `make model`. It prints S21 at 2.44 GHz, 18.16 dB with the typical card, and needs none of the kit's start-up lines. The datasheet's section "The model" gives what the model carries, how it is fitted and how far it lies from the transistors.
 
 ## Layout
 
@@ -140,7 +140,7 @@ Other targets:
 | `make layout` | draws the four cells and writes their GDS and routes (`make check` runs it first) |
 | `make model` | compiles the Verilog-A model, which every simulation loads (`make check` runs it first) |
 | `make extracted` | extracts the drawn cells through signoff's shortest bench at tt and lists the netlists |
-| `make model-cards` | runs the model bench at the four corners one at a time and writes the fitted cards under model/ |
+| `make model-cards` | runs the model bench at the four corners one at a time, writes the fitted cards under model/ and the typical card into the Verilog-A defaults, and prints a line a corner |
 | `make touchstone` | runs the model bench at the four corners and writes the transistors' and the model's Touchstone files, outside CI |
 | `make layout-plots` | redraws the layout pictures |
 | `make design` | prints the co-design point and the nf, sparam and function figures at tt |
@@ -174,6 +174,6 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | pad_cap (filcoil_lna_core) | lna_pad alone, core side open, diodes biased as on rfin, .ac at 2.44 GHz | pad_cap_ff |
 | model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam, nf and tank_peak on the model and on the transistors | s21_error_db at 2.44 GHz, s21_band_error_db across the band, s11_error_db, nf_error_db, the model's s21, s11 and nf, both S21 peaks |
 
-F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, and on missing and garbled runs. Its band error is tested on tilted and shifted responses in both orders and on grids that miss the band, the compiled model against its own equations, and model/example.sp against the typical card. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
+F is taken as 1 + inoise^2/(4 k 290 K 50 ohm) at every corner, because an instance temperature on the source resistor does not give 290 K in ngspice 45. The measurement code (filcoil/rfmeasure.py, filcoil/twotone.py, filcoil/routes.py) is tested on an attenuator, a matched resistor, a bare matched source, hand-worked two-ports, routes and damaged inputs. The model's fit (filcoil/model.py) is tested on the block runs of a network with known parameters, with the buffer's reverse current of either sign and a tank conductance of either sign, and on missing and garbled runs, a block deck that closes an RF bond wire, and a card whose bench did not finish. Its band error is tested on tilted and shifted responses in both orders and on grids that miss the band, the compiled model against its own equations into 50 ohm and behind a bond wire, and model/example.sp against the typical card. The plot, sweep and record generators are tested on small hand-written runs and reports, whole and damaged.
 
 Three faults are planted in copies of the project: the mirror row drawn and netlisted with 30 fingers (function_typical must fail), the load coil netlisted as 0.4 nH in place of 4.0 nH (the model's own gain row, model_gain, must fail) and an upper gate bar left clear of its join in the layout script (LVS must fail). The open items are listed in signoff/pending. doc/design_review.rst holds the reviews of the plan and of the first circuit, doc/design_notes.rst the design failures met on the way, and doc/corner_crossings.rst the crossing runs.
