@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv test layout model antenna check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
+.PHONY: venv test layout model model-cards antenna check design iip3 crossings touchstone extracted sweep characterise plots results layout-plots clean
 
 venv: $(VENV)/.installed
 
@@ -15,7 +15,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: venv
+# The example deck's test loads the compiled model
+test: venv model
 	python3 -m pytest -v
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,10 +78,37 @@ extracted: venv layout model
 	signoff sim signoff/filcoil_lna.toml bias --corner tt --samples 0
 	@ls build/signoff/filcoil_lna.sim.bias/netlists/*.spice
 
+# Fit the model at each corner, one corner at a time, and keep each card
+# under model/. Each run empties the bench's folder, so every card is
+# copied before the next corner runs. The sim's own status is not used,
+# because a row that the circuit misses fails it at that corner. Instead
+# the old card is removed first, and --card refuses a card whose bench did
+# not finish. The typical card then gives the Verilog-A defaults, and the
+# model is compiled again.
+MODEL_RUN := build/signoff/filcoil_lna.sim.model/spec/model
+
+model-cards: venv layout model
+	@total=0; number=0; \
+	for corner in $(CORNERS); do \
+	  number=$$((number + 1)); start=$$(date +%s); \
+	  echo "model-cards: fitting $$corner ($$number of $(words $(CORNERS)))"; \
+	  rm -f $(MODEL_RUN)/$$corner/model_parameters.inc $(MODEL_RUN)/$$corner/model_figures.txt; \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0; \
+	  python3 -m filcoil.model --card $$corner || exit 1; \
+	  took=$$(($$(date +%s) - start)); total=$$((total + took)); \
+	  echo "model-cards: $$corner took $$took s"; \
+	done; \
+	echo "model-cards: $(words $(CORNERS)) corners in $$total s"
+	python3 -m filcoil.model --defaults
+	$(MAKE) --no-print-directory model
+
+# As for the cards, a finished model bench is told by its figures file
 touchstone: venv layout model
 	@for corner in $(CORNERS); do \
 	  echo "== touchstone model at $$corner"; \
-	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0 || exit 1; \
+	  rm -f $(MODEL_RUN)/$$corner/model_figures.txt; \
+	  signoff sim signoff/filcoil_lna.toml model --corner $$corner --samples 0; \
+	  test -s $(MODEL_RUN)/$$corner/model_figures.txt || { echo "touchstone: the model bench did not finish at $$corner"; exit 1; }; \
 	  python3 -m filcoil.touchstone $$corner || exit 1; \
 	done
 

@@ -9,29 +9,39 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     electrical port_in, series, gate, buffer, buffer_r, noise_u, noise_i, noise_out;
     branch (tank, gnd) tank_coil;
 
-    // input match, ohm, H, F
-    parameter real r_in = 50 from (0:inf);
-    parameter real l_in = 7.0e-9 from (0:inf);
-    parameter real c_in = 0.6e-12 from (0:inf);
+    // Defaults are the typical corner's card, model/filcoil_lna_tt.inc,
+    // to three digits, and make model-cards writes them. Load a card for
+    // any figure.
 
-    // stage, S, and tank without the mixer, ohm, H, F
-    parameter real gm = 0.1;
-    parameter real r_tank = 500 from (0:inf);
-    parameter real l_tank = 4.0e-9 from (0:inf);
-    parameter real c_tank = 1.0e-12 from (0:inf);
+    // input match, F, ohm, H, F
+    parameter real c_pad = 3.94e-13 from [0:inf);
+    parameter real r_in = 42.5 from (0:inf);
+    parameter real l_in = 6.7e-09 from (0:inf);
+    parameter real c_in = 7.33e-13 from (0:inf);
+
+    // stage, S, and tank without the mixer, S, H, ohm, F
+    parameter real gm = 0.0336;
+    parameter real g_tank = -0.00048;
+    parameter real l_tank = 4.09e-09 from (0:inf);
+    parameter real r_coil = 16.2 from [0:inf);
+    parameter real c_tank = 9.55e-13 from (0:inf);
 
     // test buffer, V/V, ohm, F
-    parameter real a_buffer = 0.5;
-    parameter real r_out = 50 from (0:inf);
-    parameter real c_out = 7.0e-12 from (0:inf);
+    parameter real a_buffer = 0.752;
+    parameter real r_out = 19.8 from (0:inf);
+    parameter real c_out = 1.03e-11 from (0:inf);
+
+    // buffer's reverse current into the tank per rfout volt, S, F
+    parameter real g_rev = 0.000901;
+    parameter real c_rev = 1.32e-13;
 
     // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
-    parameter real s_u = 0 from [0:inf);
-    parameter real s_i = 0 from [0:inf);
-    parameter real r_cor = 0;
-    parameter real x_cor = 0;
-    parameter real f_cor = 2.44e9 from (0:inf);
-    parameter real s_out = 0 from [0:inf);
+    parameter real s_u = 4.4e-19 from [0:inf);
+    parameter real s_i = 9.96e-23 from [0:inf);
+    parameter real r_cor = 29.4;
+    parameter real x_cor = -12.5;
+    parameter real f_cor = 2.44e+09 from (0:inf);
+    parameter real s_out = 8.4e-19 from [0:inf);
 
     analog begin
         // noise carriers, one ohm each
@@ -48,6 +58,7 @@ module filcoil_lna(rfin, rfout, tank, gnd);
         I(port_in, gnd) <+ V(noise_i, gnd);                         // in across the match
 
         // input match
+        I(port_in, gnd) <+ c_pad*ddt(V(port_in, gnd));              // j w c_pad
         I(port_in, series) <+ V(port_in, series)/r_in;              // r_in
         V(series, gate) <+ l_in*ddt(I(series, gate));               // j w l_in
         I(gate, gnd) <+ c_in*ddt(V(gate, gnd));                     // 1/(j w c_in)
@@ -55,10 +66,16 @@ module filcoil_lna(rfin, rfout, tank, gnd);
         // stage
         I(tank, gnd) <+ gm*V(gate, gnd);                            // i_tank = gm v_gate
 
+        // Buffer's reverse current. Keep the two terms in two contributions:
+        // written as one, OpenVAF-reloaded compiled a model whose rfout
+        // barely moved, even with g_rev and c_rev at zero.
+        I(tank, gnd) <+ g_rev*V(rfout, gnd);                        // i_tank = g_rev v_rfout
+        I(tank, gnd) <+ -c_rev*ddt(V(rfout, gnd));                  // - j w c_rev v_rfout
+
         // tank
-        I(tank, gnd) <+ V(tank, gnd)/r_tank;                        // 1/r_tank
+        I(tank, gnd) <+ g_tank*V(tank, gnd);                        // g_tank
         I(tank, gnd) <+ c_tank*ddt(V(tank, gnd));                   // j w c_tank
-        V(tank_coil) <+ l_tank*ddt(I(tank_coil));                   // 1/(j w l_tank)
+        V(tank_coil) <+ r_coil*I(tank_coil) + l_tank*ddt(I(tank_coil)); // 1/(r_coil + j w l_tank)
 
         // test buffer
         V(buffer, gnd) <+ a_buffer*V(tank, gnd) + V(noise_out, gnd); // v_open = a_buffer v_tank + eo
