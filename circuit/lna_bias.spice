@@ -38,9 +38,10 @@ xcvcas4 vcas_damp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcsink1 vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcsink2 vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* The 1 nH bond wire rings with the supply decoupling. Half of the
-* 37 pF is damped by about 5 ohm, near sqrt(L/C), because an undamped
-* 9 pF rang at 1.7 GHz with a Q near 20 and drove the buffer unstable.
+* The supply decoupling rings with the vdd wire and the bias pad's ground
+* wire, 2 nH in all. An undamped 9 pF rang at 1.7 GHz with a Q near 20 and
+* drove the buffer unstable, so half of the 37 pF sits behind 16 ohm of
+* poly, where the supply bench found the least peak (16 to 20 ohm).
 xcdd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -61,5 +62,5 @@ xcdamp7 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp8 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp9 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp10 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrdamp damp vss sky130_fd_pr__res_generic_po w=10 l=1
+xrdamp damp vss sky130_fd_pr__res_generic_po w=3 l=1
 .ends lna_bias

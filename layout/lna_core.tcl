@@ -36,7 +36,7 @@ set csink_rows 1
 set cdd_unit 30           ;# each half of the supply decoupling, um
 set cdd_cols 5
 set cdd_rows 2
-set rdamp_width 10        ;# supply damping, um
+set rdamp_width 3         ;# supply damping, um
 set rdamp_length 1
 
 # Bias resistors
