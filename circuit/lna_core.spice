@@ -7,24 +7,27 @@
 * under Cin, which extraction keeps apart on its own substrate island.
 .subckt lna_core rf gate src out vcas ref vss shield
 
-* Cin: 3 x 1.5 pF, bottom plate (c1) on the coil side
+* Cin: 3 x 1.5 pF, bottom plate (c1) on the coil side. The co-design weighs
+* one to eight units and takes three, where the noise figure is least.
 xcin1 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin2 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcin3 gate rf sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* M1: 135 x 2.65 um, 45 times M3, width from the co-design point
+* M1: 90 x 3.45 um, 45 times M3, from the co-design point at ss_hot
 xm1 mid gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
 * M2: same fingers as M1, sharing its drain diffusion
 xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
-* M3: reference, 3 of M1's fingers at the end of M1's row for a ratio of 45
+* M3: reference, 2 of M1's fingers at the end of M1's row for a ratio of 45
 xm3 tail ref m3_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.9 nf=2 ad=1.008 as=1.008 pd=0.6236 ps=0.6236
 
 * M4: replica of M2 above M3, so that M3's drain sits where M1's does
 xm4 ref vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.9 nf=2 ad=1.008 as=1.008 pd=0.6236 ps=0.6236
 
-* Off dummy fingers that part M1 from M3 and M2 from M4 on their diffusion
+* Off dummy fingers that part M1 from M3 and M2 from M4 on their diffusion.
+* An even finger count puts M1's source and M2's drain at both ends of
+* their devices, so the dummies sit between them and the mirror's tail.
 xmpart1 tail vss src vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
 xmpart2 tail vss out vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
 

@@ -4,7 +4,7 @@
 * and the device and coil parasitics. Top plates on the tank.
 *
 * Lload's 4.0 nH needs 1.06 pF at 2.44 GHz, and the parasitics bring most
-* of it, so four units of 6.0 um (76 fF each at tt, 0.30 pF) trim the rest
+* of it, so four units of 6.3 um (84 fF each at tt, 0.34 pF) trim the rest
 * on the extracted core. The side is the trim, because one unit more or
 * less moves the peak about 100 MHz (Design notes, "Tank tuning on the
 * extracted core").
