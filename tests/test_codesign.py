@@ -146,9 +146,9 @@ def test_gate_resistance_of_90_fingers_by_hand():
     # 90 fingers in parallel: 648.702222/90 = 7.207803 ohm from one end,
     # 198.495556/90 = 2.205506 ohm from both, 503.422222/90 = 5.593580 ohm of it poly
     bare = dict(licon_poly_ohm=145.28, mcon_ohm=0.0, gate_neck_squares=0.0, gate_strap_ohm=0.0)
-    one_end, _ = gate_resistance(90, 4.7, make_inputs(**bare))
+    one_end, _ = gate_resistance(90, 4.7, make_inputs(gate_contact_ends=1, **bare))
     both_ends, _ = gate_resistance(90, 4.7, make_inputs(gate_contact_ends=2, **bare))
-    poly, _ = gate_resistance(90, 4.7, make_inputs(**dict(bare, licon_poly_ohm=0.0)))
+    poly, _ = gate_resistance(90, 4.7, make_inputs(gate_contact_ends=1, **dict(bare, licon_poly_ohm=0.0)))
     print(f"gate: 90 x 4.7 um gives {one_end:.6f} ohm from one end, {both_ends:.6f} ohm from both, "
           f"{poly:.6f} ohm of poly")
     assert one_end == pytest.approx(7.207803, rel=1e-6)
@@ -157,12 +157,12 @@ def test_gate_resistance_of_90_fingers_by_hand():
 
 
 def test_gate_resistance_as_drawn_by_hand():
-    # the kit's values for 90 x 4.7 um, contacted at one end:
+    # the kit's typical values for 90 x 4.7 um, contacted at both ends as drawn:
     # neck 0.11/0.15 + 0.08/0.33 = 0.975758 sq, 48.2*0.975758 = 47.031515 ohm
-    # 503.422222 + 145.28 + 9.3 + 47.031515 = 705.033737 ohm a finger, /90 = 7.833708 ohm
+    # 125.855556 + (145.28 + 9.3 + 47.031515)/2 = 226.661313 ohm a finger, /90 = 2.518459 ohm
     poly, strap = gate_resistance(90, 4.7)
     print(f"gate: 90 x 4.7 um as drawn {poly:.6f} ohm, strap estimate {strap:g} ohm")
-    assert poly == pytest.approx(7.833708, rel=1e-6)
+    assert poly == pytest.approx(2.518459, rel=1e-6)
     assert strap == DEFAULTS.gate_strap_ohm
 
 
@@ -375,7 +375,8 @@ def test_deck_point_matches_table(table, point):
     points, _, width = characterise.run_deck(POINT_FOLDER, vgs_start=vgs, vgs_stop=vgs,
                                              fingering=(table.fingers, table.finger_um), corner=point["corner"])
     assert len(points) == 1
-    rerun = characterise.table_rows(points, width)[0]
+    _, temperature = characterise.CORNERS[point["corner"]]
+    rerun = characterise.table_rows(points, width, temperature)[0]
     row = int(np.argmin(np.abs(table.vgs - vgs)))
     for name in characterise.COLUMNS:
         stored = table.columns[name][row]
