@@ -51,9 +51,9 @@ xmc fsrc vcas_sink sink_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 a
 * sink, 90 x 3.45 um, 45 times M3, degenerated as M1 and M3 are
 xms sink_drain vsink sink_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=310.5 nf=90 ad=45.35 as=45.35 pd=28.06 ps=28.06
 
-* M3's 89 ohm over 45 is 1.98 ohm. 1.9 ohm here, with the buffer pad's two
-* wires, put the sink at 4.54 mA at tt (bias bench).
-xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=0.9
+* M3's 60 ohm over 45 is 1.34 ohm. 1.29 ohm here, with the buffer pad's
+* two wires, centres the sink in the bias bench's corners.
+xrdegen sink_source vss sky130_fd_pr__res_generic_po w=22.5 l=0.6
 
 * Block DC at the output with 7.3 pF, 9.0 ohm at 2.44 GHz in series with
 * the 50 ohm load (0.14 dB)

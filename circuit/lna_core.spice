@@ -38,8 +38,8 @@ xmend3 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=
 xmend4 tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.45 nf=1 ad=0.5039 as=0.5039 pd=0.3118 ps=0.3118
 
 * M3's degeneration copies the drop in M1's source route and Ls coil,
-* 45 times over, as both sources return to vss_input. 45 times the 2.74 ohm
-* would be 123 ohm, but 89 ohm centres M1 on 4.05 to 4.95 mA over the four
-* corners of the bias bench on the extracted core (4.42 to 4.69 mA).
-xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=1.85
+* 45 times over, as both sources return to vss_input. 45 times the 1.95 ohm
+* would be 88 ohm, but 60 ohm centres M1 on 4.05 to 4.95 mA over the four
+* corners of the bias bench on the extracted core (4.34 to 4.77 mA).
+xrdegen m3_source vss sky130_fd_pr__res_generic_po w=1 l=1.25
 .ends lna_core

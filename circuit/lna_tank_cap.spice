@@ -9,8 +9,8 @@
 * less moves the peak about 100 MHz (Design notes, "Tank tuning on the
 * extracted core").
 .subckt lna_tank_cap top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 .ends lna_tank_cap

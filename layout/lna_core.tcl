@@ -22,7 +22,7 @@ set shield_strip 1.0      ;# um
 set shield_gap 0.5        ;# um
 
 # Tank
-set tank_unit 6.3         ;# unit side, um
+set tank_unit 6.4         ;# unit side, um
 set tank_cols 2           ;# units across
 set tank_rows 2           ;# units down
 
@@ -40,7 +40,7 @@ set rdamp_width 3         ;# supply damping, um
 set rdamp_length 1
 
 # Bias resistors
-set rdegen_length 1.85    ;# M3 degeneration, um
+set rdegen_length 1.25    ;# M3 degeneration, um
 set rshift_length 4.0     ;# level shift, um
 set rcas_length 4.0       ;# vcas filter, um
 set rsink_length 4.0      ;# sink mirror gate, um
