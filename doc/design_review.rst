@@ -21,7 +21,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The closed-form noise factor leaves out the current that bypasses Cgs, the cascode, the load, Rbias and the coil temperature, and understates F by 0.7 to 1.3 dB.
      - high
      - F is computed on the same network at the bench temperature. The closed form is kept as a test cross-check only.
-     - codesign bench (codesign_agreement, 0.22 dB at tt).
+     - codesign bench (codesign_agreement, 0.12 dB at tt on the schematic, Sign-off results).
    * - R3
      - One bias port for the follower gate and the sink puts the sink in triode or cuts the follower off.
      - high
@@ -123,3 +123,62 @@ The first circuit was then read and run as a designer would before layout. Each 
      - Both corrected from named runs: the headroom bench at tt prints M1's vgs 0.803 V against the model's vth 0.735 V (0.067 V, vdsat 0.094 V), and S1 above carries the nf bench's figure.
      - Reading.
 
+Review of the drawn core
+------------------------
+
+The drawn core, with the model, the start-up bench and the datasheet, was then read and run bench by bench at single corners, with what-if copies of the flattened decks. A resistance-and-capacitance extraction of lna_core, made with Magic apart from the project's flow, was run in the nf deck at tt, and every make target was tried from a fresh clone. Each row names the signoff row, test or run that now holds the fix, or says that the fault is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Port 1 drove rfin, the outer end of Lg, and port 2 loaded rfout, with no pad, ESD diode or bond wire on either RF pin. In a what-if copy of the extracted sparam deck, an input bond wire of 1 to 1.3 nH brought the worst in-band S11 at ff_cold close to the -10 dB limit, while the noise figure hardly moved.
+     - high
+     - Both RF pins are bonded. The drawn cell lna_pad, with the kit's diode_pw2nd_05v5 and diode_pd2nw_05v5 to the stage's ground and to vdd, sits on rfin and on rfout, and benches/conditions.inc puts a 1 nH, 0.5 ohm wire between each port and its pad. The co-design counts the input wire and the pad's capacitance ahead of Lg, so the wire stands for part of Lg (Design notes, "RF pads and bond wires").
+     - input_match, and input_match_input_wire with the input wire at 0.7 and 1.3 nH, at every corner on the extracted core. stability_k_wires, stability_delta_wires, stability_mu_wires and stability_mu_tank_wires with every wire at 0.7 and 1.3 nH, at every corner on the extracted core. pad_capacitance (pad_cap bench, at most 100 fF) and DRC and LVS of lna_pad in signoff/filcoil_lna_core.toml. tests/test_codesign.py and tests/test_model.py (the compared benches place the chip behind the RF wires).
+   * - G2
+     - The coils' series resistance moved with temperature only, while the corners moved every other resistance. The kit's top-metal sheet resistance is 18 % above typical at res high, and coils scaled by it took the noise figure at ss_hot over the 5.5 dB row in what-if copies of the extracted nf deck.
+     - high
+     - circuit/coil.spice scales each coil's series resistance by rm5/0.0285, the kit's top-metal sheet resistance at the corner's res setting over its typical value, and keeps aluminium's tc1 on top. The co-design is solved at ss_hot with the scaled coils, the input wire and pad of G1 and the body and shield routes of G3 and G4.
+     - tests/test_coil.py (a 5 nH coil simulated with the kit's res low, typical and high includes, and at 85 C). noise_figure and the stretch row noise_figure_margin (at most 5.0 dB) at every corner on the extracted core, noise_figure_core at every corner in signoff/filcoil_lna_core.toml, and codesign_fidelity at tt and ss_hot.
+   * - G3
+     - M1 and M2's substrate ring was li only, 0.17 um wide, with metal1 on one side, so about 325 ohm lay between vss and the devices' bulk. The capacitance-only extraction cannot see it. The resistance-and-capacitance extraction read 0.24 dB more noise figure at tt than the signed figure, and shorting the ring's network alone gave it back.
+     - medium
+     - One ring of 1.2 um of tap with metal1 on every side surrounds M1 to M4, a tap row of the same width runs between the two diffusion rows, and metal2 doubles the side at port vss. The ring's path to that port is the computed body route, which filcoil_lna places between lna_core's vss and vss_input (Design notes, "Substrate ring, Cin's shield and the mirror beside M1").
+     - noise_figure, noise_figure_margin and noise_figure_core on the extracted core with the body route in circuit/lna_routes.spice. tests/test_routes.py works the body route by hand. No resistance extraction has been run on the new layout, so the gap to one is not measured.
+   * - G4
+     - Nothing tied the substrate under Cin's bottom plates down, so the plates' capacitance from rf reached ground through untapped substrate, whose resistance adds noise and which no extraction saw.
+     - medium
+     - Cin lies on a patterned poly shield of 1 um strips from a tapped spine, joined at the spine only so that no loop forms. An isosub region keeps the shield's substrate apart in extraction, and the computed shield route ties lna_core's shield port to vss_input.
+     - noise_figure, noise_figure_core and input_match on the extracted core with the shield route. tests/test_routes.py works the shield route by hand.
+   * - G5
+     - M3 and M4 sat at a corner of lna_bias, a few fingers on a short diffusion, against M1's long continuous diffusion in another cell. Nothing drew them together, no simulation sees the diffusion length or the distance, and M1's current had about 5 % of margin to its limits (bias_m1_current in the sign-off record, extracted).
+     - medium
+     - M3 and M4 are drawn in M1's and M2's diffusion rows at the same pitch, parted from them by an off dummy and closed by end dummies, inside the same ring. M3's degeneration returns to that ring, so M3's source sees vss_input as M1's does (Design notes, "Mirror ratio lost to the source coil").
+     - bias_m1_current and bias_sink_current at every corner on the extracted core, gain_mismatch (30 samples a corner) and the planted mirror fault, for which function_typical must fail.
+   * - G6
+     - A 0 dBm blocker at 2.3 GHz beside a -30 dBm wanted tone drives the tank and M2 well past the rating of the 1.8 V devices at ff_cold, and the gain to the tank collapses while the blocker lasts.
+     - medium
+     - Open. The plan's modes add a gain step and an overload detector at the tank that forces low gain.
+     - Nothing yet. No bench applies a blocker, and no row holds the devices' peak voltages. A row on the peak vds, vgs and vgd of every 1.8 V device at every corner is to come with the modes.
+   * - G7
+     - The Verilog-A model could not be used as shipped. Its fitted card lived only in a run folder, the Verilog-A defaults described another amplifier, the wrapper shorted vss_bias to ground inside, and the fitted S21 peaked below the band while the transistors peaked at 2.44 GHz.
+     - medium
+     - One fitted card per corner is committed under model/, written by ``make model-cards``, and its first line names the command and the commit. The typical card gives the Verilog-A defaults, and the wrapper ties no pin to ground. The fit carries the load coil's series loss and the input's end capacitance, fitted from 2.3 to 2.6 GHz, so the band's shape follows the transistors (Design notes, "Model peaked low in the band" and "Model on the bonded part"). model/example.sp is a user's deck.
+     - model_agreement at 2.44 GHz and model_band_agreement across 2.400 to 2.4835 GHz, each at most 0.5 dB at every corner, model against the extracted core. tests/test_model.py checks that each committed card names its run, that the defaults follow the typical card, and that model/example.sp, run as a user would, prints the typical card's S21. ``make check`` runs it.
+   * - G8
+     - Neither antenna nor metal density was checked. Chip-level fill could land over M1 and Cin, which no extraction has seen, and Magic's antenna check stops at the poly resistors between the mirror's gates and the MIM plates.
+     - low
+     - ``python3 -m filcoil.antenna`` checks every gate of the drawn cells against the kit's antenna rules, alone and joined as in filcoil_lna, and follows nets through resistor bodies. ``make layout`` also writes lna_core and lna_tank_cap with the kit's fill blockage for chip assembly (Design notes, "Antenna and fill").
+     - The antenna check in ``make check`` and ``make antenna``, with tests/test_antenna.py, and tests/test_fillblock.py for the blocked copies. No density run has been made on the drawn cells, and signoff does not check the blocked copies.
+   * - G9
+     - The README's direct Python commands failed unless the project's venv was on PATH, ``make iip3`` was said to run the schematic where it runs the extracted core, and R2 quoted 0.22 dB where the sign-off record holds 0.12 dB. The cell areas were not in the sign-off record, the long make targets printed nothing for minutes, and several parts gave sizes without reasons. Supply noise also reached the tank amplified, most near 0.55 GHz, where the vdd wire and the bias pad's wire resonate with the supply decoupling.
+     - low
+     - The README asks for the venv before the direct commands and says what each make target runs, and R2 is corrected above. The long targets print a line before each bench. lna_tank_cap, lna_buffer and lna_bias give a reason beside each size. The supply bench records the supply-to-tank gain at every corner. A damping resistor sized for the resonance was drawn and run but not kept, because it cost in-band S11 at ff_cold for a peak far below the band (Design notes, "Supply resonance").
+     - Reading, and the datasheet's section "Supply rejection" (supply bench, extracted core, no row). Cin's size in lna_core still has no reason beside it, and the README's cell areas are not yet in the sign-off record. They are to be taken from the final sign-off run of signoff/filcoil_lna_core.toml.
