@@ -23,7 +23,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LAYOUT_CELLS := lna_core lna_bias lna_tank_cap lna_pad
 
-layout:
+layout: venv
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null | grep ' area '
 	@for cell in $(LAYOUT_CELLS); do \
@@ -51,19 +51,19 @@ check: test layout model
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-design: venv
+design: venv layout model
 	python3 -m filcoil.codesign
 	@for bench in nf sparam function; do \
 	  echo "== design $$bench at tt"; \
 	  signoff sim signoff/filcoil_lna.toml $$bench --corner tt || exit 1; \
 	done
 
-iip3: venv
+iip3: venv layout model
 	signoff sim signoff/filcoil_lna.toml iip3 --corner tt
 
 CROSSINGS := ff_hot_low ss_hot_passives_low ff_cold_passives_high
 
-crossings: venv
+crossings: venv layout model
 	@for corner in $(CROSSINGS); do \
 	  for bench in nf sparam sparam_tank function bias headroom; do \
 	    echo "== crossings $$bench at $$corner"; \
@@ -116,7 +116,7 @@ touchstone: venv layout model
 # rows at every corner. filcoil.sweep fails on any run that left no data.
 SWEEP_BENCHES := nf sparam sparam_tank tank_peak
 
-sweep: venv
+sweep: venv layout model
 	rm -rf build/sweep
 	@for corner in $(CORNERS); do \
 	  for bench in $(SWEEP_BENCHES); do \
