@@ -14,34 +14,34 @@ module filcoil_lna(rfin, rfout, tank, gnd);
     // any figure.
 
     // input match, F, ohm, H, F
-    parameter real c_pad = 3.94e-13 from [0:inf);
-    parameter real r_in = 42.5 from (0:inf);
-    parameter real l_in = 6.7e-09 from (0:inf);
-    parameter real c_in = 7.33e-13 from (0:inf);
+    parameter real c_pad = 3.55e-13 from [0:inf);
+    parameter real r_in = 43.7 from (0:inf);
+    parameter real l_in = 6.64e-09 from (0:inf);
+    parameter real c_in = 6.52e-13 from (0:inf);
 
     // stage, S, and tank without the mixer, S, H, ohm, F
-    parameter real gm = 0.0336;
-    parameter real g_tank = -0.00048;
-    parameter real l_tank = 4.09e-09 from (0:inf);
-    parameter real r_coil = 16.2 from [0:inf);
+    parameter real gm = 0.0347;
+    parameter real g_tank = -0.000649;
+    parameter real l_tank = 4.03e-09 from (0:inf);
+    parameter real r_coil = 16.3 from [0:inf);
     parameter real c_tank = 9.55e-13 from (0:inf);
 
     // test buffer, V/V, ohm, F
-    parameter real a_buffer = 0.752;
-    parameter real r_out = 19.8 from (0:inf);
-    parameter real c_out = 1.03e-11 from (0:inf);
+    parameter real a_buffer = 0.747;
+    parameter real r_out = 19.9 from (0:inf);
+    parameter real c_out = 1.07e-11 from (0:inf);
 
     // buffer's reverse current into the tank per rfout volt, S, F
-    parameter real g_rev = 0.000901;
-    parameter real c_rev = 1.32e-13;
+    parameter real g_rev = 0.000921;
+    parameter real c_rev = 1.31e-13;
 
     // noise, V^2/Hz, A^2/Hz, ohm at f_cor, Hz
-    parameter real s_u = 4.4e-19 from [0:inf);
-    parameter real s_i = 9.96e-23 from [0:inf);
-    parameter real r_cor = 29.4;
-    parameter real x_cor = -12.5;
+    parameter real s_u = 3.65e-19 from [0:inf);
+    parameter real s_i = 9.44e-23 from [0:inf);
+    parameter real r_cor = 24.3;
+    parameter real x_cor = -22.8;
     parameter real f_cor = 2.44e+09 from (0:inf);
-    parameter real s_out = 8.4e-19 from [0:inf);
+    parameter real s_out = 8.58e-19 from [0:inf);
 
     analog begin
         // noise carriers, one ohm each
