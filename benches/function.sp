@@ -28,11 +28,11 @@ vin emf1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
 
 xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
-* Damp the trapezoidal rule a little (xmu 0.4, default 0.5). With the
-* default, ngspice stopped with "timestep too small" at vss_input 2 ns after
-* the tone started, at tt and ss_cold, while every node stayed small and
-* smooth.
-.option xmu=0.4
+* Damp the trapezoidal rule (xmu 0.3, default 0.5). With the default, and
+* still with 0.4, ngspice stopped with "timestep too small" at vss_input
+* 1 to 2 ns after the tone started at tt and ss_cold, while every node
+* stayed small and smooth. Gear integration stopped there too.
+.option xmu=0.3
 
 .control
 set num_threads=1
