@@ -13,7 +13,7 @@ The fix is in the supply. The decoupling is now 37 pF, half of it in series with
 Mirror ratio lost to the source coil
 ------------------------------------
 
-M1 drew 4.06 mA against 4.5 mA in the first circuit. The Ls coil model's resistance carries M1's DC current, and M3 did not see its drop. M3 now has res_generic_po under it, sized from what M1's source returns through: the Ls coil (2.27 ohm at 0.73 nH), the drawn source route (0.47 ohm) and the input pad's three wires (0.17 ohm). 45 times that sum would be 131 ohm, but the bias bench on the extracted core put M1 at 4.49 mA at tt with 96 ohm (2 um of 1 um wide poly), so that is the value taken. Since M3 moved beside M1 (see "Substrate ring, Cin's shield and the mirror beside M1"), its source returns through the ring to vss_input as M1's does, so the input pad's wires no longer count in the copy, and 89 ohm (1.85 um) puts M1 at 4.49 mA at tt. The buffer's sink has 1.9 ohm under it, which with its pad's two wires gives 4.55 mA at tt.
+M1 drew 4.06 mA against 4.5 mA in the first circuit. The Ls coil model's resistance carries M1's DC current, and M3 did not see its drop. M3 now has res_generic_po under it, sized from what M1's source returns through: the Ls coil (2.27 ohm at 0.73 nH), the drawn source route (0.47 ohm) and the input pad's three wires (0.17 ohm). 45 times that sum would be 131 ohm, but the bias bench on the extracted core put M1 at 4.49 mA at tt with 96 ohm (2 um of 1 um wide poly), so that is the value taken. Since M3 moved beside M1 (see "Substrate ring, Cin's shield and the mirror beside M1"), its source returns through the ring to vss_input as M1's does, so the input pad's wires no longer count in the copy, and 89 ohm (1.85 um) puts M1 at 4.49 mA at tt. The buffer's sink has 1.9 ohm under it, which with its pad's two wires gives 4.55 mA at tt. After the input was solved again (see "Co-design of the bonded input"), 60 ohm (1.25 um) and 1.29 ohm under the sink centre both currents over the corners.
 
 The coil model uses its 2.44 GHz resistance at DC too. A real spiral's DC resistance is lower, because skin and proximity effects raise only the RF value, and for a coil of this size it can be about half. M1's source would then drop about 1.1 ohm less than M3's degeneration copies, and at about 6 % a ohm M1 would run some 7 % high: near 4.8 mA at tt and over the 4.95 mA limit at ss_cold (4.69 mA now). The degeneration must then be sized again from the spiral's measured DC resistance.
 
@@ -315,7 +315,7 @@ The first band sweep in the nf deck wrote no file: ngspice stopped with "no such
 Substrate ring, Cin's shield and the mirror beside M1
 -----------------------------------------------------
 
-M1 and M2 share their two diffusion rows with the mirror. Each row is one nfet_01v8 of 141 fingers at M1's pitch: an end dummy, the 135 fingers of M1 (M2 in the upper row), a dummy, the 3 fingers of M3 (M4 above it), and another end dummy. The dummies between M1 and M3, and between M2 and M4, are off devices from mid to tail, two nodes that the wide-swing mirror holds at the same voltage. The rows' outer strips go to the ring, so each end dummy is an off device from its neighbour's net to vss. Every dummy gate reaches the taps in li. One ring of 1.2 um of tap, with metal1 on every side, surrounds both rows, a tap row of the same width runs between them, and metal2 doubles the ring's right side, where port vss sits. M3's degeneration sits outside the ring and returns to it, so M3's source returns to vss_input as M1's does.
+M1 and M2 share their two diffusion rows with the mirror. Each row is one nfet_01v8 at M1's pitch: an end dummy, the fingers of M1 (M2 in the upper row), a dummy, the fingers of M3 (M4 above it), and another end dummy. This section was written at 135 fingers of M1 and 3 of M3, where the dummies between M1 and M3, and between M2 and M4, were off devices from mid to tail, two nodes that the wide-swing mirror holds at the same voltage. The rows now hold 90 and 2 fingers (see "Co-design of the bonded input"). With an even count M1's source and M2's drain take both ends of their devices, so the dummies part src from tail and out from tail. The rows' outer strips go to the ring, so each end dummy is an off device from its neighbour's net to vss. Every dummy gate reaches the taps in li. One ring of 1.2 um of tap, with metal1 on every side, surrounds both rows, a tap row of the same width runs between them, and metal2 doubles the ring's right side, where port vss sits. M3's degeneration sits outside the ring and returns to it, so M3's source returns to vss_input as M1's does.
 
 Cin lies on a patterned shield: poly strips 1 um wide at a 1.5 um pitch run out from a tapped spine along the middle of the array, joined at the spine only so that no loop forms. An 81/53 region (isosub) keeps the shield's substrate apart from the ring's in extraction, so lna_core has a port for each, and filcoil_lna places the computed body and shield routes between them and vss_input.
 
@@ -731,3 +731,88 @@ The 16.4 ohm resistor (res_generic_po, 3 um wide in place of 10 um) was drawn an
      - 0.196 %
 
 The change was not kept. It takes 2.3 to 4.0 dB off the peak, but the peak lies far below the band, while the in-band supply gain moves by 0.05 to 0.17 dB. It costs 0.12 dB of S21 at tt and, more to the point, 0.14 dB of S11 at ff_cold, where the input_match row misses -10 dB on this commit. The resistor can be retuned once the input is matched again, in circuit/lna_bias.spice and in the lna_bias section of layout/lna_core.tcl together, since the extracted netlist follows the layout alone. The loop's inductance is the stronger lever: a second ground wire on the bias pad, tried on a copy of the supply and sparam decks at tt, gave 9.93 dB at 0.618 GHz and 0.23 dB at 2.44 GHz, with S21 18.37 dB and worst S11 -14.01 dB, but it adds a seventh ground wire to the package.
+
+
+The 16 ohm resistor was then kept, once the input was solved again (see "Co-design of the bonded input") and S11 at ff_cold stood at -11.6 dB. On the final circuit the supply bench gives a peak of 7.61, 7.31, 7.30 and 8.53 dB at tt, ss_hot, ss_cold and ff_cold, near 0.6 GHz, and 2.57, -0.16, 3.63 and 4.96 dB at 2.44 GHz (``signoff sim signoff/filcoil_lna.toml supply --corner C --samples 0``, extracted, on commit 13117e3). It moved the tank's peak up by 11 MHz at tt, so the tank units were trimmed from 6.3 to 6.4 um.
+Co-design of the bonded input
+-----------------------------
+
+The packaged part's work left the input where the old point no longer held. With the RF pins bonded through lna_pad, the coils at the kit's metal corner and the new substrate layout, the extracted core at the old point (135 fingers of 2.65 um, Lg 6.02 nH) gave 5.65 dB at ss_hot, over the 5.5 dB limit, and worst S11 of -9.93 dB at ff_cold, -8.88 dB with a 1.3 nH input wire (``signoff sim signoff/filcoil_lna.toml nf|sparam --corner C --samples 0`` on commit 8c76d19).
+
+The co-design now counts the whole bonded input: the input wire (1 nH, 0.5 ohm) from the board to the pad, lna_pad's capacitance at its pin from the pad_cap bench (92.9 fF at tt, 98.3 fF at ss_hot), the body and shield routes to vss_input, the coils' resistance at the corner's rm5, and the drawn gate, source and wiring figures of the core. It is solved at ss_hot, where the noise figure is worst, with the ss 85 C device tables, and the same stage is checked at tt. The corner's poly, contact and route resistances come from the kit's res/cap includes.
+
+The wiring capacitance depends on the layout, and the layout on the point, so the point was found in passes, each drawing the last point and extracting its wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring taken from
+     - Point chosen
+     - NF at ss_hot, tool
+   * - 135 x 2.65 um, three Cin units
+     - 90 x 3.20 um, three units
+     - 4.786 dB
+   * - 90 x 3.20 um, three units
+     - 90 x 3.35 um, four units
+     - 4.656 dB
+   * - 90 x 3.40 um, four units, rf's wiring taken a unit
+     - 90 x 3.45 um, three units
+     - 4.648 dB
+   * - 90 x 3.45 um, three units, device tables at 3.45 um
+     - 90 x 3.45 um, three units, Lg 5.676 nH
+     - 4.649 dB
+
+The last pass left the point where it was. Three and four Cin units lie within 0.004 dB of each other at this point, so the choice swung while rf's wiring was a fixed figure. It swung no more once that wiring was counted a unit, as it runs along the units. Of the fingerings, 90 lay 0.02 dB below 135, and the tool takes the fewest fingers within 0.02 dB of the best, so it took 90.
+
+The tool predicts 3.17 dB at tt and 4.65 dB at ss_hot for the input stage with its cascode and tank. The nf bench on the extracted core, through the test buffer, gives 3.35 and 4.99 dB (commit 13117e3). The codesign_fidelity row holds the gap at both corners.
+
+Three faults were met on the way:
+
+- An even finger count puts M1's source at both ends of its device, where the layout script had assumed M1 ends on mid. LVS of the 90-finger draw found src and out each with a dummy's side too many and tail with too few. The schematic's dummies now part src from tail and out from tail (xmpart1, xmpart2), and the end dummies beside M3 and M4 sit on tail.
+- At finger widths of 3.20 and 3.25 um, Magic's DRC found 1504 errors of via.5a (metal1 overlap of via1) at the top ends of the upper row's strips, and none at 3.15 or 3.30 um. The generator's device, centred on a row line that falls between grid points, leaves 0.025 um of metal1 beyond the via1 strip. The via1 strips now stop 0.04 um from the strip ends in place of 0.03 um.
+- The function bench stopped with "timestep too small" at vss_input 1 to 2 ns after the tone started, at tt and ss_cold, with every node voltage small and smooth. Gear integration and a tighter reltol stopped at the same point. The bench now damps the trapezoidal rule with xmu 0.3.
+
+The new device moved the rest of the circuit, which was trimmed on the extracted core. The buffer's sink took M1's new fingering, because it is a copy of M1 against M3. M3's degeneration went from 89 to 60 ohm, which centres M1's current on its row (4.34 to 4.77 mA over the four corners, where 89 ohm gave 4.53 to 4.94 mA). The sink's own degeneration went from 1.9 to 1.29 ohm, for 4.37 to 4.72 mA. The tank's units went from 6.0 to 6.4 um, as the new device's drain carries less capacitance.
+
+Before and after, on the extracted core (``signoff sim signoff/filcoil_lna.toml BENCH --corner C --samples 0``, lna_buffer from its schematic). Before is the signed record of commit 70956b9, unbonded, with the coils at typical metal. After is commit 13117e3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Noise figure before (nf)
+     - 3.82 dB
+     - 5.20 dB
+     - 2.60 dB
+     - 2.41 dB
+   * - Noise figure after (nf)
+     - 3.35 dB
+     - 4.99 dB
+     - 2.50 dB
+     - 1.95 dB
+   * - Worst S11 in band, every wire 1 nH (sparam)
+     - -18.1 dB
+     - -26.3 dB
+     - -17.9 dB
+     - -11.6 dB
+   * - Worst S11, input wire 0.7 nH
+     - -20.3 dB
+     - -25.7 dB
+     - -19.1 dB
+     - -12.6 dB
+   * - Worst S11, input wire 1.3 nH
+     - -15.5 dB
+     - -20.8 dB
+     - -15.4 dB
+     - -10.5 dB
+   * - S21 at 2.44 GHz
+     - 19.47 dB
+     - 14.90 dB
+     - 21.47 dB
+     - 23.68 dB
+
+The noise_figure_margin row, 5.0 dB at every corner, is met at the first attempt, with 0.01 dB to spare at ss_hot. That is close: the re-centring of M1's current took 0.06 dB at ss_hot, where M1 now runs at 4.34 mA against 4.53 mA before, and it was kept because a real spiral's DC resistance, lower than the model's, would run M1 higher than the bias bench shows (see "Mirror ratio lost to the source coil"). M1's current within the 21 mW of total power at tt was not tried, because the mirror's ratio of 45 fixes it at 4.5 mA from the reference's 100 uA, and a new ratio needs new device tables and a new mirror row.
