@@ -10,7 +10,7 @@ The gate coil is sized by co-design with its own loss. Every coil belongs to a f
                  │ ESD to vdd, vss   │          │     vcas│          ├─ lna_tank_cap
                                Rbias (res_high_po) Ls (coil)         └─ lna_buffer ── lna_pad ── rfout ─LLL─ 50Ω
                                      │          │
- iref ───────────────────── lna_bias (wide-swing mirror M3/M4, decoupling)
+ iref ───────────────────── lna_bias (mirror bias and decoupling; M3/M4 beside M1 in lna_core)
 ```
 
 ## Results
@@ -79,10 +79,14 @@ Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.tom
 
 | Route | Resistance at tt | In series with |
 |---|---|---|
-| gate path: Cin's plates and bars, gate bars, vias, poly fingers and their contacts | 6.07 ohm | lna_core's rf port |
-| M1's source strips and bus | 0.47 ohm | lna_core's src port |
-| M2's gate bars | 1.46 ohm | lna_core's vcas port |
+| gate path: Cin's plates and bars, gate bars, vias, poly fingers and their contacts at both ends | 3.30 ohm | lna_core's rf port |
+| M1's source strips and bus | 0.33 ohm | lna_core's src port |
+| M2's gate bars | 1.64 ohm | lna_core's vcas port |
+| the bulk ring and tap row, the substrate under them not counted | 0.90 ohm | lna_core's vss port, to vss_input |
+| the poly shield under Cin | 9.26 ohm | lna_core's shield port, to vss_input |
 | Rbias to lna_bias's gate port | 0.50 ohm | lna_bias's gate port |
+
+`make layout` prints these from the route record (`python3 -m filcoil.routes`).
 
 ![lna_core](doc/layout_lna_core.png)
 
@@ -96,24 +100,27 @@ Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.tom
 
 | Quantity | Value |
 |---|---|
-| M1 and M2 | 135 fingers of 2.65 um (357.75 um), L = 0.15 um |
-| M3 and M4 | 3 fingers of 2.65 um, a ratio of 45 |
-| M1's bias | vgs 0.803 V against the model's vth 0.735 V, so 0.067 V of overdrive, and vdsat 0.094 V (headroom bench at tt, schematic). The tool's own overdrive, 0.133 V, takes the threshold extrapolated from sqrt(id), 0.651 V |
-| Lg | 6.02 nH, Q 3.86, 23.9 ohm |
-| Ls | 1.067 nH in all: a 0.734 nH coil (Q 5.01, 2.24 ohm) and the input pad's wires, 0.333 nH |
-| Cin | three 27.2 um units, 4.49 pF, 47 fF of bottom plate on rf |
-| Gate path resistance | 6.15 ohm |
+| M1 and M2 | 90 fingers of 3.45 um (310.5 um), L = 0.15 um |
+| M3 and M4 | 2 fingers of 3.45 um, a ratio of 45 |
+| M1's bias | vgs 0.809 V against the model's vth 0.725 V, so 0.084 V of overdrive, and vdsat 0.100 V (headroom bench at tt, schematic). The tool's own overdrive at ss_hot, 0.161 V, takes the threshold extrapolated from sqrt(id), 0.640 V |
+| Lg | 5.68 nH, Q 3.94, 31.9 ohm at ss_hot |
+| Ls | 0.867 nH in all: a 0.534 nH coil (Q 5.06, 2.34 ohm at ss_hot) and the input pad's wires, 0.333 nH |
+| Input bond wire and pad | 1 nH and 0.5 ohm, then lna_pad's 98.3 fF at ss_hot (92.9 fF at tt) |
+| Cin | three 27.2 um units, 4.49 pF, 47 fF of bottom plate on rf over the shield |
+| Gate path resistance | 3.84 ohm at ss_hot, contacted at both finger ends |
 | Lload | 4.0 nH, Q 4.30 |
-| Predicted noise figure (input stage, cascode and tank) | 3.65 dB |
+| Predicted noise figure (input stage, cascode and tank) | 4.65 dB at ss_hot, 3.17 dB at tt |
 
-The closed form of the hand analysis, which counts Cgs alone, would choose 1512 um and Lg = 3.76 nH. On the real network that width has no 50 ohm match at all, because Cgd, Cgb and the coil-end capacitances lower the real part that Ls can make.
+Among the fingerings the tool weighs, 90 fingers lie 0.02 dB below 135 at ss_hot, and three Cin units lie 0.004 dB below four (Design notes, "Co-design of the bonded input").
+
+The closed form of the hand analysis, which counts Cgs alone, would choose 1559 um and Lg = 3.57 nH at ss_hot. On the real network that width has no 50 ohm match at all, because Cgd, Cgb and the coil-end capacitances lower the real part that Ls can make.
 
 ## Blocks
 
 | File | Block | Ports |
 |---|---|---|
-| circuit/lna_core.spice | Cin (3 x 1.5 pF MIM), input device M1 and cascode M2 | rf gate src out vcas vss |
-| circuit/lna_bias.spice | wide-swing mirror M3/M4 with its level shift, Rbias, damped vcas and supply decoupling | iref gate vcas vsink vdd vss |
+| circuit/lna_core.spice | Cin (3 x 1.5 pF MIM) over its shield, input device M1 and cascode M2, with the mirror's M3 and M4 on their rows | rf gate src out vcas ref vss shield |
+| circuit/lna_bias.spice | the wide-swing mirror's level shift, Rbias, damped vcas and damped supply decoupling | iref gate vcas vsink ref vdd vss |
 | circuit/lna_tank_cap.spice | MIM grid that tunes Lload | top bottom |
 | circuit/lna_buffer.spice | coupling cap, follower biased at vdd, cascoded mirrored sink, output DC block | in out vsink vcas vdd vss |
 | circuit/lna_pad.spice | RF pad on rfin and rfout: pad metal, a top-metal link, the kit's ESD diodes to vdd and vss (the rail clamp is the chip's) | pad core vdd vss |
