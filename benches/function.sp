@@ -5,13 +5,15 @@ filcoil-lna power-up and transient gain
 * M1's gate charges through rbias into Cin and M1, a time constant of
 * 64 ns at tt and 81 ns at ss_hot (11.3 kohm, 7.2 pF). The tone starts
 * 600 ns after the ramp ends, 7.4 time constants at the slowest corner,
-* and the window holds 40 periods after 4 ns of ring-up. A -30 dBm
-* available tone is 20 mV of EMF.
+* and the window holds 40 periods after 4 ns of ring-up. A -36 dBm
+* available tone is 10 mV of EMF. At -30 dBm ngspice stopped with
+* "timestep too small" about 1 ns after the tone started, at tt and ss_cold,
+* and ran with either kind of lna_pad's diodes taken out, or at -36 dBm.
 .param t_ramp = 100n
 .param t_tone = 700n
 .param t_start = 704n
 .param t_stop = {704n + 40/2.44e9}
-.param v_emf = 0.02
+.param v_emf = 0.01
 .csparam t_start = {t_start}
 .csparam t_stop = {t_stop}
 .csparam v_emf = {v_emf}
@@ -28,11 +30,6 @@ vin emf1 0 dc 0 sin(0 {v_emf} 2.44e9 {t_tone})
 
 xlna rfin_chip rfout_chip tank iref vdd vss_input vss_buffer vss_bias filcoil_lna
 
-* Damp the trapezoidal rule (xmu 0.3, default 0.5). With the default, and
-* still with 0.4, ngspice stopped with "timestep too small" at vss_input
-* 1 to 2 ns after the tone started at tt and ss_cold, while every node
-* stayed small and smooth. Gear integration stopped there too.
-.option xmu=0.3
 
 .control
 set num_threads=1

@@ -182,7 +182,7 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | nf_schematic, bias_schematic | nf and bias on the leaf schematics with every wire estimate | nf_db; id_m1_ma, id_sink_ma |
 | tank_peak | S21 from 2.2 to 2.7 GHz in 1 MHz steps | s21_peak_ghz, peak_offset_mhz |
 | supply | .ac from 0.1 to 10 GHz, 200 points a decade, with 1 V on the board's supply and the tank read against vss_bias | gain_peak_db, gain_peak_ghz, gain_db (at 2.44 GHz); no row |
-| function | supply ramp, then a -30 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
+| function | supply ramp, then a -36 dBm tone at least seven gate time constants later | gain_db, power_mw, M1's current at both ends of the window |
 | bias | operating point, read in the Ls coil and the buffer's sink | id_m1_ma, id_sink_ma |
 | startup | operating point, then supply ramps of 100 ns and 10 us, with iref from a pfet_01v8 mirror whose input current arrives once vdd is up | M1's current 700 ns after each ramp and settled, id_m1_error_pct |
 | headroom | operating point on the schematic | vds - vdsat of every transistor, M1's vgs, vth and vdsat |
