@@ -8,7 +8,8 @@ filcoil-lna power-up and transient gain
 * and the window holds 40 periods after 4 ns of ring-up. A -36 dBm
 * available tone is 10 mV of EMF. At -30 dBm ngspice stopped with
 * "timestep too small" about 1 ns after the tone started, at tt and ss_cold,
-* and ran with either kind of lna_pad's diodes taken out, or at -36 dBm.
+* and at ss_cold it ran with either kind of lna_pad's diodes taken out, or
+* at -36 dBm.
 .param t_ramp = 100n
 .param t_tone = 700n
 .param t_start = 704n
