@@ -3,10 +3,12 @@ filcoil-lna two-tone IIP3
 .include conditions.inc
 
 * Tones, available power per tone P = Vemf^2/(8*50). At tt the IM3 products
-* moved 3.0 dB per dB between -40 and -30 dBm per tone.
+* moved 3.0 dB per dB between -40 and -30 dBm per tone. At -35 dBm ngspice
+* stopped with "timestep too small" 1.5 ns into the run once lna_pad's
+* diodes sat on rfout, as the function bench did at -30 dBm.
 .param tone1_hz=2.40g
 .param tone2_hz=2.48g
-.param tone_dbm=-35
+.param tone_dbm=-40
 .param tone_emf={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
 .csparam tone1_hz={tone1_hz}
 .csparam tone2_hz={tone2_hz}

@@ -770,7 +770,7 @@ Three faults were met on the way:
 
 - An even finger count puts M1's source at both ends of its device, where the layout script had assumed M1 ends on mid. LVS of the 90-finger draw found src and out each with a dummy's side too many and tail with too few. The schematic's dummies now part src from tail and out from tail (xmpart1, xmpart2), and the end dummies beside M3 and M4 sit on tail.
 - At finger widths of 3.20 and 3.25 um, Magic's DRC found 1504 errors of via.5a (metal1 overlap of via1) at the top ends of the upper row's strips, and none at 3.15 or 3.30 um. The generator's device, centred on a row line that falls between grid points, leaves 0.025 um of metal1 beyond the via1 strip. The via1 strips now stop 0.04 um from the strip ends in place of 0.03 um.
-- The function bench stopped with "timestep too small" at vss_input 1 to 2 ns after its -30 dBm tone started, at tt and ss_cold, with every node voltage small and smooth. Gear integration, a tighter reltol, a looser abstol and a smaller or larger largest step all stopped at the same point. Damping the trapezoidal rule (xmu 0.4, then 0.3) let it run but took 1.4 to 2.6 dB off the measured gain against S21, and at ff_cold the run did not end within 30 minutes, so that was dropped. On a copy of the ss_cold run, taking out either kind of lna_pad's diodes, or lowering the tone to -36 or -42 dBm, let it run. The bench now drives -36 dBm, which reads 21.32 dB at ss_cold with the diodes in, against 21.47 dB of S21 from the sparam bench.
+- The function bench stopped with "timestep too small" at vss_input 1 to 2 ns after its -30 dBm tone started, at tt and ss_cold, with every node voltage small and smooth. Gear integration, a tighter reltol, a looser abstol and a smaller or larger largest step all stopped at the same point. Damping the trapezoidal rule (xmu 0.4, then 0.3) let it run but took 1.4 to 2.6 dB off the measured gain against S21, and at ff_cold the run did not end within 30 minutes, so that was dropped. On a copy of the ss_cold run, taking out either kind of lna_pad's diodes, or lowering the tone to -36 or -42 dBm, let it run. The bench now drives -36 dBm, which reads 21.32 dB at ss_cold with the diodes in, against 21.47 dB of S21 from the sparam bench. The iip3 bench stopped the same way at -35 dBm a tone, 1.5 ns into its run at tt, and now drives -40 dBm a tone, inside the range where the IM3 products were seen to move 3 dB per dB. It reads -12.65 dBm at tt against -12.16 dBm before.
 
 The new device moved the rest of the circuit, which was trimmed on the extracted core. The buffer's sink took M1's new fingering, because it is a copy of M1 against M3. M3's degeneration went from 89 to 60 ohm, which centres M1's current on its row (4.34 to 4.77 mA over the four corners, where 89 ohm gave 4.53 to 4.94 mA). The sink's own degeneration went from 1.9 to 1.29 ohm, for 4.37 to 4.72 mA. The tank's units went from 6.0 to 6.4 um, as the new device's drain carries less capacitance.
 

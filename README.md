@@ -188,7 +188,7 @@ Every bench includes benches/conditions.inc, which holds the bench conditions on
 | headroom | operating point on the schematic | vds - vdsat of every transistor, M1's vgs, vth and vdsat |
 | codesign | the co-design tool, then .noise on the schematic | nf_gap_db and the netlist's gaps to the tool |
 | codesign_drawn | the co-design tool, then .noise on the extracted core | nf_gap_db |
-| iip3 | two -35 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
+| iip3 | two -40 dBm tones at 2.40 and 2.48 GHz | iip3_dbm at rfout, iip3_tank_dbm at the tank |
 | core_nf (filcoil_lna_core) | .noise at 2.44 GHz at the tank, against the bias pad | nf_db |
 | pad_cap (filcoil_lna_core) | lna_pad alone, core side open, diodes biased as on rfin, .ac at 2.44 GHz | pad_cap_ff |
 | model | block runs on the bench's netlists (benches/model_blocks.sp), the model's fit, then sparam, nf and tank_peak on the model and on the transistors | s21_error_db at 2.44 GHz, s21_band_error_db across the band, s11_error_db, nf_error_db, the model's s21, s11 and nf, both S21 peaks |
