@@ -391,7 +391,7 @@ model/example.sp is a deck to copy. It drives rfin from 50 ohm and rfout into 50
 
     ngspice -b model/example.sp
 
-With the typical card it prints s21_db = 18.16 and tank_db = 17.64, and the S21 equals the model bench's at tt. The model holds no device of the kit, so the deck needs none of the kit's start-up lines. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
+With the typical card it prints s21_db = 19.47 and tank_db = 19.03, and the S21 equals the model bench's at tt. The model holds no device of the kit, so the deck needs none of the kit's start-up lines. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
 
 A bare instance without a card takes the Verilog-A defaults, which are the typical card's values to three digits.
 
@@ -435,7 +435,7 @@ The bench writes the card into its run folder (model_parameters.inc), then runs 
 Regenerating the cards
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Run ``make model-cards`` from a clean commit whenever the circuit changes. It runs the model bench at each corner in turn, prints a line for each corner with its S21 and noise figure errors and the time it took, and copies each card under model/ with a first line that names the command and the commit it was fitted on. It then writes the typical card's values into the Verilog-A defaults and compiles the model again. A row that the circuit misses at a corner does not stop it, but a bench that did not finish does. The four corners took 46 s on commit 6adb99d.
+Run ``make model-cards`` from a clean commit whenever the circuit changes. It runs the model bench at each corner in turn, prints a line for each corner with its S21 and noise figure errors and the time it took, and copies each card under model/ with a first line that names the command and the commit it was fitted on. It then writes the typical card's values into the Verilog-A defaults and compiles the model again. A row that the circuit misses at a corner does not stop it, but a bench that did not finish does. The four corners took 37 s on commit d64e5a5.
 
 The figures below are from ``make model-cards`` on commit 6adb99d, model against extracted.
 

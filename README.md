@@ -62,7 +62,7 @@ The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gi
 | Model example | model/example.sp | |
 | Touchstone | build/touchstone/filcoil_lna_CORNER_extracted.s2p and _model.s2p, 0.1 to 10 GHz | `make touchstone` |
 
-The model stands for the chip from its RF pads. Its parameters are fitted at each corner from block runs on the extracted netlists, so a card is only as current as the run that fitted it. Each card's first line names the command and the commit it came from. When the circuit changes, `make model-cards` fits all four again, one corner at a time, and writes the typical card into the Verilog-A defaults (46 s on this machine). To use the model, include model/filcoil_lna.spice and one card, load the compiled model with `pre_osdi`, and tie vss_input, vss_buffer and vss_bias to your board ground, because the cards already hold the package's ground wires. The RF bond wires are not in the cards, so your deck adds them. model/example.sp does all this with 50 ohm ports behind 1 nH bond wires and the mixer's 150 fF on the tank. Run it from the project's root with `ngspice -b model/example.sp` after `make model`. It prints S21 at 2.44 GHz, 18.16 dB with the typical card, and needs none of the kit's start-up lines. The datasheet's section "The model" gives what the model carries, how it is fitted and how far it lies from the transistors.
+The model stands for the chip from its RF pads. Its parameters are fitted at each corner from block runs on the extracted netlists, so a card is only as current as the run that fitted it. Each card's first line names the command and the commit it came from. When the circuit changes, `make model-cards` fits all four again, one corner at a time, and writes the typical card into the Verilog-A defaults (37 s on this machine). To use the model, include model/filcoil_lna.spice and one card, load the compiled model with `pre_osdi`, and tie vss_input, vss_buffer and vss_bias to your board ground, because the cards already hold the package's ground wires. The RF bond wires are not in the cards, so your deck adds them. model/example.sp does all this with 50 ohm ports behind 1 nH bond wires and the mixer's 150 fF on the tank. Run it from the project's root with `ngspice -b model/example.sp` after `make model`. It prints S21 at 2.44 GHz, 19.47 dB with the typical card, and needs none of the kit's start-up lines. The datasheet's section "The model" gives what the model carries, how it is fitted and how far it lies from the transistors.
 
 ## Layout
 
