@@ -84,7 +84,7 @@ Every bench models the package and the board. vdd comes through one bond wire of
 Bias and power
 --------------
 
-iref enters a wide-swing mirror. M3 has 3 of M1's 135 fingers of 2.65 um, and M4 replicates the cascode M2, so M3's drain sits at M1's drain voltage. M3's degeneration matches the drop across Ls and its bond wires. The buffer's sink mirrors M3's gate with M1's fingering and is cascoded from vcas.
+iref enters a wide-swing mirror. M3 has 2 of M1's 90 fingers of 3.45 um on M1's diffusion row, and M4 replicates the cascode M2 on M2's row, so M3's drain sits at M1's drain voltage. M3's 60 ohm of degeneration centres M1's current over the corners against the drop across Ls and the source route. The buffer's sink mirrors M3's gate with M1's fingering and is cascoded from vcas.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ model/filcoil_lna.va is a small-signal Verilog-A model of the packaged amplifier
 - the buffer's reverse current, (g_rev - j w c_rev) times the voltage at rfout, drawn from the tank;
 - the noise as an input noise voltage and current with their correlation (s_u, s_i, r_cor and x_cor at f_cor), and the buffer's own output noise (s_out).
 
-c_pad stands for lna_pad's capacitance at its pin (87 to 98 fF over the corners, pad_cap bench) and Lg's substrate capacitance at its outer end (241 fF in the coil model), 328 to 339 fF in all. The fit gives 336 to 459 fF. What lies above that sum is the fit's share of the rest of the input network, which one series branch does not hold.
+c_pad stands for lna_pad's capacitance at its pin (87 to 98 fF over the corners, pad_cap bench) and Lg's substrate capacitance at its outer end (227 fF in the coil model), 314 to 325 fF in all. The fit gives 255 to 406 fF (the cards of commit d64e5a5). What lies above that sum is the fit's share of the rest of the input network, which one series branch does not hold.
 
 The reverse current makes the tank's loading depend on what hangs on rfout. The follower draws about 1 - 2j mS from the tank per volt at rfout, so the output's 1 nH bond wire moves the tank voltage by about 0.2 dB. g_tank is the tank's parallel conductance with rfout held at AC ground, and it comes out slightly negative (-0.34 to -0.76 mS). With rfout held, the tank loses less than the load coil's series loss alone would take.
 
@@ -512,13 +512,13 @@ lna_core, lna_bias, lna_tank_cap and lna_pad are drawn by layout/lna_core.tcl (`
      - Contents
    * - lna_core
      - 5205 um2
-     - M1 and M2 stacked, 135 fingers of 2.65 um, in one substrate ring, and three 27.2 um Cin units
+     - M1 and M2 stacked, 90 fingers of 3.45 um, with M3 and M4 at the rows' ends, in one tapped ring with metal1 all round, and three 27.2 um Cin units over a tapped poly shield
    * - lna_bias
      - 41491 um2
-     - M3 and M4 in one row with dummies, the poly resistors and the damped decoupling
+     - the mirror's level shift, the poly resistors, the damped vcas and the damped supply decoupling
    * - lna_tank_cap
      - 343 um2
-     - four 6.0 um MIM units in a 2 x 2 grid
+     - four 6.4 um MIM units in a 2 x 2 grid
    * - lna_pad
      - 4859 um2
      - top-metal pad under a 50 um opening, a res_generic_m5 link, two diode_pw2nd_05v5 stripes to vss and two diode_pd2nw_05v5 stripes to vdd, 0.45 x 16.5 um each; 87 to 98 fF at the pin over the corners (pad_cap bench)

@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -19,6 +20,9 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SPEC_CHECKS = ("spec",)
 RUN_DECK = "run.sp"
+
+# A parameter that a row's at key set, as values.csv writes it after the corner
+CONDITION = re.compile(r"[A-Za-z_]\w*=\S+")
 
 # These commands swap the leaf schematics, each with its wire estimate, for the
 # netlist that signoff hands them, so their cells.spice does not say what ran.
@@ -114,11 +118,19 @@ def read_values(path, corners):
         if len(fields) != len(VALUES_COLUMNS):
             raise ResultsError(f"{path}: line {number}: {len(fields)} fields, not {len(VALUES_COLUMNS)}")
         row, where, text = fields[:3]
-        corner = where.split(" sample ")[0]
+
+        # Split off a mismatch sample, or the parameters that a row's at key set
+        condition = ""
+        if " sample " in where:
+            corner = where.split(" sample ")[0]
+        else:
+            corner, _, condition = where.partition(" ")
+            if condition and not all(CONDITION.fullmatch(part) for part in condition.split()):
+                raise ResultsError(f"{path}: line {number}: '{condition}' is not a list of NAME=VALUE")
         if corner not in corners:
             raise ResultsError(f"{path}: line {number}: '{where}' is no corner of the configuration")
         value = wrdata.parse_number(path, number, text, ResultsError)
-        values.setdefault(row, {}).setdefault(corner, []).append(value)
+        values.setdefault(row, {}).setdefault(corner, []).append((value, condition))
     return values
 
 
@@ -227,11 +239,16 @@ def number(value):
 
 
 def corner_cell(values, samples):
+    """Return one corner's cell from its (value, condition) pairs."""
     if values is None:
         return ""
-    if len(values) == 1 and not samples:
-        return number(values[0])
-    return f"{number(min(values))} to {number(max(values))} ({len(values)} samples)"
+    if any(condition for _, condition in values):
+        return ", ".join(f"{number(value)} at {condition}" if condition else number(value)
+                         for value, condition in values)
+    figures = [value for value, _ in values]
+    if len(figures) == 1 and not samples:
+        return number(figures[0])
+    return f"{number(min(figures))} to {number(max(figures))} ({len(figures)} samples)"
 
 
 def escape(text):

@@ -162,3 +162,32 @@ def test_model_bench_is_labelled_model(tmp_path):
     assert results.bench_netlist(tmp_path, "nf", leaves) == "extracted (lna_buffer schematic)"
     assert results.bench_netlist(tmp_path, "model", leaves) == "model, fitted on the extracted (lna_buffer schematic) netlist"
     assert results.bench_netlist(tmp_path, "nf_schematic", leaves) == "schematic"
+
+
+# Rows run under signoff's at key
+
+def test_values_under_at_keep_their_parameters(tmp_path):
+    print("results: a row's at parameters stay beside each figure")
+    from filcoil import results
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "match,tt wire=0.7n,-12.5,dB,schematic\n"
+                    "match,tt wire=1.3n,-10.25,dB,schematic\n"
+                    "gain,tt sample 1,11.75,dB,schematic\n"
+                    "gain,tt sample 2,13.5,dB,schematic\n")
+    values = results.read_values(path, ["tt", "ss_hot"])
+    assert values["match"]["tt"] == [(-12.5, "wire=0.7n"), (-10.25, "wire=1.3n")]
+    assert results.corner_cell(values["match"]["tt"], False) == "-12.5 at wire=0.7n, -10.25 at wire=1.3n"
+    assert results.corner_cell(values["gain"]["tt"], True) == "11.75 to 13.5 (2 samples)"
+
+
+def test_garbled_at_parameters_fail(tmp_path):
+    print("results: a corner followed by anything but NAME=VALUE fails")
+    from filcoil import results
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nmatch,tt wire 0.7n,-12.5,dB,schematic\n")
+    with pytest.raises(results.ResultsError, match="NAME=VALUE"):
+        results.read_values(path, ["tt"])
+    path.write_text("row,where,value,unit,netlist\nmatch,nokit wire=0.7n,-12.5,dB,schematic\n")
+    with pytest.raises(results.ResultsError, match="no corner"):
+        results.read_values(path, ["tt"])

@@ -70,9 +70,9 @@ The model stands for the chip from its RF pads. Its parameters are fitted at eac
 
 | Cell | Area | Contents |
 |---|---|---|
-| lna_core | 5205 um2 | M1 and M2 stacked, 135 fingers of 2.65 um each, in one substrate ring; three 27.2 um Cin units below |
-| lna_bias | 41491 um2 | M3 and M4 in one row with dummies at both ends, poly resistors, damped vcas and supply decoupling |
-| lna_tank_cap | 343 um2 | four 6.0 um MIM units in a 2 x 2 grid |
+| lna_core | 6063 um2 | M1 and M2 stacked, 90 fingers of 3.45 um each, with M3 and M4 at the rows' ends, in one tapped ring; three 27.2 um Cin units below on a tapped poly shield |
+| lna_bias | 38688 um2 | the mirror's level shift, poly resistors, damped vcas and damped supply decoupling |
+| lna_tank_cap | 369 um2 | four 6.4 um MIM units in a 2 x 2 grid |
 | lna_pad | 4859 um2 | top-metal pad under a 50 um opening, a res_generic_m5 link, two n+/pwell stripes to vss and two p+/nwell stripes to vdd, each 0.45 x 16.5 um in its own tap ring |
 
 Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the four cells and holds noise_figure_core and lna_pad's capacitance at its pin, 87 to 98 fF over the corners (pad_cap bench).
