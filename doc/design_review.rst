@@ -165,7 +165,7 @@ The drawn core, with the model, the start-up bench and the datasheet, was then r
    * - G6
      - A 0 dBm blocker at 2.3 GHz beside a -30 dBm wanted tone drives the tank and M2 well past the rating of the 1.8 V devices at ff_cold, and the gain to the tank collapses while the blocker lasts.
      - medium
-     - Open. The plan's modes add a gain step and an overload detector at the tank that forces low gain.
+     - Open. The modes to come add a gain step and an overload detector at the tank that forces low gain.
      - Nothing yet. No bench applies a blocker, and no row holds the devices' peak voltages. A row on the peak vds, vgs and vgd of every 1.8 V device at every corner is to come with the modes.
    * - G7
      - The Verilog-A model could not be used as shipped. Its fitted card lived only in a run folder, the Verilog-A defaults described another amplifier, the wrapper shorted vss_bias to ground inside, and the fitted S21 peaked below the band while the transistors peaked at 2.44 GHz.
@@ -180,5 +180,5 @@ The drawn core, with the model, the start-up bench and the datasheet, was then r
    * - G9
      - The README's direct Python commands failed unless the project's venv was on PATH, ``make iip3`` was said to run the schematic where it runs the extracted core, and R2 quoted 0.22 dB where the sign-off record holds 0.12 dB. The cell areas were not in the sign-off record, the long make targets printed nothing for minutes, and several parts gave sizes without reasons. Supply noise also reached the tank amplified, most near 0.55 GHz, where the vdd wire and the bias pad's wire resonate with the supply decoupling.
      - low
-     - The README asks for the venv before the direct commands and says what each make target runs, and R2 is corrected above. The long targets print a line before each bench. lna_tank_cap, lna_buffer and lna_bias give a reason beside each size. The supply bench records the supply-to-tank gain at every corner. A damping resistor sized for the resonance was drawn and run but not kept, because it cost in-band S11 at ff_cold for a peak far below the band (Design notes, "Supply resonance").
-     - Reading, and the datasheet's section "Supply rejection" (supply bench, extracted core, no row). Cin's size in lna_core still has no reason beside it, and the README's cell areas are not yet in the sign-off record. They are to be taken from the final sign-off run of signoff/filcoil_lna_core.toml.
+     - The README asks for the venv before the direct commands and says what each make target runs, and R2 is corrected above. The long targets print a line before each bench. lna_tank_cap, lna_buffer and lna_bias give a reason beside each size. The supply bench records the supply-to-tank gain at every corner. Half of the supply decoupling now sits behind 16 ohm in place of 4.8 ohm, sized for the vdd and bias ground wires together, which takes the peak from 10.9 to 7.6 dB at tt for 0.12 dB of S21 (Design notes, "Supply resonance"). Cin's size and lna_core's other sizes give their reasons beside them.
+     - Reading, and the datasheet's section "Supply rejection" (supply bench, extracted core, no row). The cell areas in the README and the datasheet are the figures CELL.area_um2 of the run of signoff/filcoil_lna_core.toml in the sign-off record.
