@@ -222,6 +222,8 @@ The first compiled version of the reverse current wrote g_rev*V(rfout) - c_rev*d
 
 What remains in the band is the rise of the stage's current gain through M2's gate loop. The tank current per volt on the model's c_in rises by 0.19 dB from 2.400 to 2.4835 GHz at tt and by 0.41 dB at ff_cold, and the model's gm is constant.
 
+On the final circuit (see "Co-design of the bonded input"), the cards that ``make model-cards`` fitted on commit d64e5a5 hold S21 within 0.000, 0.007, 0.006 and 0.021 dB of the transistors at 2.44 GHz and within 0.110, 0.068, 0.107 and 0.190 dB across the band, at tt, ss_hot, ss_cold and ff_cold, and the noise figure within 0.022, 0.042, 0.013 and 0.005 dB.
+
 
 Gain and noise across 2.3 to 2.6 GHz
 ------------------------------------
