@@ -8,6 +8,7 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from filcoil import characterise
 from filcoil.codesign import (
@@ -287,6 +288,51 @@ def test_removing_cgd_raises_resonance(stage):
     without_cgd = resonance_frequency(input_network(replace(m1, cgd=0.0), m2, lg_h, ls_h, inputs), DEFAULTS.f0_hz)
     print(f"match: resonance {with_cgd / 1e9:.4f} GHz with Cgd, {without_cgd / 1e9:.4f} GHz without")
     assert without_cgd > with_cgd
+
+
+# Bonded input, worked by hand against the bare stage
+
+def bonded_pair(stage, **bonded):
+    """Return (bare, bonded) input impedance functions of the design stage, the ground bond ideal."""
+    m1, m2, lg_h, ls_h, inputs = stage
+    ideal = replace(inputs, bond_h=0.0, bond_ohm=0.0)
+    bare = input_network(m1, m2, lg_h, ls_h, replace(ideal, input_wire_h=0.0, input_wire_ohm=0.0, pad_f=0.0))
+    wired = input_network(m1, m2, lg_h, ls_h, replace(ideal, **bonded))
+    return (lambda frequency: input_impedance(bare, frequency)), (lambda frequency: input_impedance(wired, frequency))
+
+
+def test_input_wire_adds_in_series(stage):
+    print("bond: a 1 nH, 0.5 ohm input wire adds 0.5 + j*w*1 nH to Zin")
+    bare, wired = bonded_pair(stage, input_wire_h=1e-9, input_wire_ohm=0.5, pad_f=0.0)
+    omega = 2 * math.pi * 2.44e9
+    step = wired(2.44e9) - bare(2.44e9)
+    print(f"bond: step {step.real:.6f} {step.imag:+.6f}j ohm against 0.5 {omega * 1e-9:+.6f}j ohm")
+    assert step == pytest.approx(complex(0.5, omega * 1e-9), rel=1e-9)
+
+
+def test_pad_adds_in_shunt(stage):
+    print("bond: a 100 fF pad adds j*w*100 fF to the input admittance")
+    bare, wired = bonded_pair(stage, input_wire_h=0.0, input_wire_ohm=0.0, pad_f=100e-15)
+    omega = 2 * math.pi * 2.44e9
+    step = 1 / wired(2.44e9) - 1 / bare(2.44e9)
+    print(f"bond: admittance step {step.imag * 1e3:.6f}j mS against {omega * 100e-15 * 1e3:.6f}j mS")
+    assert step == pytest.approx(complex(0.0, omega * 100e-15), abs=1e-12)
+
+
+def test_bonded_resonance_and_real_part_by_hand(stage):
+    print("bond: the wire and pad resonate where the bare stage's reactance cancels them")
+    bare, wired = bonded_pair(stage, input_wire_h=1e-9, input_wire_ohm=0.5, pad_f=100e-15)
+    frequency = brentq(lambda f: wired(f).imag, 2.0e9, 2.9e9, xtol=1e-3)
+    omega = 2 * math.pi * frequency
+
+    # wire in series with the pad across the bare stage
+    shunt = 1 / (1j * omega * 100e-15 + 1 / bare(frequency))
+    by_hand = 0.5 + 1j * omega * 1e-9 + shunt
+    print(f"bond: resonance at {frequency / 1e9:.6f} GHz, Re Zin {wired(frequency).real:.4f} ohm, "
+          f"by hand {by_hand.real:.4f} {by_hand.imag:+.2e}j ohm")
+    assert abs(by_hand.imag) < 1e-6
+    assert wired(frequency).real == pytest.approx(by_hand.real, rel=1e-9)
+    assert shunt.imag == pytest.approx(-omega * 1e-9, rel=1e-6)
 
 
 def test_noiseless_stage_has_unit_noise_factor(stage):
