@@ -9,7 +9,7 @@ Every figure on this page names the view it comes from:
 - extracted: lna_core, lna_bias, lna_tank_cap and lna_pad from their Magic extraction, with the resistance of the drawn routes added, and lna_buffer from its schematic;
 - model: the Verilog-A model, whose parameters the model bench fits at each corner from block runs on the extracted netlists.
 
-Unless a line says otherwise, the figures come from ``signoff run signoff/filcoil_lna.toml`` and ``signoff run signoff/filcoil_lna_core.toml``, as the sign-off record `Sign-off results <results.md>`_ gives them with the commit they ran on. The figures of the schematic's S11, S21, K, abs(delta) and mu come from the sparam_schematic bench of the same run. The coils are lumped models of the coil family in every view.
+Unless a line says otherwise, the figures come from the sign-off record, `Sign-off results <results.md>`_, whose ``signoff run signoff/filcoil_lna.toml`` and ``signoff run signoff/filcoil_lna_core.toml`` checked commit 39f5e4b. The schematic's S11, S21, K, abs(delta) and mu come from the sparam_schematic bench of the same run, and its noise figure and currents from the nf_schematic and bias_schematic benches. The coils are lumped models of the coil family in every view.
 
 Pins
 ----
@@ -99,50 +99,52 @@ iref enters a wide-swing mirror. M3 has 2 of M1's 90 fingers of 3.45 um on M1's 
    * - M1's current (mA)
      - 4.05 to 4.95
      - schematic
-     - 4.494
-     - 4.497
-     - 4.789
-     - 4.549
+     - 4.508
+     - 4.421
+     - 4.659
+     - 4.664
    * -
      -
      - extracted
-     - 4.494
-     - 4.428
-     - 4.699
-     - 4.643
+     - 4.508
+     - 4.342
+     - 4.556
+     - 4.772
    * - Buffer sink's current (mA)
      - 4.05 to 4.95
      - schematic
-     - 4.546
-     - 4.624
-     - 4.620
-     - 4.474
+     - 4.531
+     - 4.610
+     - 4.613
+     - 4.480
    * -
      -
      - extracted
-     - 4.546
-     - 4.782
-     - 4.810
-     - 4.278
+     - 4.531
+     - 4.701
+     - 4.721
+     - 4.374
    * - Least vds - vdsat of any transistor (V)
      - at least 0.1
      - schematic
-     - 0.279
-     - 0.136
-     - 0.168
-     - 0.306
+     - 0.278
+     - 0.132
+     - 0.165
+     - 0.300
    * - Total power, buffer and iref included (mW)
      - at most 22 at tt
      - extracted
-     - 16.47
+     - 16.45
      -
      -
      -
+
+The extracted currents come from the bias bench and the power from the function bench. The least headroom belongs to the sink's cascode at ss_hot and ss_cold, to M4 at tt and to M3 at ff_cold (headroom bench).
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-Supply noise reaches the tank through the vdd bond wire, the on-chip supply decoupling in lna_bias and the bias pad's ground wire. The supply bench drives 1 V of AC in series with the board's supply, at the board end of the vdd wire, with both RF ports terminated in 50 ohm. It reads the tank against vss_bias, where the mixer returns, and gives the gain as 20 log10 of that voltage over the drive from 0.1 to 10 GHz. The two wires resonate with the decoupling near 0.55 GHz, so supply noise there reaches the mixer amplified (Design notes, "Supply resonance").
+Supply noise reaches the tank through the vdd bond wire, the on-chip supply decoupling in lna_bias and the bias pad's ground wire. The supply bench drives 1 V of AC in series with the board's supply, at the board end of the vdd wire, with both RF ports terminated in 50 ohm. It reads the tank against vss_bias, where the mixer returns, and gives the gain as 20 log10 of that voltage over the drive from 0.1 to 10 GHz. The two wires resonate with the decoupling near 0.6 GHz, so supply noise there reaches the mixer amplified. A 16 ohm resistor damps half of the decoupling against that resonance (Design notes, "Supply resonance").
 
 .. list-table::
    :header-rows: 1
@@ -155,24 +157,24 @@ Supply noise reaches the tank through the vdd bond wire, the on-chip supply deco
      - ff_cold
    * - Greatest supply-to-tank gain, 0.1 to 10 GHz (dB)
      - extracted
-     - 10.94
-     - 9.64
-     - 10.15
-     - 12.45
+     - 7.61
+     - 7.31
+     - 7.30
+     - 8.53
    * - Frequency of the greatest gain (GHz)
      - extracted
-     - 0.542
-     - 0.518
-     - 0.513
-     - 0.570
+     - 0.594
+     - 0.607
+     - 0.583
+     - 0.598
    * - Supply-to-tank gain at 2.44 GHz (dB)
      - extracted
-     - 2.70
-     - 0.03
-     - 3.70
-     - 5.15
+     - 2.57
+     - -0.16
+     - 3.63
+     - 4.96
 
-These figures are from ``signoff sim signoff/filcoil_lna.toml supply --corner C --samples 0`` at each corner, on the commit that added the supply bench (a363a65), with lna_buffer from its schematic. No row of the specification holds them, and ``signoff run`` does not judge them.
+The supply bench has no row in the specification, so ``signoff run`` neither runs nor judges it, and the sign-off record holds no supply figure. These figures are from ``signoff sim signoff/filcoil_lna.toml supply --corner C --samples 0`` at each corner on commit 44636ea, whose circuit, benches and model are those of commit 39f5e4b, with lna_buffer from its schematic.
 
 Performance
 -----------
@@ -188,177 +190,289 @@ Performance
      - ss_cold
      - ff_cold
    * - Noise figure at 2.44 GHz (dB)
-     - at most 5.5 (4.5 at tt, stretch)
+     - at most 5.5 (stretch: 4.5 at tt, 5.0 at every corner)
      - schematic
-     - 3.53
-     - 4.78
-     - 2.39
-     - 2.24
+     - 3.06
+     - 4.54
+     - 2.26
+     - 1.78
    * -
      -
      - extracted
-     - 3.82
-     - 5.19
-     - 2.60
-     - 2.41
+     - 3.35
+     - 4.99
+     - 2.50
+     - 1.95
    * -
      -
      - model
-     - 3.80
-     - 5.15
-     - 2.58
-     - 2.41
+     - 3.33
+     - 4.95
+     - 2.48
+     - 1.95
    * - Noise figure at the tank, drawn core (dB)
      - at most 5.5
      - extracted
-     - 3.76
-     - 5.06
-     - 2.57
-     - 2.40
+     - 3.30
+     - 4.83
+     - 2.46
+     - 1.95
    * - Worst S11, 2.400 to 2.4835 GHz (dB)
      - at most -10
      - schematic
-     - -15.8
-     - -15.3
-     - -14.8
-     - -14.3
+     - -16.2
+     - -16.6
+     - -15.5
+     - -12.4
    * -
      -
      - extracted
-     - -24.4
-     - -23.0
-     - -21.0
-     - -17.5
+     - -18.1
+     - -26.3
+     - -17.9
+     - -11.6
    * -
      -
      - model
-     - -24.7
-     - -24.6
-     - -20.4
-     - -16.6
+     - -18.1
+     - -26.2
+     - -17.9
+     - -11.7
    * - S21 at 2.44 GHz (dB)
      - at least 10
      - schematic
-     - 19.06
-     - 16.48
-     - 22.74
-     - 21.56
+     - 20.01
+     - 15.95
+     - 22.23
+     - 23.34
    * -
      -
      - extracted
-     - 18.51
-     - 15.50
-     - 22.05
-     - 21.68
+     - 19.47
+     - 14.90
+     - 21.47
+     - 23.68
    * -
      -
      - model
-     - 18.47
-     - 15.44
-     - 21.99
-     - 21.66
-   * - Least S21 of 30 bias-mirror mismatch samples (dB)
+     - 19.47
+     - 14.90
+     - 21.48
+     - 23.66
+   * - Least S21 of 30 mismatch samples (dB)
      - at least 10
      - extracted
-     - 18.10
-     - 15.06
-     - 21.62
-     - 21.26
+     - 18.71
+     - 14.15
+     - 20.71
+     - 22.97
    * - Least Rollett K, 0.1 to 10 GHz
      - above 1
      - schematic
-     - 6.61
-     - 6.46
-     - 5.72
-     - 6.56
+     - 5.97
+     - 5.74
+     - 5.20
+     - 4.34
    * -
      -
      - extracted
-     - 4.44
-     - 4.55
-     - 3.88
-     - 4.26
+     - 3.84
+     - 3.95
+     - 3.44
+     - 3.77
    * - Greatest abs(delta), 0.1 to 10 GHz
      - below 1
      - schematic
-     - 0.952
-     - 0.940
-     - 0.947
-     - 0.964
+     - 0.951
+     - 0.939
+     - 0.946
+     - 0.963
    * -
      -
      - extracted
-     - 0.952
-     - 0.941
-     - 0.948
-     - 0.963
+     - 0.951
+     - 0.939
+     - 0.946
+     - 0.962
    * - Least mu at rfout, 0.1 to 10 GHz
      - at least 1
      - schematic
-     - 1.041
-     - 1.055
-     - 1.047
-     - 1.027
+     - 1.043
+     - 1.057
+     - 1.048
+     - 1.029
    * -
      -
      - extracted
-     - 1.042
-     - 1.054
-     - 1.046
-     - 1.028
+     - 1.043
+     - 1.056
+     - 1.048
+     - 1.029
    * - Least mu with port 2 at the tank, 0.1 to 10 GHz
      - at least 1
      - extracted
-     - 1.038
-     - 1.046
-     - 1.038
+     - 1.025
      - 1.029
-   * - Transient gain after power-up (dB)
+     - 1.025
+     - 1.023
+   * - Transient gain of a -36 dBm tone after power-up (dB)
      - at least 10
      - extracted
-     - 18.39
-     - 15.38
-     - 21.74
-     - 21.49
+     - 19.43
+     - 14.83
+     - 21.37
+     - 23.67
    * - Change of M1's current across the gain window (%)
      - at most 1
      - extracted
-     - 0.02
-     - 0.10
+     - 0.03
+     - 0.09
      - 0.08
      - 0.01
    * - M1's current after a 100 ns or 10 us ramp, against settled (%)
      - at most 1
      - extracted
-     - 0.19
+     - 0.18
      - 0.88
      - 0.72
      - 0.02
    * - Distance of the S21 peak from 2.44 GHz (MHz)
      - at most 20 at tt
      - extracted
-     - 1.1
+     - 0.03
      -
      -
      -
-   * - IIP3 at rfout, tones at 2.40 and 2.48 GHz (dBm)
+   * - IIP3 at rfout, -40 dBm tones at 2.40 and 2.48 GHz (dBm)
      - at least -10 at tt (stretch)
      - extracted
-     - -12.16, missed
+     - -12.65, missed
      -
      -
      -
 
 The transient, start-up and mismatch rows, the tank's peak and IIP3 were not run on the schematic, and the model carries only S11, S21 and the noise figure. mu at the tank is not run on the schematic. The headroom bench reads every device by its schematic name, which extraction renames, so it runs on the schematic alone.
 
-The co-design tool predicts 3.65 dB for the input stage with its cascode and tank at tt. The schematic's noise figure lies 0.12 dB from it and the extracted core's 0.17 dB (codesign and codesign_drawn benches), both within the 1.0 dB that the specification allows.
+The co-design tool predicts 3.17 dB at tt and 4.65 dB at ss_hot for the input stage with its cascode and tank. The schematic's noise figure at tt lies 0.11 dB from it (codesign bench), and the extracted core's lies 0.19 dB from it at tt and 0.34 dB at ss_hot (codesign_drawn bench), all within the 1.0 dB that the specification allows. Lg, Ls and M1's width in the netlist lie within 0.008 % of the tool's point, and M1's and M3's finger counts equal it (codesign bench).
 
-IIP3 misses its stretch goal because the test buffer sets it. The tank, where the mixer sits, reaches -6.00 dBm (iip3 bench, extracted, tt).
+IIP3 misses its stretch goal because the test buffer sets it. The tank, where the mixer sits, reaches -6.71 dBm (iip3 bench, extracted, tt).
+
+Package spread
+~~~~~~~~~~~~~~
+
+The package-spread rows run the sparam and sparam_tank benches with the RF input's bond wire alone, or with every bond wire, at 0.7 and 1.3 nH in place of 1 nH. All of them are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Wires
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Worst S11, 2.400 to 2.4835 GHz (dB)
+     - at most -10
+     - input, 0.7 nH
+     - -20.3
+     - -25.7
+     - -19.1
+     - -12.6
+   * -
+     -
+     - input, 1.3 nH
+     - -15.5
+     - -20.8
+     - -15.4
+     - -10.5
+   * - Least Rollett K, 0.1 to 10 GHz
+     - above 1
+     - every, 0.7 nH
+     - 9.67
+     - 9.61
+     - 8.05
+     - 7.82
+   * -
+     -
+     - every, 1.3 nH
+     - 2.48
+     - 2.56
+     - 2.29
+     - 2.37
+   * - Greatest abs(delta), 0.1 to 10 GHz
+     - below 1
+     - every, 0.7 nH
+     - 0.951
+     - 0.939
+     - 0.947
+     - 0.963
+   * -
+     -
+     - every, 1.3 nH
+     - 0.950
+     - 0.939
+     - 0.946
+     - 0.962
+   * - Least mu at rfout, 0.1 to 10 GHz
+     - at least 1
+     - every, 0.7 nH
+     - 1.043
+     - 1.056
+     - 1.048
+     - 1.029
+   * -
+     -
+     - every, 1.3 nH
+     - 1.043
+     - 1.056
+     - 1.048
+     - 1.029
+   * - Least mu with port 2 at the tank, 0.1 to 10 GHz
+     - at least 1
+     - every, 0.7 nH
+     - 1.038
+     - 1.043
+     - 1.038
+     - 1.034
+   * -
+     -
+     - every, 1.3 nH
+     - 1.016
+     - 1.020
+     - 1.016
+     - 1.016
 
 Across the band
 ---------------
 
-``make sweep`` ran nf, sparam, sparam_tank and tank_peak at each corner on the extracted core (Design notes, "Gain and noise across 2.3 to 2.6 GHz"). From 2.400 to 2.4835 GHz S21 stays above 15.19 dB (ss_hot) and the noise figure below 5.26 dB (ss_hot).
+``make sweep`` runs the nf, sparam, sparam_tank and tank_peak benches at each corner on the extracted core, with lna_buffer from its schematic, and prints S21 from the tank_peak bench and the noise figure from the nf bench across the band (Design notes, "Gain and noise across 2.3 to 2.6 GHz"). The run on commit 44636ea, whose circuit, benches and model are those of commit 39f5e4b, gave these worst figures from 2.400 to 2.4835 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Least S21 in the band (dB)
+     - extracted
+     - 19.39
+     - 14.62
+     - 21.09
+     - 23.08
+   * - Greatest noise figure in the band (dB)
+     - extracted
+     - 3.40
+     - 5.06
+     - 2.54
+     - 1.98
+
+S21 stays above 14.62 dB (ss_hot, at 2.4835 GHz) and the noise figure below 5.06 dB (ss_hot, at 2.4835 GHz) across the band. At 2.44 GHz the same run reads the record's S21 and noise figure at every corner. The tank moves with the corners. Its S21 peak lies at 2.440 GHz at tt, 2.330 GHz at ss_hot, 2.385 GHz at ss_cold and 2.550 GHz at ff_cold (tank_peak bench of the same run), so S21 falls across the band at ss_hot and ss_cold and rises at ff_cold, where the least lies at 2.400 GHz.
+
+The plots below are drawn from the sign-off record's runs (``make plots``).
 
 .. image:: sparam.png
 
@@ -378,9 +492,9 @@ model/filcoil_lna.va is a small-signal Verilog-A model of the packaged amplifier
 - the buffer's reverse current, (g_rev - j w c_rev) times the voltage at rfout, drawn from the tank;
 - the noise as an input noise voltage and current with their correlation (s_u, s_i, r_cor and x_cor at f_cor), and the buffer's own output noise (s_out).
 
-c_pad stands for lna_pad's capacitance at its pin (87 to 98 fF over the corners, pad_cap bench) and Lg's substrate capacitance at its outer end (227 fF in the coil model), 314 to 325 fF in all. The fit gives 255 to 406 fF (the cards of commit d64e5a5). What lies above that sum is the fit's share of the rest of the input network, which one series branch does not hold.
+c_pad stands for lna_pad's capacitance at its pin (87 to 98 fF over the corners, pad_cap bench, extracted) and Lg's substrate capacitance at its outer end (227 fF in the coil model), 314 to 325 fF in all. The model bench of the sign-off record fits 255 to 406 fF, the same as the cards under model/. What lies above that sum is the fit's share of the rest of the input network, which one series branch does not hold.
 
-The reverse current makes the tank's loading depend on what hangs on rfout. The follower draws about 1 - 2j mS from the tank per volt at rfout, so the output's 1 nH bond wire moves the tank voltage by about 0.2 dB. g_tank is the tank's parallel conductance with rfout held at AC ground, and it comes out slightly negative (-0.34 to -0.76 mS). With rfout held, the tank loses less than the load coil's series loss alone would take.
+The reverse current makes the tank's loading depend on what hangs on rfout. The record's fit gives g_rev of 0.92 to 0.99 mS and c_rev of 100 to 145 fF, so at 2.44 GHz the follower draws 0.92 to 0.99 mS in phase and 1.53 to 2.22 mS in quadrature from the tank per volt at rfout. In a copy of the sparam deck at tt, run before the reverse current was modelled, the output's 1 nH bond wire moved the tank voltage by about 0.2 dB (Design notes, "Model on the bonded part"). g_tank is the tank's parallel conductance with rfout held at AC ground, and the record's fit makes it slightly negative (-0.46 to -0.99 mS). With rfout held, the tank loses less than the load coil's series loss alone would take.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -391,7 +505,7 @@ model/example.sp is a deck to copy. It drives rfin from 50 ohm and rfout into 50
 
     ngspice -b model/example.sp
 
-With the typical card it prints s21_db = 19.47 and tank_db = 19.03, and the S21 equals the model bench's at tt. The model holds no device of the kit, so the deck needs none of the kit's start-up lines. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
+With the typical card it prints s21_db = 19.47 and tank_db = 19.03 (run on commit 44636ea), and the S21 equals the model bench's at tt in the sign-off record. The model holds no device of the kit, so the deck needs none of the kit's start-up lines. tests/test_model.py runs it without any .spiceinit and checks both figures against the card's equations.
 
 A bare instance without a card takes the Verilog-A defaults, which are the typical card's values to three digits.
 
@@ -437,7 +551,7 @@ Regenerating the cards
 
 Run ``make model-cards`` from a clean commit whenever the circuit changes. It runs the model bench at each corner in turn, prints a line for each corner with its S21 and noise figure errors and the time it took, and copies each card under model/ with a first line that names the command and the commit it was fitted on. It then writes the typical card's values into the Verilog-A defaults and compiles the model again. A row that the circuit misses at a corner does not stop it, but a bench that did not finish does. The four corners took 37 s on commit d64e5a5.
 
-The figures below are from ``make model-cards`` on commit 6adb99d, model against extracted.
+The figures below are from the model bench of the sign-off record (commit 39f5e4b), model against extracted. Its fit is the one the cards under model/ hold.
 
 .. list-table::
    :header-rows: 1
@@ -450,16 +564,16 @@ The figures below are from ``make model-cards`` on commit 6adb99d, model against
      - ff_cold
    * - S21 at 2.44 GHz, model against the transistors (dB)
      - at most 0.5
-     - 0.001
-     - 0.009
-     - 0.004
-     - 0.008
+     - 0.000
+     - 0.007
+     - 0.006
+     - 0.021
    * - Largest S21 distance from 2.400 to 2.4835 GHz (dB)
      - at most 0.5
-     - 0.101
-     - 0.061
-     - 0.097
-     - 0.200
+     - 0.110
+     - 0.068
+     - 0.107
+     - 0.190
    * - Frequency of that distance (GHz)
      -
      - 2.4835
@@ -468,41 +582,41 @@ The figures below are from ``make model-cards`` on commit 6adb99d, model against
      - 2.4835
    * - S21 peak of the model (GHz)
      -
-     - 2.387
-     - 2.270
-     - 2.342
-     - 2.497
+     - 2.411
+     - 2.301
+     - 2.362
+     - 2.518
    * - S21 peak of the transistors (GHz)
      -
-     - 2.418
-     - 2.297
-     - 2.363
-     - 2.529
+     - 2.440
+     - 2.330
+     - 2.385
+     - 2.550
    * - Worst in-band S11, model against the transistors (dB)
      -
-     - 0.018
-     - 0.032
-     - 0.029
+     - 0.001
+     - 0.145
+     - 0.002
      - 0.102
    * - Noise figure, model against the transistors (dB)
      -
-     - 0.026
-     - 0.049
-     - 0.017
-     - 0.006
+     - 0.022
+     - 0.042
+     - 0.013
+     - 0.005
 
-Across the band the model's S21 falls faster than the transistors', so it peaks 21 to 32 MHz low. The tank current per volt on the model's c_in, worked from the block runs of the same fit, rises by 0.19 dB from 2.400 to 2.4835 GHz at tt and by 0.41 dB at ff_cold, while the model's gm is constant. On the circuit before the RF pads, a copy of the block deck with M2's gate held to vss_input by 1 F lowered that rise by 0.60 dB at ff_cold, so it comes from M2's gate loop, the vcas decoupling with its return through the bond wires (Design notes, "Cascode gate ringing with the package"). The model has no element for that loop.
+Across the band the model's S21 falls faster than the transistors', so it peaks 23 to 32 MHz low. The tank current per volt on the model's c_in, worked from the block runs of the fit on commit 6adb99d, rises by 0.19 dB from 2.400 to 2.4835 GHz at tt and by 0.41 dB at ff_cold, while the model's gm is constant. On the circuit before the RF pads, a copy of the block deck with M2's gate held to vss_input by 1 F lowered that rise by 0.60 dB at ff_cold, so it comes from M2's gate loop, the vcas decoupling with its return through the bond wires (Design notes, "Cascode gate ringing with the package"). The model has no element for that loop.
 
 Away from the band the model departs further from the transistors. ``make touchstone`` writes both as Touchstone files from 0.1 to 10 GHz under build/touchstone/ and prints the largest differences. On commit a8c2658 the model lay within 0.06 to 0.20 dB of the transistors in the band in S21, 0.05 to 0.12 dB in S11 and 0.10 to 0.26 dB in S22 (0.6 to 1.4 dB on commit bd91fb4, before the RF pads and the reverse current). Over 0.1 to 10 GHz the S21 gap grew to 17.6 to 20.2 dB at 10 GHz, where the model's S21 falls faster than the transistors', the S11 gap to 4.4 to 6.9 dB near 9 to 10 GHz and the S22 gap to 1.4 to 1.9 dB near 0.65 GHz, so use the model in the band only.
 
-The model rows in the performance tables above are from the sign-off record's run, which predates the RF pads and bond wires and fitted the model without c_pad, r_coil and the reverse current. doc/model.png is drawn from the same run.
+The model rows in the performance tables above come from the sign-off record's model bench as well, and the plot below is drawn from it (``make plots``).
 
 .. image:: model.png
 
 Layout
 ------
 
-lna_core, lna_bias, lna_tank_cap and lna_pad are drawn by layout/lna_core.tcl (``make layout``) from the kit's generators. ``signoff run signoff/filcoil_lna_core.toml`` finds no DRC violation and an LVS match in each.
+lna_core, lna_bias, lna_tank_cap and lna_pad are drawn by layout/lna_core.tcl (``make layout``) from the kit's generators. ``signoff run signoff/filcoil_lna_core.toml`` finds no DRC violation and an LVS match in each. The areas below are that run's figures (CELL.area_um2) in the sign-off record.
 
 .. list-table::
    :header-rows: 1
@@ -511,16 +625,16 @@ lna_core, lna_bias, lna_tank_cap and lna_pad are drawn by layout/lna_core.tcl (`
      - Area
      - Contents
    * - lna_core
-     - 5205 um2
+     - 6063 um2
      - M1 and M2 stacked, 90 fingers of 3.45 um, with M3 and M4 at the rows' ends, in one tapped ring with metal1 all round, and three 27.2 um Cin units over a tapped poly shield
    * - lna_bias
-     - 41491 um2
+     - 38737 um2
      - the mirror's level shift, the poly resistors, the damped vcas and the damped supply decoupling
    * - lna_tank_cap
-     - 343 um2
+     - 373 um2
      - four 6.4 um MIM units in a 2 x 2 grid
    * - lna_pad
      - 4859 um2
-     - top-metal pad under a 50 um opening, a res_generic_m5 link, two diode_pw2nd_05v5 stripes to vss and two diode_pd2nw_05v5 stripes to vdd, 0.45 x 16.5 um each; 87 to 98 fF at the pin over the corners (pad_cap bench)
+     - top-metal pad under a 50 um opening, a res_generic_m5 link, two diode_pw2nd_05v5 stripes to vss and two diode_pd2nw_05v5 stripes to vdd, 0.45 x 16.5 um each; 87 to 98 fF at the pin over the corners (pad_cap bench, extracted)
 
 .. image:: layout_lna_core.png
