@@ -15,34 +15,41 @@ The gate coil is sized by co-design with its own loss. Every coil belongs to a f
 
 ## Results
 
-lna_core, lna_bias, lna_tank_cap and the RF pad lna_pad are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row. They come from the sign-off record, [Sign-off results](doc/results.md), which `make results` writes from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml` and which names the commit they ran on. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout, and its note names lna_buffer as the one cell simulated from SPICE. The [datasheet](doc/datasheet.rst) gives every row at every corner, schematic, extracted and model side by side.
+lna_core, lna_bias, lna_tank_cap and the RF pad lna_pad are drawn in Magic and simulated from their extraction, with the drawn routes' resistance added. lna_buffer, the test buffer, stays a schematic, and the coils are lumped models. The figures below are the worst over the corners of each row. They come from the sign-off record, [Sign-off results](doc/results.md), which `make results` writes from `signoff run signoff/filcoil_lna.toml` and `signoff run signoff/filcoil_lna_core.toml`. Those runs checked commit 39f5e4b. signoff's own table writes "met on the schematic" on every row, because lna_buffer has no layout, and its note names lna_buffer as the one cell simulated from SPICE. The [datasheet](doc/datasheet.rst) gives every row at every corner, schematic, extracted and model side by side.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 5.19 dB | ss_hot | extracted |
-| Noise figure at 2.44 GHz, typical (stretch) | at most 4.5 dB | 3.82 dB | tt | extracted |
-| Noise figure at the tank (noise_figure_core) | at most 5.5 dB | 5.06 dB | ss_hot | extracted |
-| Worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -17.5 dB | ff_cold | extracted |
-| S21 at 2.44 GHz through the buffer | at least 10 dB | 15.5 dB | ss_hot | extracted |
-| S21 under mismatch, 30 samples a corner | at least 10 dB | 15.1 dB | ss_hot | extracted |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 3.88 | ss_cold | extracted |
-| Greatest abs(delta), 0.1 to 10 GHz | at most 1 | 0.963 | ff_cold | extracted |
-| Least K and greatest abs(delta), schematic | as above | 5.72, 0.964 | ss_cold, ff_cold | schematic |
-| Least mu at rfout, 0.1 to 10 GHz | at least 1 | 1.028 | ff_cold | extracted |
-| Least mu at the tank, port returned to the mixer's ground | at least 1 | 1.029 | ff_cold | extracted |
-| Transient gain after power-up | at least 10 dB | 15.4 dB (18.4 dB at tt) | ss_hot | extracted |
+| Noise figure at 2.44 GHz, through the buffer | at most 5.5 dB | 4.99 dB | ss_hot | extracted |
+| Noise figure at 2.44 GHz, typical (stretch) | at most 4.5 dB | 3.35 dB | tt | extracted |
+| Noise figure at 2.44 GHz, 0.5 dB inside the limit (noise_figure_margin, stretch) | at most 5.0 dB | 4.99 dB | ss_hot | extracted |
+| Noise figure at the tank (noise_figure_core) | at most 5.5 dB | 4.83 dB | ss_hot | extracted |
+| Worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -11.6 dB | ff_cold | extracted |
+| Worst S11 with the RF input's wire at 0.7 and 1.3 nH (input_match_input_wire) | at most -10 dB | -10.5 dB | ff_cold, 1.3 nH | extracted |
+| S21 at 2.44 GHz through the buffer | at least 10 dB | 14.9 dB | ss_hot | extracted |
+| S21 under mismatch, 30 samples a corner | at least 10 dB | 14.2 dB | ss_hot | extracted |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 3.44 | ss_cold | extracted |
+| Greatest abs(delta), 0.1 to 10 GHz | at most 1 | 0.962 | ff_cold | extracted |
+| Least K and greatest abs(delta), schematic | as above | 4.34, 0.963 | ff_cold, ff_cold | schematic |
+| Least mu at rfout, 0.1 to 10 GHz | at least 1 | 1.029 | ff_cold | extracted |
+| Least mu at the tank, port returned to the mixer's ground | at least 1 | 1.023 | ff_cold | extracted |
+| Least K and greatest abs(delta), every wire at 0.7 and 1.3 nH (stability_k_wires, stability_delta_wires) | as above | 2.29, 0.963 | ss_cold at 1.3 nH, ff_cold at 0.7 nH | extracted |
+| Least mu at rfout and at the tank, every wire at 0.7 and 1.3 nH (stability_mu_wires, stability_mu_tank_wires) | at least 1 | 1.029, 1.016 | ff_cold at 0.7 nH, ff_cold at 1.3 nH | extracted |
+| Transient gain of a -36 dBm tone after power-up | at least 10 dB | 14.8 dB (19.4 dB at tt) | ss_hot | extracted |
+| Change of M1's current across the gain window | at most 1 % | 0.09 % | ss_hot | extracted |
 | M1's current 700 ns after power-up from a pfet mirror reference | within 1 % of settled | 0.88 % | ss_hot | extracted |
 | Total power, buffer and reference included | at most 22 mW | 16.5 mW | tt | extracted |
-| M1's current | 4.05 to 4.95 mA | 4.43 to 4.70 mA | ss_hot, ss_cold | extracted |
-| Buffer sink's current | 4.05 to 4.95 mA | 4.28 to 4.81 mA | ff_cold, ss_cold | extracted |
-| Least vds - vdsat | at least 0.1 V | 0.136 V | ss_hot | schematic |
-| S21 peak from 2.44 GHz | at most 20 MHz | 1.1 MHz | tt | extracted |
-| Co-design prediction against .noise | within 1.0 dB | 0.12 dB | tt | schematic |
-| Co-design prediction against .noise | within 1.0 dB | 0.17 dB | tt | extracted |
-| Model S21 against the transistors | within 0.5 dB | 0.063 dB | ss_hot | model against extracted |
-| IIP3 through the buffer (stretch) | at least -10 dBm | -12.2 dBm, missed | tt | extracted |
+| M1's current | 4.05 to 4.95 mA | 4.34 to 4.77 mA | ss_hot, ff_cold | extracted |
+| Buffer sink's current | 4.05 to 4.95 mA | 4.37 to 4.72 mA | ff_cold, ss_cold | extracted |
+| Least vds - vdsat | at least 0.1 V | 0.132 V | ss_hot | schematic |
+| S21 peak from 2.44 GHz | at most 20 MHz | 0.03 MHz | tt | extracted |
+| Co-design prediction against .noise (codesign_agreement) | within 1.0 dB | 0.11 dB | tt | schematic |
+| Co-design prediction against .noise (codesign_fidelity) | within 1.0 dB | 0.34 dB (0.19 dB at tt) | ss_hot | extracted |
+| Model S21 against the transistors at 2.44 GHz | within 0.5 dB | 0.021 dB | ff_cold | model against extracted |
+| Model S21 against the transistors, 2.400 to 2.4835 GHz (model_band_agreement) | within 0.5 dB | 0.190 dB | ff_cold | model against extracted |
+| lna_pad's capacitance at its pin (pad_capacitance) | at most 100 fF | 98.3 fF | ss_hot | extracted |
+| IIP3 through the buffer, -40 dBm tones (stretch) | at least -10 dBm | -12.6 dBm, missed | tt | extracted |
 
-The co-design predicts 3.65 dB at tt. The schematic, with its wire estimates, gives 3.53 dB, and the extracted core 3.82 dB. The extracted figure sits above the tool's mainly because of the gate's wiring capacitance and the routes, which the tool now takes from the drawing (Design notes, "Noise after extraction").
+The co-design predicts 3.17 dB at tt and 4.65 dB at ss_hot for the input stage, cascode and tank. The extracted core through the buffer gives 3.35 and 4.99 dB, and the schematic with its wire estimates 3.06 and 4.54 dB. The schematic lies below the prediction and the extracted core above it, both within the 1.0 dB that the co-design rows allow (Design notes, "Co-design of the bonded input").
 
 ![S-parameters at the four corners](doc/sparam.png)
 
@@ -71,11 +78,11 @@ The model stands for the chip from its RF pads. Its parameters are fitted at eac
 | Cell | Area | Contents |
 |---|---|---|
 | lna_core | 6063 um2 | M1 and M2 stacked, 90 fingers of 3.45 um each, with M3 and M4 at the rows' ends, in one tapped ring; three 27.2 um Cin units below on a tapped poly shield |
-| lna_bias | 38688 um2 | the mirror's level shift, poly resistors, damped vcas and damped supply decoupling |
-| lna_tank_cap | 369 um2 | four 6.4 um MIM units in a 2 x 2 grid |
+| lna_bias | 38737 um2 | the mirror's level shift, poly resistors, damped vcas and damped supply decoupling |
+| lna_tank_cap | 373 um2 | four 6.4 um MIM units in a 2 x 2 grid |
 | lna_pad | 4859 um2 | top-metal pad under a 50 um opening, a res_generic_m5 link, two n+/pwell stripes to vss and two p+/nwell stripes to vdd, each 0.45 x 16.5 um in its own tap ring |
 
-Areas are signoff's, from the filcoil_lna_core run. signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the four cells and holds noise_figure_core and lna_pad's capacitance at its pin, 87 to 98 fF over the corners (pad_cap bench).
+The areas are the figures CELL.area_um2 of the filcoil_lna_core run in the sign-off record. The areas that `make layout` prints come from Magic and read slightly less for lna_bias and lna_tank_cap (38688 and 369 um2 on commit 44636ea). signoff/filcoil_lna_core.toml checks DRC (Magic and the kit's KLayout deck) and LVS of the four cells and holds noise_figure_core and lna_pad's capacitance at its pin, 87 to 98 fF over the corners (pad_cap bench).
 
 | Route | Resistance at tt | In series with |
 |---|---|---|
