@@ -360,7 +360,7 @@ IIP3 misses its stretch goal because the test buffer sets it. The tank, where th
 Package spread
 ~~~~~~~~~~~~~~
 
-The package-spread rows (input_match_input_wire and stability_k_wires, stability_delta_wires, stability_mu_wires and stability_mu_tank_wires) run the sparam and sparam_tank benches with the RF input's bond wire alone, or with every bond wire, at 0.7 and 1.3 nH in place of 1 nH. All of them are extracted.
+The package-spread rows (input_match_input_wire, stability_k_wires, stability_delta_wires, stability_mu_wires and stability_mu_tank_wires) set the bond wires as given under Conditions, and every figure is extracted.
 
 .. list-table::
    :header-rows: 1
