@@ -11,8 +11,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar, root
 
-from filcoil.characterise import (CELSIUS_ZERO_K, FINGERINGS, CharacterisationError, corner_of, load_table,
-                                  table_fingering, table_path)
+from filcoil.characterise import (CELSIUS_ZERO_K, FINGERINGS, CharacterisationError, load_table, table_fingering,
+                                  table_path)
 
 BOLTZMANN = 1.380649e-23
 COIL_REFERENCE_C = 27.0
@@ -133,9 +133,9 @@ START_CIN_UNITS = 4
 # Inputs that follow the corner, from the kit's res/cap includes
 # (libs.tech/combined/rescap): rm5 for the coils, rp1, rcp1 and rcl1 for the
 # gate poly and its contacts, and rm1 for the routes, whose metal1 dominates.
+# The defaults above are tt's.
 CORNER_INPUTS = {
-    "tt": dict(bench_c=27.0, coil_metal_scale=1.0, poly_sheet_ohm=48.2, licon_poly_ohm=145.28, mcon_ohm=9.3,
-               route_scale=1.0, pad_f=92.9e-15),
+    "tt": {},
     "ss_hot": dict(bench_c=85.0, coil_metal_scale=0.03361 / 0.0285, poly_sheet_ohm=53.52, licon_poly_ohm=213.88,
                    mcon_ohm=18.61, route_scale=0.139 / 0.125, pad_f=98.3e-15),
 }
@@ -363,6 +363,11 @@ class Network:
         """Add a noise current (A^2/Hz) leaving source_node and entering sink_node."""
         self.noise_sources.append((name, source_node, sink_node, density, direct))
 
+    def add_resistor(self, name, first, second, resistance, kelvin):
+        """Add a resistor between two nodes with its thermal noise at kelvin."""
+        self.add_admittance(first, second, lambda omega: 1 / resistance)
+        self.add_noise(name, first, second, 4 * BOLTZMANN * kelvin / resistance)
+
     def add_output(self, node_name, coefficient):
         """Add coefficient*v(node) to the output current."""
         self.output_terms.append((node_name, coefficient))
@@ -470,8 +475,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
 
     # add the gate path
     if inputs.rgate_ohm > 0:
-        network.add_admittance("lg_end", "rf", lambda omega: 1 / inputs.rgate_ohm)
-        network.add_noise("rgate", "lg_end", "rf", 4 * BOLTZMANN * bench / inputs.rgate_ohm)
+        network.add_resistor("rgate", "lg_end", "rf", inputs.rgate_ohm, bench)
     else:
         network.short("lg_end", "rf")
     if math.isinf(inputs.cin_f):
@@ -480,8 +484,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
         coupled = inputs.cin_f + inputs.cin_coupling_f
         network.add_admittance("rf", "gate", lambda omega: 1j * omega * coupled)
     if math.isfinite(inputs.rbias_ohm):
-        network.add_admittance("gate", "0", lambda omega: 1 / inputs.rbias_ohm)
-        network.add_noise("rbias", "gate", "0", 4 * BOLTZMANN * bench / inputs.rbias_ohm)
+        network.add_resistor("rbias", "gate", "0", inputs.rbias_ohm, bench)
 
     # add the pad, which returns to vss_input above the ground bond
     if inputs.pad_f > 0:
@@ -491,8 +494,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     # Cin's bottom plate faces the coil, so it loads rf, through its shield.
     shield = "rf_shield" if inputs.shield_ohm > 0 else "0"
     if inputs.shield_ohm > 0:
-        network.add_admittance("rf_shield", "ls_return", lambda omega: 1 / inputs.shield_ohm)
-        network.add_noise("shield", "rf_shield", "ls_return", 4 * BOLTZMANN * bench / inputs.shield_ohm)
+        network.add_resistor("shield", "rf_shield", "ls_return", inputs.shield_ohm, bench)
     network.add_admittance("rf", shield, lambda omega: 1j * omega * inputs.plate_rf_f)
     for node_name, capacitance in (("rf", inputs.wire_rf_f),
                                    ("gate", inputs.wire_gate_f + inputs.plate_gate_f),
@@ -509,8 +511,7 @@ def input_network(m1, m2, lg_h, ls_h, inputs=DEFAULTS, with_source=False):
     body = "0"
     if inputs.body_ohm > 0:
         body = "body"
-        network.add_admittance("body", "ls_return", lambda omega: 1 / inputs.body_ohm)
-        network.add_noise("body", "body", "ls_return", 4 * BOLTZMANN * bench / inputs.body_ohm)
+        network.add_resistor("body", "body", "ls_return", inputs.body_ohm, bench)
     for first, second, capacitance in (("gate", "src", m1.cgs), ("gate", "mid", m1.cgd), ("gate", body, m1.cgb),
                                        ("src", body, m1.csb), ("mid", body, m1.cdb)):
         network.add_admittance(first, second, lambda omega, c=capacitance: 1j * omega * c)

@@ -421,7 +421,7 @@ def test_deck_point_matches_table(table, point):
     points, _, width = characterise.run_deck(POINT_FOLDER, vgs_start=vgs, vgs_stop=vgs,
                                              fingering=(table.fingers, table.finger_um), corner=point["corner"])
     assert len(points) == 1
-    _, temperature = characterise.CORNERS[point["corner"]]
+    _, temperature = characterise.corner_of(point["corner"])
     rerun = characterise.table_rows(points, width, temperature)[0]
     row = int(np.argmin(np.abs(table.vgs - vgs)))
     for name in characterise.COLUMNS:
