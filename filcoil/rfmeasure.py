@@ -131,19 +131,24 @@ def merged_sweeps(directory, columns=AC_COLUMNS):
     return frequency[order], np.concatenate([log.s, band.s])[order]
 
 
-def check_log_grid(network):
-    frequency = network.f
+def check_log_grid(frequency, source, points_per_decade=LOG_POINTS_PER_DECADE):
     if frequency[0] > LOG_START_HZ * (1 + RELATIVE_SLOP):
-        raise MeasureError(f"{network.name}: log sweep starts at {frequency[0]:.6g} Hz, above 0.1 GHz")
+        raise MeasureError(f"{source}: log sweep starts at {frequency[0]:.6g} Hz, above 0.1 GHz")
     if frequency[-1] < LOG_STOP_HZ * (1 - RELATIVE_SLOP):
-        raise MeasureError(f"{network.name}: log sweep stops at {frequency[-1]:.6g} Hz, below 10 GHz")
+        raise MeasureError(f"{source}: log sweep stops at {frequency[-1]:.6g} Hz, below 10 GHz")
     if len(frequency) > 1:
         ratio = np.max(frequency[1:] / frequency[:-1])
-        if ratio > 10 ** (1 / LOG_POINTS_PER_DECADE) * (1 + RELATIVE_SLOP):
+        if ratio > 10 ** (1 / points_per_decade) * (1 + RELATIVE_SLOP):
             raise MeasureError(
-                f"{network.name}: log sweep has fewer than {LOG_POINTS_PER_DECADE} points a decade "
+                f"{source}: log sweep has fewer than {points_per_decade} points a decade "
                 f"(largest step ratio {ratio:.6f})"
             )
+
+
+def parabola_vertex(left, middle, right):
+    """Return the offset, in steps from the middle point, and the value of the vertex through three points."""
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    return shift, middle - 0.25 * (left - right) * shift
 
 
 def check_band_grid(network):
@@ -203,7 +208,7 @@ def check_finite(figures, source):
 
 def sparam_figures(log_network, band_network):
     """Return s11_max_db, s21_db, k_min, delta_max and mu_min from the two sweeps."""
-    check_log_grid(log_network)
+    check_log_grid(log_network.f, log_network.name)
     check_band_grid(band_network)
     source = f"{log_network.name}; {band_network.name}"
 
@@ -227,7 +232,7 @@ def sparam_figures(log_network, band_network):
 
 def mu_figures(log_network, band_network):
     """Return mu_min alone, for a port 2 that is not the amplifier's output."""
-    check_log_grid(log_network)
+    check_log_grid(log_network.f, log_network.name)
     check_band_grid(band_network)
     mu_min = stability_figures(log_network, band_network)["mu_min"]
     return check_finite({"mu_min": mu_min}, f"{log_network.name}; {band_network.name}")
@@ -277,9 +282,8 @@ def peak_figures(path):
         raise MeasureError(f"{path}: S21 peaks at the sweep's edge ({frequency[top] / 1e9:.4f} GHz)")
 
     # Fit a parabola through the top three points
-    left, middle, right = s21_db[top - 1:top + 2]
+    shift, _ = parabola_vertex(*s21_db[top - 1:top + 2])
     step = frequency[top + 1] - frequency[top]
-    shift = 0.5 * (left - right) / (left - 2 * middle + right)
     peak_hz = frequency[top] + shift * step
     return {"s21_peak_ghz": peak_hz / 1e9, "peak_offset_mhz": abs(peak_hz - CENTER_HZ) / 1e6}
 
@@ -289,16 +293,7 @@ def supply_figures(path):
     data = read_wrdata(path, SUPPLY_COLUMNS)
     frequency = data[:, 0]
 
-    # Check the log grid
-    if frequency[0] > LOG_START_HZ * (1 + RELATIVE_SLOP):
-        raise MeasureError(f"{path}: sweep starts at {frequency[0]:.6g} Hz, above 0.1 GHz")
-    if frequency[-1] < LOG_STOP_HZ * (1 - RELATIVE_SLOP):
-        raise MeasureError(f"{path}: sweep stops at {frequency[-1]:.6g} Hz, below 10 GHz")
-    ratio = float(np.max(frequency[1:] / frequency[:-1])) if len(frequency) > 1 else math.inf
-    if ratio > 10 ** (1 / SUPPLY_POINTS_PER_DECADE) * (1 + RELATIVE_SLOP):
-        raise MeasureError(
-            f"{path}: sweep has fewer than {SUPPLY_POINTS_PER_DECADE} points a decade (largest step ratio {ratio:.6f})"
-        )
+    check_log_grid(frequency, path, SUPPLY_POINTS_PER_DECADE)
 
     # Divide by the drive, which must be there at every point
     tank = np.abs(data[:, 1] + 1j * data[:, 2])
@@ -316,10 +311,9 @@ def supply_figures(path):
     peak_db, peak_log_f = float(gain_db[top]), float(log_f[top])
     if 0 < top < len(frequency) - 1:
         left, middle, right = gain_db[top - 1:top + 2]
-        curvature = left - 2 * middle + right
-        if curvature < 0:
-            shift = 0.5 * (left - right) / curvature
-            peak_db = float(middle - 0.25 * (left - right) * shift)
+        if left - 2 * middle + right < 0:
+            shift, peak_db = parabola_vertex(left, middle, right)
+            peak_db = float(peak_db)
             peak_log_f += shift * (log_f[top + 1] - log_f[top - 1]) / 2
 
     gain_db_center = float(np.interp(math.log10(CENTER_HZ), log_f, gain_db))
