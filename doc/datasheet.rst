@@ -580,9 +580,9 @@ The extracted figures are the rows wake_time and wake_repeat of the sign-off rec
 Large signals
 ~~~~~~~~~~~~~
 
-A 0 dBm blocker in band does not upset the part for long. The overload bench runs a -36 dBm tone at 2.44 GHz throughout and a 0 dBm, 300 ns burst at 2.40 GHz on top of it, and demodulates the tone's gain in windows of 20 periods. From the burst's end the gain is back within 0.5 dB of its value before the burst after 16.4 ns at every corner (overload_recovery, extracted, at most 500 ns). Only the first window after the burst reads low.
+After a 0 dBm blocker in band the gain recovers quickly, although the blocker itself takes the devices at the tank far past their rating (below), so the part is not rated for such a blocker. The overload bench runs a -36 dBm tone at 2.44 GHz throughout and a 0 dBm, 300 ns burst at 2.40 GHz on top of it, and demodulates the tone's gain in windows of 20 periods. From the burst's end the gain is back within 0.5 dB of its value before the burst after 16.4 ns at every corner (overload_recovery, extracted, at most 500 ns). Only the first window after the burst reads low.
 
-In high gain the 1.8 V devices are not protected against large inputs. ``make large-signal`` records the function bench at -10 and 0 dBm outside the rows. Its run at commit 72e2b4e, on the extracted core with lna_buffer from its schematic and before the pad's metal and the pull-downs were added, gave a gain of 4.2 to 6.9 dB at -10 dBm and -6.6 to -4.7 dB at 0 dBm, where the buffer clips. The tank then swings up to 3.2 V (tt) and 3.75 V (ff_cold) from vss at -10 dBm, and M2's drain to source reaches 1.8 to 3.0 V, so a -10 dBm input overstresses M2 and the dummies at the tank against their 1.8 V rating (Design notes, "Large signals through the pads"). The input level up to which every device stays within its rating has not been run, so treat inputs above -36 dBm in this mode as outside the datasheet.
+In high gain the 1.8 V devices are not protected against large inputs. ``make large-signal`` records the function bench at -10 and 0 dBm outside the rows. Its run at commit 72e2b4e, on the extracted core with lna_buffer from its schematic and before the pad's metal and the pull-downs were added, gave a gain of 4.2 to 6.9 dB at -10 dBm and -6.6 to -4.7 dB at 0 dBm, where the buffer clips. The tank then swings up to 3.2 V (tt) and 3.75 V (ff_cold) from vss at -10 dBm and to 3.06 V (ss_hot) to 4.00 V (ff_cold) at 0 dBm, and M2's drain to source reaches 1.8 to 3.0 V, so a -10 dBm input takes the dummies at the tank past the 1.95 V rating at every corner, and M2 at every corner but ss_hot (Design notes, "Large signals through the pads"). The rating is the range of vds and vgs in which the kit's models of its 1.8 V devices are valid, 0 to 1.95 V (SkyWater SKY130 PDK documentation, "Device Details", sections "1.8V NMOS FET" and "1.8V PMOS FET"). At ff_cold even a -36 dBm tone in band takes the off dummy devices at the tank past 1.95 V, because the tank rests close to vdd: 1.99 V between the tank and their gates, which sit on lna_core's substrate ring at vss_input (``signoff sim large_signal/filcoil_lna_large_signal.toml large_signal --corner ff_cold --samples 0 --at tone_dbm=-36`` on commit 19527aa, extracted core, lna_buffer from its schematic). No input level is therefore rated in this mode.
 
 The transient benches set the fc of lna_pad's diodes at the run's temperature to work round a charge step in ngspice 45's diode model (Design notes, "Large signals through the pads"). The kit's diodes and files are used unchanged, and the small-signal figures are the same with and without the change.
 

@@ -208,7 +208,7 @@ The plan for the packaged part and for the modes of a duty-cycled receiver (slee
      - M2 as ten equal finger groups, one fixed and nine steering pairs, so the step is set by geometry and vcas always drives the same gates.
      - Later work: the gain step of the modes, with its own gain_step and input_match_low_gain rows.
    * - H3
-     - Reception starts in high gain, where the devices' 1.95 V rating holds only up to about -24 dBm at ff_cold, so a -10 dBm packet overstresses the tank until the receiver lowers the gain.
+     - Reception starts in high gain, where at ff_cold even a -36 dBm tone takes the dummies at the tank past the devices' 1.95 V rating, so a -10 dBm packet overstresses the tank until the receiver lowers the gain.
      - high
      - An overload detector at the tank that forces low gain within 100 ns without the clock.
      - Later work: lna_detect with its overload_response and overload_rating rows.
@@ -277,3 +277,8 @@ The packaged part, with both RF pins bonded through lna_pad and signed off on bo
      - medium
      - Centre the match across the corners as well as between the modes, and buy the split's noise back in the co-design.
      - Later work: input_match_low_gain and input_match_input_wire in both modes, with noise_figure_margin.
+   * - P9
+     - The datasheet treated -36 dBm as within rating, but at ff_cold such a tone takes the dummies at the tank past 1.95 V.
+     - medium
+     - The datasheet rates no input level in high gain.
+     - Reading; the datasheet names the run.
