@@ -277,8 +277,3 @@ The packaged part, with both RF pins bonded through lna_pad and signed off on bo
      - medium
      - Centre the match across the corners as well as between the modes, and buy the split's noise back in the co-design.
      - Later work: input_match_low_gain and input_match_input_wire in both modes, with noise_figure_margin.
-   * - P9
-     - The datasheet treated -36 dBm as within rating, but at ff_cold such a tone takes the dummies at the tank past 1.95 V.
-     - medium
-     - The datasheet rates no input level in high gain.
-     - Reading; the datasheet names the run.
